@@ -1,0 +1,141 @@
+"""Inductance, resistance and oxide capacitance of the octagonal TopMetal2 spiral."""
+
+import math
+from dataclasses import dataclass
+from numbers import Integral, Real
+from pathlib import Path
+
+import jinja2
+
+from caplib import tech
+
+MU0 = 4e-7 * math.pi        # H/m
+UM = 1e-6
+REFERENCE_C = 27.0          # temperature of the sheet resistance
+
+# current-sheet coefficients c1..c4, Mohan et al., IEEE JSSC 34(10), 1999, Table II
+SHEET_COEFFICIENTS = {
+    "square": (1.27, 2.07, 0.18, 0.13),
+    "hexagon": (1.09, 2.23, 0.00, 0.17),
+    "octagon": (1.07, 2.29, 0.00, 0.19),
+    "circle": (1.00, 2.46, 0.00, 0.20),
+}
+
+# The halves are interwound on every turn and share most of their flux. The value is
+# the Greenhouse sum over the two drawn halves of the nominal spiral (n 5, w 6, s 2.1,
+# d 173), port leads included.
+COUPLING = 0.75
+
+TEMPLATE = Path(__file__).parent / "templates" / "inductor3.spice.j2"
+
+
+def current_sheet(turns, average_um, fill, shape="octagon"):
+    """Mohan current-sheet inductance in H."""
+    c1, c2, c3, c4 = SHEET_COEFFICIENTS[shape]
+    return (MU0 * turns ** 2 * average_um * UM * c1 / 2
+            * (math.log(c2 / fill) + c3 * fill + c4 * fill ** 2))
+
+
+def _size(value, name):
+    if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
+        raise ValueError(f"{name} must be a finite number, got {value!r}")
+    if value <= 0:
+        raise ValueError(f"{name} must be positive, got {value}")
+    return float(value)
+
+
+def _temperature(value):
+    if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
+        raise ValueError(f"temperature must be a finite number, got {value!r}")
+    if value <= -273.15:
+        raise ValueError(f"temperature {value} C is below absolute zero")
+    return float(value)
+
+
+@dataclass(frozen=True)
+class Spiral:
+    turns: int
+    width: float            # um
+    space: float            # um
+    inner: float            # um, flat to flat at the inner edge of the innermost turn
+
+    def __post_init__(self):
+        if isinstance(self.turns, bool) or not isinstance(self.turns, Integral):
+            raise ValueError(f"turns must be a whole number, got {self.turns!r}")
+        if self.turns < 1:
+            raise ValueError(f"turns must be at least 1, got {self.turns}")
+        object.__setattr__(self, "turns", int(self.turns))
+        object.__setattr__(self, "width", _size(self.width, "width"))
+        object.__setattr__(self, "space", _size(self.space, "space"))
+        object.__setattr__(self, "inner", _size(self.inner, "inner diameter"))
+
+    # GEOMETRY, um
+    @property
+    def outer(self):
+        return self.inner + 2 * self.turns * self.width + 2 * (self.turns - 1) * self.space
+
+    @property
+    def average(self):
+        return (self.inner + self.outer) / 2
+
+    @property
+    def fill(self):
+        return (self.outer - self.inner) / (self.outer + self.inner)
+
+    @property
+    def length(self):
+        """Centre-line length of the turns drawn as closed regular octagons."""
+        return 8 * math.tan(math.pi / 8) * self.turns * self.average
+
+    # ELEMENTS, SI
+    @property
+    def inductance(self):
+        return current_sheet(self.turns, self.average, self.fill)
+
+    @property
+    def half_inductance(self):
+        """Each half of the centre-tapped model, so the halves in series give inductance."""
+        return self.inductance / (2 * (1 + COUPLING))
+
+    def resistance(self, temperature=REFERENCE_C):
+        drift = 1 + tech.TM2_TC1 * (_temperature(temperature) - REFERENCE_C)
+        return tech.TM2_SHEET_OHM * self.length / self.width * drift
+
+    @property
+    def oxide_capacitance(self):
+        area = self.length * self.width * UM ** 2
+        return tech.OXIDE_EPS_R * tech.EPS0 * area / (tech.TM2_OXIDE_UM * UM)
+
+    def quality_factor(self, frequency, temperature=REFERENCE_C):
+        frequency = _size(frequency, "frequency")
+        return 2 * math.pi * frequency * self.inductance / self.resistance(temperature)
+
+
+# SPICE MODEL
+
+def subckt_text():
+    """The inductor3 subcircuit, element values as .param expressions of w, s, d, nr_r."""
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATE.parent),
+        undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    c1, c2, c3, c4 = SHEET_COEFFICIENTS["octagon"]
+    return environment.get_template(TEMPLATE.name).render(
+        c1=c1, c2=c2, c3=c3, c4=c4, coupling=COUPLING, reference=REFERENCE_C,
+        mu0=MU0, octant_tan=math.tan(math.pi / 8),
+        sheet=tech.TM2_SHEET_OHM, tc1=tech.TM2_TC1, oxide=tech.TM2_OXIDE_UM * UM,
+        eps_r=tech.OXIDE_EPS_R, eps0=tech.EPS0)
+
+
+def write_subckt(path):
+    path = Path(path)
+    path.write_text(subckt_text())
+    return path
+
+
+if __name__ == "__main__":
+    import sys
+
+    if len(sys.argv) != 2:
+        sys.exit("usage: python -m caplib.spiral_model OUT.spice")
+    Path(sys.argv[1]).parent.mkdir(parents=True, exist_ok=True)
+    write_subckt(sys.argv[1])

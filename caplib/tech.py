@@ -1,0 +1,82 @@
+"""SG13G2 layers, grid and the drawing rules the generators use."""
+
+KIT = "ihp-sg13g2"
+
+DBU = 0.001     # um, the kit's database unit
+GRID = 0.005    # um, manufacturing grid
+
+# LAYERS (number, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+NSD = (7, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
+PSD = (14, 0)
+IND = (27, 0)
+IND_PIN = (27, 2)
+IND_TEXT = (27, 25)
+NWELL = (31, 0)
+PWELL_BLOCK = (46, 21)
+TEXT = (63, 0)
+TOPVIA2 = (133, 0)
+TOPMETAL1 = (126, 0)
+TOPMETAL1_PIN = (126, 2)
+TOPMETAL1_TEXT = (126, 25)
+TOPMETAL2 = (134, 0)
+TOPMETAL2_PIN = (134, 2)
+TOPMETAL2_TEXT = (134, 25)
+NORCX = (148, 0)
+
+# nofill layers the kit's inductor PCells draw over their marker
+NOFILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23),
+          (126, 23), (134, 23)]
+
+# RULES, um, named as in the SG13G2 Layout Rules
+RULES = {
+    "Act.a": 0.15,      # Activ width
+    "Act.b": 0.21,      # Activ space
+    "Cnt.a": 0.16,      # Cont width, exact
+    "Cnt.b": 0.18,      # Cont space
+    "Cnt.b1": 0.20,     # Cont space in arrays over 4 by 4
+    "Cnt.c": 0.07,      # Activ enclosure of Cont
+    "M1.a": 0.16,       # Metal1 width
+    "M1.b": 0.18,       # Metal1 space
+    "M1.c1": 0.05,      # Metal1 endcap enclosure of Cont
+    "pSD.c": 0.18,      # pSD enclosure of P+Activ in NWell
+    "pSD.c1": 0.03,     # pSD enclosure of P+Activ in PWell
+    "NW.e": 0.24,       # NWell enclosure of an NWell tie
+    "TM1.a": 1.64,      # TopMetal1 width
+    "TM1.b": 1.64,      # TopMetal1 space
+    "TV2.a": 0.90,      # TopVia2 width, exact
+    "TV2.b": 1.06,      # TopVia2 space
+    "TV2.c": 0.50,      # TopMetal1 enclosure of TopVia2
+    "TV2.d": 0.50,      # TopMetal2 enclosure of TopVia2
+    "TM2.a": 2.00,      # TopMetal2 width
+    "TM2.b": 2.00,      # TopMetal2 space
+    "Slt.c": 30.0,      # widest metal without a slit
+}
+
+# PROCESS FIGURES (SG13G2 Process Specification)
+TM2_SHEET_OHM = 0.011       # TopMetal2 sheet resistance, Ohm/sq
+TM2_TC1 = 3.8e-3            # TopMetal2 temperature coefficient, 1/K
+TM2_OXIDE_UM = 11.23        # oxide from substrate to the bottom of TopMetal2
+TM2_THICKNESS_UM = 3.0      # TTM2
+OXIDE_EPS_R = 3.9
+EPS0 = 8.8541878128e-12     # F/m
+
+
+def require_kit(name):
+    if name != KIT:
+        raise ValueError(f"kit {name!r} is not supported, caplib draws for {KIT} only")
+    return name
+
+
+def to_grid(value):
+    """Nearest grid point, in um."""
+    return round(round(value / GRID) * GRID, 6)
+
+
+def on_grid(value):
+    return abs(value / GRID - round(value / GRID)) < 1e-6

@@ -1,0 +1,35 @@
+* inductor3, symmetric octagonal TopMetal2 spiral with centre tap, model from drawn geometry
+* The kit's deck orders the ports by x, and caplib's spiral draws LC right of LB, so the order is LA LB LC.
+.subckt inductor3 LA LB LC SUB w=6u s=2.1u d=173u nr_r=5 cox=1
+
+* PROCESS
+.param mu0 = {{ mu0 }}
+.param sheet = {{ sheet }}
+.param eps = {{ eps_r * eps0 }}
+.param oxide = {{ oxide }}
+* k = {{ coupling }}: Greenhouse sum over the two drawn halves of the nominal spiral, leads included
+.param coupling = {{ coupling }}
+
+* GEOMETRY
+.param d_out = {d + 2*nr_r*w + 2*(nr_r - 1)*s}
+.param d_avg = {(d + d_out)/2}
+.param fill = {(d_out - d)/(d_out + d)}
+.param trace = {8*{{ octant_tan }}*nr_r*d_avg}
+
+* ELEMENTS
+.param l_sheet = {mu0*nr_r*nr_r*d_avg*{{ c1 }}/2*(ln({{ c2 }}/fill) + {{ c3 }}*fill + {{ c4 }}*fill*fill)}
+.param l_half = {l_sheet/(2*(1 + coupling))}
+.param r_half = {sheet*trace/w/2}
+.param c_half = {cox*eps*trace*w/oxide/2}
+
+* The model's own tnom keeps the sheet resistance referred to {{ reference }} C whatever .option tnom is.
+.model tm2_spiral r (tc1={{ tc1 }} tnom={{ reference }})
+
+L1 LA mid_a {l_half}
+R1 mid_a LC tm2_spiral r={r_half}
+L2 LC mid_b {l_half}
+R2 mid_b LB tm2_spiral r={r_half}
+K1 L1 L2 {coupling}
+C1 LA SUB {c_half}
+C2 LB SUB {c_half}
+.ends inductor3

@@ -1,0 +1,133 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from caplib import spiral_model
+from caplib.spiral_model import Spiral
+
+NOMINAL = Spiral(5, 6, 2.1, 173)
+FREQUENCY = 10e6
+
+
+# HAND CALCULATION, n 5, w 6, s 2.1, d 173
+# d_out = 173 + 2*5*6 + 2*4*2.1 = 249.8, d_avg = 211.4, rho = 76.8/422.8 = 0.1816
+# L = 4e-7 pi * 25 * 211.4e-6 * 1.07/2 * (ln(2.29/0.1816) + 0.19*0.1816^2) = 9.03 nH
+# centre line = 8 tan(22.5) * 5 * 211.4 = 3502.6 um
+# R = 0.011 * 3502.6/6 = 6.42 Ohm, and 6.42 * (1 + 0.0038*98) = 8.81 Ohm at 125 C
+# C = 3.9 * 8.854e-12 * 3502.6e-6 * 6e-6 / 11.23e-6 = 64.6 fF
+# Q = 2 pi 2e9 * 9.03e-9 / 6.42 = 17.7
+
+def test_nominal_against_hand_calculation():
+    assert NOMINAL.outer == pytest.approx(249.8)
+    assert NOMINAL.fill == pytest.approx(0.1816, rel=1e-3)
+    assert NOMINAL.inductance == pytest.approx(9.03e-9, rel=0.01)
+    assert NOMINAL.resistance() == pytest.approx(6.42, rel=0.01)
+    assert NOMINAL.resistance(125) == pytest.approx(8.81, rel=0.01)
+    assert NOMINAL.oxide_capacitance == pytest.approx(64.6e-15, rel=0.01)
+    assert NOMINAL.quality_factor(2e9) == pytest.approx(17.7, rel=0.01)
+
+
+def test_length_sum_of_octagons():
+    diameters = [173 + 6 + 2 * turn * (6 + 2.1) for turn in range(5)]
+    drawn = sum(8 * diameter * math.tan(math.radians(22.5)) for diameter in diameters)
+    assert NOMINAL.length == pytest.approx(drawn, rel=1e-12)
+
+
+def test_one_turn_fewer():
+    assert Spiral(4, 6, 2.1, 173).inductance == pytest.approx(6.0e-9, rel=0.01)
+
+
+def test_one_turn_accepted():
+    assert Spiral(1, 6, 2.1, 173).inductance > 0
+
+
+@pytest.mark.parametrize("turns, width, space, inner", [
+    (0, 6, 2.1, 173),
+    (-1, 6, 2.1, 173),
+    (4.5, 6, 2.1, 173),
+    (True, 6, 2.1, 173),
+    ("5", 6, 2.1, 173),
+    (5, -6, 2.1, 173),
+    (5, 0, 2.1, 173),
+    (5, "6", 2.1, 173),
+    (5, math.nan, 2.1, 173),
+    (5, 6, 0, 173),
+    (5, 6, 2.1, math.inf),
+    (5, 6, 2.1, None),
+])
+def test_refused_geometry(turns, width, space, inner):
+    with pytest.raises(ValueError):
+        Spiral(turns, width, space, inner)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: NOMINAL.resistance("hot"),
+    lambda: NOMINAL.resistance(-274),
+    lambda: NOMINAL.quality_factor(0),
+    lambda: NOMINAL.quality_factor(-2e9),
+])
+def test_refused_conditions(call):
+    with pytest.raises(ValueError):
+        call()
+
+
+# NGSPICE AGAINST THE PYTHON MODEL
+
+def run_ngspice(folder, name, body):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on PATH")
+    spiral_model.write_subckt(folder / "inductor3.spice")
+    deck = folder / f"{name}.cir"
+    deck.write_text(f"{name}\n.include inductor3.spice\n{body}\n"
+                    ".control\nset num_threads=1\nac lin 1 10meg 10meg\n"
+                    "print real(v(la)) imag(v(la))\n.endc\n.end\n")
+    result = subprocess.run([ngspice, "-b", deck.name], cwd=folder, capture_output=True,
+                            text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    values = dict(re.findall(r"^(real|imag)\(v\(la\)\)\s*=\s*(\S+)", result.stdout, re.M))
+    if result.returncode != 0 or len(values) != 2 or "rror" in result.stdout + result.stderr:
+        pytest.fail(f"ngspice run {name} failed:\n{result.stdout}\n{result.stderr}")
+    return complex(float(values["real"]), float(values["imag"]))
+
+
+def series_deck(temperature, cox=""):
+    return (f".temp {temperature}\n.option tnom=20\n"
+            f"X1 la 0 lc 0 inductor3 w=6u s=2.1u d=173u nr_r=5 {cox}\n"
+            "I1 0 la dc 0 ac 1")
+
+
+@pytest.mark.parametrize("temperature", [27, 125])
+def test_spice_series_matches_python(tmp_path, temperature):
+    impedance = run_ngspice(tmp_path, f"series_{temperature}", series_deck(temperature))
+    inductance = impedance.imag / (2 * math.pi * FREQUENCY)
+    assert inductance == pytest.approx(NOMINAL.inductance, rel=0.01)
+    assert impedance.real == pytest.approx(NOMINAL.resistance(temperature), rel=0.01)
+
+
+def test_spice_follows_extracted_geometry(tmp_path):
+    spiral = Spiral(3, 8, 2.5, 120)
+    body = ("X1 la 0 lc 0 inductor3 w=8u s=2.5u d=120u nr_r=3\n"
+            "I1 0 la dc 0 ac 1")
+    impedance = run_ngspice(tmp_path, "geometry", body)
+    assert impedance.imag / (2 * math.pi * FREQUENCY) == pytest.approx(spiral.inductance, rel=0.01)
+    assert impedance.real == pytest.approx(spiral.resistance(), rel=0.01)
+
+
+def test_spice_without_oxide(tmp_path):
+    impedance = run_ngspice(tmp_path, "no_oxide", series_deck(27, "cox=0"))
+    assert impedance.imag / (2 * math.pi * FREQUENCY) == pytest.approx(NOMINAL.inductance, rel=0.01)
+    assert impedance.real == pytest.approx(NOMINAL.resistance(), rel=0.01)
+
+
+@pytest.mark.parametrize("cox, expected", [("", NOMINAL.oxide_capacitance), ("cox=0", 0.0)])
+def test_spice_oxide_capacitance(tmp_path, cox, expected):
+    # all three pins tied, so only the oxide capacitors and the 1 GOhm bias path remain
+    body = (f"X1 la la la 0 inductor3 w=6u s=2.1u d=173u nr_r=5 {cox}\n"
+            "Rbias la 0 1g\nI1 0 la dc 0 ac 1")
+    admittance = 1 / run_ngspice(tmp_path, "oxide", body)
+    capacitance = admittance.imag / (2 * math.pi * FREQUENCY)
+    assert capacitance == pytest.approx(expected, rel=0.01, abs=1e-18)

@@ -1,0 +1,37 @@
+# caplib
+
+caplib is a Python library of parameterised layout primitives for the IHP SG13G2 open PDK, and the blocks built from them. Each primitive is generated from one set of parameters into a GDS cell, a SPICE subcircuit and a pin list, so the three views cannot drift apart. The blocks are a 2 GHz duty-cycled Colpitts oscillator and a 16 by 16 register file for the lookup table of an on-chip frequency reference.
+
+This release holds the first two primitives:
+
+- `spiral`, a symmetric octagonal TopMetal2 spiral with a centre tap. Each turn is its own TopMetal2 piece, the turns are joined by TopMetal1 crossovers, and the cell is marked so that the kit's LVS deck extracts it as `inductor3` with the drawn w, s, d and nr_r. Its model (`caplib/templates/inductor3.spice.j2`) is computed from the same geometry.
+- `guard_ring`, a closed ptap or ntap ring of Activ, implant, contacts and Metal1 around a box.
+
+## Use
+
+On a fresh machine, from the repository's root:
+
+| command | what it does |
+| --- | --- |
+| `bash .ci/run` | sets up the two venvs and runs `make test`; this is what CI runs |
+| `make` | builds every layout, netlist, pin list, the spiral model and the spiral cells' extractions into `build/` |
+| `make test` | runs pytest, then `signoff run` on every configuration in `signoff/` |
+
+`make` and `make test` expect the venvs that `.ci/run` creates (`.venv` with Python 3.11, `.venv-kpex` with klayout-pex on Python 3.12).
+
+## Tools
+
+| tool | use |
+| --- | --- |
+| KLayout (`klayout`, and the `klayout` module in `$PYTHON_EXE`) | the kit's DRC and LVS decks and PCells |
+| ngspice 45 | model tests and, later, the benches |
+| klayout-pex 0.6.12 | extraction of the cells that hold the spiral, in its own Python 3.12 venv |
+| `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
+
+The Python packages are those of `requirements.txt`: gdstk, klayout, numpy, scipy, Jinja2, spicelib and pytest. Every one of them is served under its own name.
+
+## Sign-off
+
+The configurations are `signoff/NAME.toml`, each including its locked `NAME.limits.toml`. What is not met yet stands in `signoff/pending`, which CI prints at the end.
+
+The cells that hold the spiral are judged on our own extraction (`build/pex/CELL.spice`). klayout-pex extracts the wiring outside the inductor marker, and `caplib.pex` adds the spiral's substrate capacitance as wiring capacitors computed from the drawn metal, with the model's own oxide capacitance turned off on that instance.
