@@ -8,7 +8,8 @@ from pathlib import Path
 
 from caplib import tech
 
-SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+         "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12, "": 1.0}
 
 
 class DeckError(RuntimeError):
@@ -50,10 +51,12 @@ def device_netlist(gds, cell, run_dir):
 
 
 def value(text):
-    match = re.fullmatch(r"([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([fpnumk]?)", text.strip())
+    """A SPICE number with its scale suffix."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[afpnumkgt]?)",
+                         text.strip().lower())
     if not match:
         raise DeckError(f"unreadable value {text!r}")
-    return float(match.group(1)) * SI[match.group(2)]
+    return float(match.group(1)) * SCALE[match.group(2)]
 
 
 def inductors(netlist):

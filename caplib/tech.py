@@ -37,6 +37,7 @@ NOFILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23),
 RULES = {
     "Act.a": 0.15,      # Activ width
     "Act.b": 0.21,      # Activ space
+    "Act.e": 0.15,      # Activ enclosed area, um2
     "Cnt.a": 0.16,      # Cont width, exact
     "Cnt.b": 0.18,      # Cont space
     "Cnt.b1": 0.20,     # Cont space in arrays over 4 by 4
@@ -44,9 +45,16 @@ RULES = {
     "M1.a": 0.16,       # Metal1 width
     "M1.b": 0.18,       # Metal1 space
     "M1.c1": 0.05,      # Metal1 endcap enclosure of Cont
+    "M1.e": 0.22,       # Metal1 space next to a line wider than 0.3 um
+    "M1.f": 0.60,       # Metal1 space next to a line wider than 10 um
     "pSD.c": 0.18,      # pSD enclosure of P+Activ in NWell
     "pSD.c1": 0.03,     # pSD enclosure of P+Activ in PWell
+    "pSD.b": 0.31,      # pSD space
+    "pSD.l": 0.25,      # pSD enclosed area, um2
+    "NW.b": 0.62,       # NWell space
     "NW.e": 0.24,       # NWell enclosure of an NWell tie
+    "LU.d": 6.00,       # NWell tie Activ beyond Cont
+    "LU.d1": 6.00,      # substrate tie Activ beyond Cont
     "TM1.a": 1.64,      # TopMetal1 width
     "TM1.b": 1.64,      # TopMetal1 space
     "TV2.a": 0.90,      # TopVia2 width, exact
@@ -63,6 +71,9 @@ TM2_SHEET_OHM = 0.011       # TopMetal2 sheet resistance, Ohm/sq
 TM2_TC1 = 3.8e-3            # TopMetal2 temperature coefficient, 1/K
 TM2_OXIDE_UM = 11.23        # oxide from substrate to the bottom of TopMetal2
 TM2_THICKNESS_UM = 3.0      # TTM2
+# Oxide under TopMetal1: TSTI, TILD0, TMET1, four pairs of TILDn and TMETn, and TILDTM1.
+# TTM1 and TILTM2 on top of it give the 11.23 um under TopMetal2.
+TM1_OXIDE_UM = 0.40 + 0.64 + 0.42 + 4 * (0.54 + 0.49) + 0.85
 OXIDE_EPS_R = 3.9
 EPS0 = 8.8541878128e-12     # F/m
 
