@@ -1,0 +1,122 @@
+Design review findings
+======================
+
+The plan was reviewed before any layout was drawn, and a second reading of it raised three more cases. This table holds each finding in our words, what we changed, and the test or run that covers it. Where that test does not exist yet, the pending row that holds it is named. Rows R1 to R15 are the first review and S1 to S3 the second.
+
+Status words: *covered* means the named test or sign-off item runs in CI and passes; *not built* means the part does not exist yet and its pending row stands.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - Bases fed from ``vbias`` through 20 kOhm resistors make the oscillator squeg at tt from about 160 uA a side, because the base RC is far slower than the envelope.
+     - high
+     - The bases take ``vbias`` through the spiral's centre tap, and ``vbias`` is buffered and decoupled to under 200 Ohm from 1 to 100 MHz.
+     - Not built. The ``settled`` row of the osc bench and the open-loop tail sweep on the extracted block (``unbuilt:colpitts_rows``).
+   * - R2
+     - The kit's deck reads a custom inductor with a substrate terminal, takes the last net of a schematic line as that substrate, and counts one turn per separate TopMetal2 piece, so a two-terminal model or a continuous spiral with an underpass fails LVS.
+     - high
+     - Our spiral has one TopMetal2 piece a turn, joined by TopMetal1 crossovers, a centre tap, and the inductor3 marking. The model is ``inductor3 LA LB LC SUB`` with SUB on ``vss``. The deck orders the terminals by x, so LC leaves the marker right of LB.
+     - Covered: ``tests/test_spiral.py::test_deck_reads_the_drawn_geometry`` (nets LA LB LC vss, nr_r exact) and signoff's lvs on ``spiral_5t`` and ``spiral_min``.
+   * - R3
+     - With ``en`` low, the rppd string that makes the PTAT drop still joins VDD to the pulled-down ``vbias``, about 90 uA against the 1 uA limit.
+     - high
+     - A PMOS switch, off when disabled, sits at the top of every resistor string. No string may join a supply to a pulled-down node without one.
+     - Not built. The ``leakage`` row at 125 C and the datasheet's leakage list (``unbuilt:colpitts_rows``, ``unbuilt:datasheets``).
+   * - R4
+     - The amplitude loop was budgeted with a 1.5 kT/q detector term. The detector's real law is VT ln(I0(A/VT)), about 20 mV and flat over temperature, and with the base drop and the error amplifier's offset the amplitude leaves the window at slow_hot.
+     - high
+     - Centre-tap feed, a replica follower pair at ``vbias``, a reference sized from the exact Bessel law with a PTAT and CTAT mix, and an input pair sized for under 0.7 mV sigma.
+     - Not built. The ``amplitude`` and ``amplitude_mismatch`` rows (``unbuilt:colpitts_rows``).
+   * - R5
+     - An .ic of 80 mV across the tank drives 12.5 mA through the spiral at time zero, and the loop starts from overload.
+     - high
+     - The osc bench starts from the enabled operating point with a differential kick of about 50 fC, and the start-up bench injects fixed-seed noise.
+     - Not built. The ``settled`` row and the envelope code's test on a run that has not settled (``unbuilt:colpitts_rows``).
+   * - R6
+     - A ring-closure check that reads the rings from the records of the guard-ring primitive passes when a patch removes the ring together with its record.
+     - high
+     - The rings a block needs are listed in its design file, and the check rebuilds each from the GDS.
+     - Partly built. ``caplib.rings`` rebuilds a ring from the GDS and tells closed, open, split and not enclosing, tested on a gap, a cut on one layer, a wrong box, a missing cell and garbled files (``tests/test_rings.py``). The design-file list and the fault are ``unbuilt:fault_tank_ring``.
+   * - R7
+     - The register file's output latch was open whenever ``clk`` was high, so a cycle with ``re`` low lost the held data.
+     - medium
+     - The latch is transparent only while ``clk`` and ``re`` are both high and closes before precharge.
+     - Not built. The ``pattern_errors`` row with ``re``-low cycles (``unbuilt:regfile_rows``).
+   * - R8
+     - The CI budget failed by the plan's own numbers.
+     - high
+     - Shorter runs, the bitcell fault on the cheap row, concurrent configurations, and every stage's time measured.
+     - Measured for the stages built so far in ``doc/verification.rst``. The other stages are their ``unbuilt:`` rows.
+   * - R9
+     - At slow_hot the tail mirror cannot deliver 0.7 mA at the emitter's low point, so the start-up loop gain is 2.3 rather than 2.8.
+     - medium
+     - Smaller PTAT drop, the clamp at 0.6 mA, and the start-up gain budgeted at slow_hot with the model's Q there.
+     - Not built. The ``startup`` row and the sizing script's margin (``unbuilt:colpitts_rows``). The model's Q at slow_hot is printed by the ``spiral_q`` stretch row (12.1 at 2 GHz on the extracted ``spiral_5t``).
+   * - R10
+     - If klayout-pex fails, Magic sees the spiral as wiring and shorts ``outp`` to ``outn``.
+     - medium
+     - The fallback removes the metal inside the marker and stitches the model in.
+     - klayout-pex runs here, so the fallback is not built. ``caplib.pex`` names the extractor in every netlist it writes, and ``tests/test_pex.py::test_spiral_extraction`` runs it on a spiral. The oscillator's report is ``unbuilt:colpitts``.
+   * - R11
+     - One turn fewer at the same outer diameter moves the frequency only to about 2.30 GHz.
+     - medium
+     - The spiral is parameterised by its inner diameter, so one turn fewer gives 6.0 nH.
+     - The model's part is covered: ``tests/test_spiral_model.py::test_one_turn_fewer`` (5.98 nH), and the deck reads the 4-turn spiral right in ``tests/test_spiral.py``. The fault entry is ``unbuilt:fault_spiral_turn``.
+   * - R12
+     - Trapezoidal integration at 25 ps reads 2 GHz about 0.8 % low.
+     - medium
+     - Frequency benches use a maximum step of 5 ps.
+     - Not built. The sizing script against the schematic simulation (``unbuilt:colpitts_rows``).
+   * - R13
+     - The deck measures the kit's own inductor3 PCell wrong from 3 turns up (w 4.738, s 0), so a spiral drawn like it fails LVS.
+     - high
+     - Our spiral keeps the full width through every bend, crossover and pad, and no TopMetal2 space is under s. The 45-degree edges are placed so that width and space round up, never down.
+     - Covered: the deck reads w, s and d exactly on the 5-turn, 4-turn and smallest spirals (``tests/test_spiral.py``), and signoff's lvs passes. The first drawing passed, so no further attempt was needed.
+   * - R14
+     - klayout-pex recognises the inductors but its SPICE writer has no mapping for them, so no netlist comes out.
+     - high
+     - ``caplib.pex`` adds the mapping of the deck's inductor classes to our models through klayout-pex's own technology data and runs it unchanged.
+     - Covered: signoff's pex on ``spiral_5t`` and ``spiral_min``, and ``tests/test_pex.py``.
+   * - R15
+     - signoff refuses an extraction with under half of Magic's wiring capacitance, and klayout-pex leaves the metal inside the marker out.
+     - high
+     - The extracted netlist carries the spiral's substrate capacitance as wiring capacitors from the drawn metal, with ``cox=0`` on the model's instance.
+     - Covered: signoff's pex (82.9 fF on ``spiral_5t`` against Magic's 85.9 fF), and the hand calculations in ``tests/test_pex.py``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - Inputs may change as ``clk`` falls while the word line is still open. A new ``wd`` or ``wa`` can then reach the array before the old word line closes, and corrupt the word just written or pulse another word line.
+     - high
+     - Rule for the register file: every word line closes before a changed ``wa``, ``wd`` or ``we`` can act, by delaying those paths or the write data. The pattern bench changes every input exactly at the falling ``clk`` edge, at every corner.
+     - Not built. Recorded on ``unbuilt:regfile_rows``.
+   * - S2
+     - The plan's osc bench judged ``settled`` over the last 100 ns, while the locked row asks for 200 ns, so an amplitude drifting 0.8 % per 100 ns would pass.
+     - medium
+     - The osc bench measures the drift over the last 200 ns of its 0.5 us run. Its post script gets a case that drifts under 1 % in 100 ns and over 1 % in 200 ns, which must print 0.
+     - Not built. Recorded on ``unbuilt:colpitts_rows``.
+   * - S3
+     - The reduced characterisation netlist keeps one row and one column, so it cannot store most words, and a logic check on it either fails a correct model or compares 31 of 256 bits.
+     - high
+     - The reduced netlist serves Liberty timing only. The logic check runs on the complete ``regfile16x4`` netlist with a Verilog model parameterised by width, and the 16-bit model is held against the full array in the release study.
+     - Not built. Recorded on ``unbuilt:liberty`` and ``unbuilt:verilog``.
