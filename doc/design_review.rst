@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any layout was drawn, and a second reading of it raised three more cases. This table holds each finding in our words, what we changed, and the test or run that covers it. Where that test does not exist yet, the pending row that holds it is named. Rows R1 to R15 are the first review and S1 to S3 the second.
+These are the faults found in the plan before any layout was drawn (R1 to R15) and the cases raised later by a second reading of it (S1 to S3). Each row gives the failing case in our words, what we changed, and the test or run that covers it. Where that test does not exist yet, the pending row that holds it is named.
 
 Status words: *covered* means the named test or sign-off item runs in CI and passes; *not built* means the part does not exist yet and its pending row stands.
 

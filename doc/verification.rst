@@ -1,0 +1,102 @@
+Verification
+============
+
+Every cell is judged by ``signoff run`` on its configuration in ``signoff/``, and only a last line of ``SIGNOFF PASS`` is signed off. Our own tests (``make pytest``) hold the views, the model and the extraction against hand calculations and the kit's deck. What is not met yet is listed in ``signoff/pending``.
+
+Primitives
+----------
+
+``signoff/primitives.toml`` judges four test cells, built from ``designs/primitives.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - contents
+     - drc
+     - lvs
+     - pex
+   * - ``spiral_5t``
+     - oscillator spiral, 5 turns, w 6 um, s 2.1 um, d 173 um, in a ptap ring on ``vss``
+     - pass
+     - pass, extracted by the kit's deck as inductor3
+     - pass, 82.9 fF of wiring
+   * - ``spiral_min``
+     - smallest spiral, 2 turns, w 2 um, s 2 um, d 46 um, in a ptap ring on ``vss``
+     - pass
+     - pass
+     - pass, 3.75 fF
+   * - ``ring_ptap``
+     - ptap ring around a 20 by 10 um box, ``vss``
+     - pass
+     - open, ``tool:`` row
+     - pass
+   * - ``ring_ntap``
+     - ntap ring in NWell around a 20 by 10 um box, ``vdd``
+     - pass
+     - open, ``tool:`` row
+     - pass
+
+signoff's lvs refuses a schematic that holds no device, so the bare rings stay open under a ``tool:`` row. They are DRC-clean, their closure on Activ and Metal1 is tested in ``tests/test_guard_ring.py`` and ``tests/test_rings.py``, and the ptap ring passes lvs as part of both spiral cells, where it carries the inductor's substrate terminal.
+
+The locked primitives limits hold corners only, and signoff's spec check needs a binding row, so ``primitives:spec`` is a ``tool:`` row too. The spiral is still characterised at every corner by the ``spiral_ac`` bench on the extracted ``spiral_5t`` (impedance from LA at 2 GHz, LB and ``vss`` grounded, LC open). These figures are from the CI run of this release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - L (nH)
+     - Q
+   * - tt, 27 C
+     - 9.59
+     - 16.6
+   * - slow_hot, 125 C
+     - 9.59
+     - 12.1
+   * - fast_cold, -40 C
+     - 9.59
+     - 22.3
+
+The model follows temperature alone. The kit's res and cap corners act on its devices, not on our TopMetal2 model, so L is the same at every corner. The apparent 9.59 nH is the model's 9.03 nH seen through the 41 fF of extracted capacitance at LA. A hand calculation of that series L and R with the shunt capacitance gives 7.25 + j120.5 Ohm, which is the bench's R of 7.25 Ohm and L of 9.59 nH at tt.
+
+Spiral checks
+-------------
+
+- The kit's deck reads w, s and d of the 5-turn, 4-turn and smallest spirals exactly, nr_r equal to the turns, and the nets in the order LA LB LC ``vss``.
+- The model's L, R and oxide capacitance for the nominal spiral agree with a hand calculation within 1 % (9.03 nH, 6.42 Ohm, 64.6 fF, Q 17.7 at 2 GHz and 27 C), and an ngspice AC run of the rendered model agrees with the Python expressions within 1 % at 27 C and 125 C.
+- A Greenhouse sum over the drawn centre line, port leads included, gives 8.52 nH for the nominal spiral and 5.67 nH for the 4-turn one, 0.944 and 0.947 of the current-sheet value. Both miss the 5 % we aimed for and stay in ``tests/test_spiral.py`` as listed misses. The same sum over the two halves gives the model's coupling factor of 0.75.
+
+CI budget
+---------
+
+CI must end within 60 minutes on two cores, so the whole run is held to 100 CPU-minutes. The planned figures are the plan's estimates. The measured ones are user plus system time of each stage, measured with ``/usr/bin/time`` in a clean clone on this release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - planned (CPU-min)
+     - measured (CPU-min)
+     - what ran
+   * - installs, build of every view, pytest
+     - 10
+     - 2.4
+     - two venvs (about 1.5), ``make all`` with both spiral extractions (0.4), 140 pytest cases (0.5)
+   * - ``primitives``
+     - 5
+     - 0.8
+     - DRC, LVS and pex of four cells, ``spiral_ac`` at three corners
+   * - ``colpitts``
+     - 35
+     - not built
+     -
+   * - ``regfile``
+     - 30
+     - not built
+     -
+   * - ``regfile_lib``
+     - 20
+     - not built
+     -
+
+The whole ``.ci/run`` took 2 min 37 s of wall time and 3.2 CPU-minutes on an 8-core machine with an empty HOME.
