@@ -3,7 +3,6 @@
 import argparse
 import sys
 import tomllib
-from pathlib import Path
 
 import gdstk
 

@@ -1,5 +1,7 @@
 """SG13G2 layers, grid and the drawing rules the generators use."""
 
+import math
+
 KIT = "ihp-sg13g2"
 
 DBU = 0.001     # um, the kit's database unit
@@ -82,6 +84,24 @@ def require_kit(name):
     if name != KIT:
         raise ValueError(f"kit {name!r} is not supported, caplib draws for {KIT} only")
     return name
+
+
+def grid_units(value):
+    """Nearest whole number of grid steps."""
+    return int(round(value / GRID))
+
+
+def grid_um(units):
+    return round(units * GRID, 6)
+
+
+def number(owner, what, value):
+    """A finite real number, or a ValueError that names the parameter."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{owner} {what} must be a number in um, not {value!r}")
+    if not math.isfinite(value):
+        raise ValueError(f"{owner} {what} must be finite, not {value!r}")
+    return float(value)
 
 
 def to_grid(value):

@@ -1,6 +1,5 @@
 """Closed rectangular substrate or NWell tie ring around a box."""
 
-import math
 import re
 
 import gdstk
@@ -20,22 +19,11 @@ def _rule(name):
     return tech.RULES[name]
 
 
-def _units(value):
-    return int(round(value / tech.GRID))
-
-
-def _um(units):
-    return round(units * tech.GRID, 6)
-
-
 def _number(what, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise ValueError(f"guard ring {what} must be a number in um, not {value!r}")
-    if not math.isfinite(value):
-        raise ValueError(f"guard ring {what} must be finite, not {value!r}")
+    value = tech.number("guard ring", what, value)
     if not tech.on_grid(value):
         raise ValueError(f"guard ring {what} {value} um is off the {tech.GRID} um grid")
-    return _units(value)
+    return tech.grid_units(value)
 
 
 def min_width(kind):
@@ -65,15 +53,15 @@ def _check_name(what, value):
 
 
 def _check_width(kind, width):
-    smallest = _units(min_width(kind))
+    smallest = tech.grid_units(min_width(kind))
     if width < smallest:
-        raise ValueError(f"guard ring width {_um(width)} um is under {_um(smallest)} um, "
+        raise ValueError(f"guard ring width {tech.grid_um(width)} um is under {tech.grid_um(smallest)} um, "
                          f"one Cont (Cnt.a) with its Activ enclosure (Cnt.c) on both sides")
     rule = _latchup_rule(kind)
-    offset = (width - _units(_rule("Cnt.a"))) // 2
-    beyond = width - _units(_rule("Cnt.a")) - offset
-    if beyond > _units(_rule(rule)):
-        raise ValueError(f"guard ring width {_um(width)} um puts Activ {_um(beyond)} um beyond its "
+    offset = (width - tech.grid_units(_rule("Cnt.a"))) // 2
+    beyond = width - tech.grid_units(_rule("Cnt.a")) - offset
+    if beyond > tech.grid_units(_rule(rule)):
+        raise ValueError(f"guard ring width {tech.grid_um(width)} um puts Activ {tech.grid_um(beyond)} um beyond its "
                          f"contact row, over {rule} ({_rule(rule)} um)")
 
 
@@ -81,27 +69,27 @@ def _check_hole(kind, width, box):
     """Refuse a box too small for the hole of any ring layer."""
     x0, y0, x1, y1 = box
     if x1 <= x0 or y1 <= y0:
-        raise ValueError(f"guard ring box {tuple(_um(v) for v in box)} is empty or inverted "
+        raise ValueError(f"guard ring box {tuple(tech.grid_um(v) for v in box)} is empty or inverted "
                          f"(x1 must exceed x0 and y1 exceed y0)")
 
     metal_space = "M1.b"
-    if width > _units(M1_F_WIDTH):
+    if width > tech.grid_units(M1_F_WIDTH):
         metal_space = "M1.f"
-    elif width > _units(M1_E_WIDTH):
+    elif width > tech.grid_units(M1_E_WIDTH):
         metal_space = "M1.e"
     holes = [("Activ", 0, "Act.b", "Act.e"), ("Metal1", 0, metal_space, None)]
     if kind == "ptap":
-        holes.append(("pSD", _units(_rule("pSD.c1")), "pSD.b", "pSD.l"))
+        holes.append(("pSD", tech.grid_units(_rule("pSD.c1")), "pSD.b", "pSD.l"))
     else:
-        holes.append(("NWell", _units(_rule("NW.e")), "NW.b", None))
+        holes.append(("NWell", tech.grid_units(_rule("NW.e")), "NW.b", None))
 
     for layer, inset, space_rule, area_rule in holes:
         side = min(x1 - x0, y1 - y0) - 2 * inset
-        if side < _units(_rule(space_rule)):
-            raise ValueError(f"guard ring box leaves a {layer} hole {_um(side)} um across, "
+        if side < tech.grid_units(_rule(space_rule)):
+            raise ValueError(f"guard ring box leaves a {layer} hole {tech.grid_um(side)} um across, "
                              f"under {space_rule} ({_rule(space_rule)} um)")
         if area_rule:
-            area = _um(x1 - x0 - 2 * inset) * _um(y1 - y0 - 2 * inset)
+            area = tech.grid_um(x1 - x0 - 2 * inset) * tech.grid_um(y1 - y0 - 2 * inset)
             if area < _rule(area_rule) - 1e-9:
                 raise ValueError(f"guard ring box leaves a {layer} hole of {area:.4f} um2, "
                                  f"under {area_rule} ({_rule(area_rule)} um2)")
@@ -113,7 +101,7 @@ def _frame(cell, outer, inner, layer):
     ix0, iy0, ix1, iy1 = inner
     for x0, y0, x1, y1 in ((ox0, oy0, ox1, iy0), (ox0, iy1, ox1, oy1),
                            (ox0, iy0, ix0, iy1), (ix1, iy0, ox1, iy1)):
-        cell.add(gdstk.rectangle((_um(x0), _um(y0)), (_um(x1), _um(y1)),
+        cell.add(gdstk.rectangle((tech.grid_um(x0), tech.grid_um(y0)), (tech.grid_um(x1), tech.grid_um(y1)),
                                  layer=layer[0], datatype=layer[1]))
 
 
@@ -128,8 +116,8 @@ def _row_starts(low, high, size, space):
 
 
 def _contacts(cell, outer, width):
-    size = _units(_rule("Cnt.a"))
-    space = _units(_rule("Cnt.b"))
+    size = tech.grid_units(_rule("Cnt.a"))
+    space = tech.grid_units(_rule("Cnt.b"))
     offset = (width - size) // 2
     ox0, oy0, ox1, oy1 = outer
     left, bottom = ox0 + offset, oy0 + offset
@@ -141,7 +129,7 @@ def _contacts(cell, outer, width):
     places = (corners + [(x, bottom) for x in along_x] + [(x, top) for x in along_x]
               + [(left, y) for y in along_y] + [(right, y) for y in along_y])
     for x, y in places:
-        cell.add(gdstk.rectangle((_um(x), _um(y)), (_um(x + size), _um(y + size)),
+        cell.add(gdstk.rectangle((tech.grid_um(x), tech.grid_um(y)), (tech.grid_um(x + size), tech.grid_um(y + size)),
                                  layer=tech.CONT[0], datatype=tech.CONT[1]))
     return len(places)
 
@@ -168,10 +156,10 @@ def guard_ring(name, box, kind="ptap", width=None, net="vss", kit=tech.KIT):
     # DIFFUSION, IMPLANT AND WELL
     _frame(cell, outer, inner, tech.ACTIV)
     if kind == "ptap":
-        grow = _units(_rule("pSD.c1"))
+        grow = tech.grid_units(_rule("pSD.c1"))
         layer = tech.PSD
     else:
-        grow = _units(_rule("NW.e"))
+        grow = tech.grid_units(_rule("NW.e"))
         layer = tech.NWELL
     _frame(cell, (outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow),
            (x0 + grow, y0 + grow, x1 - grow, y1 - grow), layer)
@@ -182,13 +170,13 @@ def guard_ring(name, box, kind="ptap", width=None, net="vss", kit=tech.KIT):
 
     # Keep the pin square an even number of grid steps wide, so its label centre lands on the grid.
     side = 2 * (w // 2)
-    pin = Pin(net, tech.METAL1, (_um(outer[0]), _um(outer[1]), _um(outer[0] + side), _um(outer[1] + side)))
+    pin = Pin(net, tech.METAL1, (tech.grid_um(outer[0]), tech.grid_um(outer[1]), tech.grid_um(outer[0] + side), tech.grid_um(outer[1] + side)))
     label_pin(cell, pin, tech.METAL1_TEXT, tech.METAL1_PIN)
 
-    ring = Ring(name, net, kind, tuple(_um(v) for v in inner), tuple(_um(v) for v in outer))
+    ring = Ring(name, net, kind, tuple(tech.grid_um(v) for v in inner), tuple(tech.grid_um(v) for v in outer))
     netlist = (f"* {kind} guard ring {name}, drawn as a wire\n"
                f".subckt {name} {net}\n"
                f".ends {name}\n")
-    params = {"kind": kind, "width": _um(w), "box": [_um(v) for v in inner], "net": net,
+    params = {"kind": kind, "width": tech.grid_um(w), "box": [tech.grid_um(v) for v in inner], "net": net,
               "contacts": contacts}
     return View(name, cell, netlist, [net], pins=[pin], rings=[ring], params=params, kit=kit)

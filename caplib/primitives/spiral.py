@@ -13,28 +13,12 @@ PIN_DEPTH = 1.0         # pins reach this far on each side of the marker's edge
 TAP_DROP = 10.0         # centre of the tap's horizontal run below the outer turn
 
 
-def _grid_units(value):
-    return int(round(value / tech.GRID))
-
-
 def _ceil_units(value):
     return int(math.ceil(value / tech.GRID - 1e-9))
 
 
 def _floor_units(value):
     return int(math.floor(value / tech.GRID + 1e-9))
-
-
-def _um(units):
-    return round(units * tech.GRID, 6)
-
-
-def _number(name, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise ValueError(f"spiral {name} must be a number, not {value!r}")
-    if not math.isfinite(value):
-        raise ValueError(f"spiral {name} must be finite, not {value!r}")
-    return float(value)
 
 
 class Geometry:
@@ -45,9 +29,9 @@ class Geometry:
             raise ValueError(f"spiral turns must be a whole number, not {turns!r}")
         if turns < 2:
             raise ValueError(f"spiral turns must be 2 or more for a centre tap, not {turns}")
-        width = _number("width", width)
-        space = _number("space", space)
-        inner_diameter = _number("inner diameter", inner_diameter)
+        width = tech.number("spiral", "width", width)
+        space = tech.number("spiral", "space", space)
+        inner_diameter = tech.number("spiral", "inner diameter", inner_diameter)
         if width < tech.RULES["TM2.a"] - 1e-9:
             raise ValueError(f"spiral width {width} um is under TM2.a ({tech.RULES['TM2.a']} um)")
         if space < tech.RULES["TM2.b"] - 1e-9:
@@ -62,8 +46,8 @@ class Geometry:
         self.width = width
         self.space = space
         self.inner_diameter = inner_diameter
-        w = _grid_units(width)
-        s = _grid_units(space)
+        w = tech.grid_units(width)
+        s = tech.grid_units(space)
         self.w, self.s, self.p = w, s, w + s
 
         # crossover ring ends keep TM2.b to the 45-degree bridge
@@ -75,8 +59,8 @@ class Geometry:
         c_width = _ceil_units(width * SQRT2)
         c_space = _ceil_units(space * SQRT2)
         for k in range(turns):
-            a_in = _grid_units(inner_diameter / 2) + k * self.p
-            c_in = _grid_units(_um(a_in) * SQRT2)
+            a_in = tech.grid_units(inner_diameter / 2) + k * self.p
+            c_in = tech.grid_units(tech.grid_um(a_in) * SQRT2)
             if k:
                 c_in = max(c_in, self.c_out[-1] + c_space)
             self.a_in.append(a_in)
@@ -87,13 +71,13 @@ class Geometry:
         # pads and crossovers sit on the innermost flat
         flat = self.c_in[0] - self.a_in[0]
         if self.lead + w // 2 + w % 2 > flat:
-            smallest = 2 * _um(self.lead + w) / (SQRT2 - 1)
+            smallest = 2 * tech.grid_um(self.lead + w) / (SQRT2 - 1)
             raise ValueError(
                 f"spiral inner diameter {inner_diameter} um leaves no room for the port pads and "
                 f"crossovers at TM2.b; it must be at least about {smallest:.1f} um")
 
-        self.marker_apothem = self.a_out[-1] + _grid_units(MARGIN)
-        self.marker_c = self.c_out[-1] + _grid_units(MARGIN * SQRT2)
+        self.marker_apothem = self.a_out[-1] + tech.grid_units(MARGIN)
+        self.marker_c = self.c_out[-1] + tech.grid_units(MARGIN * SQRT2)
         self.tap_x = self.lead + w + s + w
 
     def port_side(self):
@@ -112,7 +96,7 @@ def _octagon(apothem, c):
 
 
 def _scaled(points):
-    return [(_um(x), _um(y)) for x, y in points]
+    return [(tech.grid_um(x), tech.grid_um(y)) for x, y in points]
 
 
 def _flip(points, side):
@@ -153,8 +137,8 @@ def _bridge(geo, k, side):
     a_in, a_out = geo.a_in[k], geo.a_out[k]
     reach = geo.gap + w
     centre = a_in + w / 2
-    low = _floor_units(_um(centre + p / 2) - geo.width / SQRT2)     # y - x on the lower edge
-    high = _ceil_units(_um(centre + p / 2) + geo.width / SQRT2)     # y - x on the upper edge
+    low = _floor_units(tech.grid_um(centre + p / 2) - geo.width / SQRT2)     # y - x on the lower edge
+    high = _ceil_units(tech.grid_um(centre + p / 2) + geo.width / SQRT2)     # y - x on the upper edge
     points = [(-reach, a_in), (a_in - low, a_in), (a_in + p - low, a_in + p), (reach, a_in + p),
               (reach, a_out + p), (a_out + p - high, a_out + p), (a_out - high, a_out),
               (-reach, a_out)]
@@ -179,7 +163,7 @@ def _turn_cuts(geo):
 def centre_line(geo):
     """Ordered centre-line points from LA to LB through every turn, in um."""
     w2 = geo.w / 2
-    y_pin = -geo.marker_apothem - _grid_units(PIN_DEPTH)
+    y_pin = -geo.marker_apothem - tech.grid_units(PIN_DEPTH)
     radius = [a + w2 for a in geo.a_in]
     diagonal = [(ci + co) / 2 for ci, co in zip(geo.c_in, geo.c_out)]
 
@@ -238,11 +222,11 @@ def draw(geo, name):
         for turn, hand in ((k, 1), (k + 1, -1)):
             x0 = geo.gap if hand > 0 else -geo.gap - w
             y0 = geo.a_in[turn] if side > 0 else -geo.a_out[turn]
-            for via in _via_array(_um(x0), _um(y0), geo.width):
+            for via in _via_array(tech.grid_um(x0), tech.grid_um(y0), geo.width):
                 cell.add(via)
 
     # PORT LEADS
-    y_pin = -geo.marker_apothem - _grid_units(PIN_DEPTH)
+    y_pin = -geo.marker_apothem - tech.grid_units(PIN_DEPTH)
     side = geo.port_side()
     pad_y0 = geo.a_in[0] if side > 0 else -geo.a_out[0]
     lead_top = geo.a_out[0] if side > 0 else -geo.a_in[0]
@@ -250,13 +234,13 @@ def draw(geo, name):
     for hand in (-1, 1):
         x0 = hand * geo.lead - half
         tm1.append(gdstk.Polygon(_scaled(_box(x0, y_pin, x0 + w, lead_top))))
-        for via in _via_array(_um(x0), _um(pad_y0), geo.width):
+        for via in _via_array(tech.grid_um(x0), tech.grid_um(pad_y0), geo.width):
             cell.add(via)
 
     # CENTRE TAP
     # The deck orders the terminals by x, so LC leaves right of LB to keep the order LA LB LC.
     top = -geo.a_out[-1]
-    run = -geo.a_out[-1] - _grid_units(TAP_DROP)
+    run = -geo.a_out[-1] - tech.grid_units(TAP_DROP)
     tm2.append(gdstk.Polygon(_scaled(_box(-half, run - half, half, top + 1))))
     tm2.append(gdstk.Polygon(_scaled(_box(-half, run - half, geo.tap_x + half, run + w - half))))
     tm2.append(gdstk.Polygon(_scaled(_box(geo.tap_x - half, y_pin, geo.tap_x + half, run + w - half))))
@@ -270,16 +254,16 @@ def draw(geo, name):
     marker = _scaled(_octagon(geo.marker_apothem, geo.marker_c))
     for layer in [tech.IND, tech.PWELL_BLOCK, tech.NORCX] + tech.NOFILL:
         cell.add(gdstk.Polygon(marker, layer=layer[0], datatype=layer[1]))
-    cell.add(gdstk.Label("inductor3", (0, _um(geo.a_in[0] // 2)), layer=tech.TEXT[0], texttype=tech.TEXT[1]))
+    cell.add(gdstk.Label("inductor3", (0, tech.grid_um(geo.a_in[0] // 2)), layer=tech.TEXT[0], texttype=tech.TEXT[1]))
 
     # PINS
     pins = []
     edge = -geo.marker_apothem
-    depth = _grid_units(PIN_DEPTH)
+    depth = tech.grid_units(PIN_DEPTH)
     for pin_name, x, text, metal_pin in (("LA", -geo.lead, tech.TOPMETAL1_TEXT, tech.TOPMETAL1_PIN),
                                          ("LB", geo.lead, tech.TOPMETAL1_TEXT, tech.TOPMETAL1_PIN),
                                          ("LC", geo.tap_x, tech.TOPMETAL2_TEXT, tech.TOPMETAL2_PIN)):
-        box = tuple(_um(v) for v in (x - half, edge - depth, x - half + w, edge + depth))
+        box = tuple(tech.grid_um(v) for v in (x - half, edge - depth, x - half + w, edge + depth))
         pin = Pin(pin_name, metal_pin[:1] + (0,), box)
         label_pin(cell, pin, tech.IND_TEXT, tech.IND_PIN)
         label_pin(cell, pin, text, metal_pin)
@@ -294,7 +278,7 @@ def spiral(name, turns, width, space, inner_diameter, kit=tech.KIT):
     cell, pins = draw(geo, name)
     params = {"turns": turns, "width": geo.width, "space": geo.space,
               "inner_diameter": geo.inner_diameter,
-              "outer_diameter": _um(2 * geo.a_out[-1])}
+              "outer_diameter": tech.grid_um(2 * geo.a_out[-1])}
     netlist = (f".subckt {name} LA LB LC SUB\n"
                f"XL1 LA LB LC SUB inductor3 w={geo.width:g}u s={geo.space:g}u "
                f"d={geo.inner_diameter:g}u nr_r={turns}\n"
