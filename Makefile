@@ -1,5 +1,7 @@
-PYTHON ?= .venv/bin/python
 BUILD ?= build
+PYTHON ?= .venv/bin/python
+KPEX ?= .venv-kpex/bin/kpex
+export KPEX
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SPIRALS := spiral_5t spiral_min
 
@@ -7,22 +9,36 @@ SPIRALS := spiral_5t spiral_min
 
 all: views models pex
 
-views:
+# VENVS
+.venv/bin/python: requirements.txt
+	"$$(tools/find-python 3.11)" -m venv .venv
+	.venv/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# klayout-pex needs Python 3.12, so it has a venv of its own.
+.venv-kpex/bin/kpex: requirements-kpex.txt
+	"$$(tools/find-python 3.12)" -m venv .venv-kpex
+	.venv-kpex/bin/python -m pip install -q --disable-pip-version-check -r requirements-kpex.txt
+	touch $@
+
+# VIEWS
+views: $(PYTHON)
 	$(PYTHON) -m caplib.build designs/primitives.toml $(BUILD)
 
 models: views
 	$(PYTHON) -m caplib.spiral_model $(BUILD)/models/inductor3.spice
 
-pex: views
+pex: views $(KPEX)
 	@for cell in $(SPIRALS); do \
 		$(PYTHON) -m caplib.pex $(BUILD)/gds/$$cell.gds $$cell $(BUILD)/pex/$$cell.spice || exit 1; \
 	done
 
+# TESTS
 test: all
 	$(MAKE) pytest
 	$(MAKE) signoff
 
-pytest:
+pytest: $(PYTHON) $(KPEX)
 	$(PYTHON) -m pytest -q tests
 
 signoff:

@@ -13,11 +13,10 @@ On a fresh machine, from the repository's root:
 
 | command | what it does |
 | --- | --- |
-| `bash .ci/run` | sets up the two venvs and runs `make test`; this is what CI runs |
 | `make` | builds every layout, netlist, pin list, the spiral model and the spiral cells' extractions into `build/` |
-| `make test` | runs pytest, then `signoff run` on every configuration in `signoff/` |
+| `make test` | builds as `make` does, then runs pytest and `signoff run` on every configuration in `signoff/` |
 
-`make` and `make test` expect the venvs that `.ci/run` creates (`.venv` with Python 3.11, `.venv-kpex` with klayout-pex on Python 3.12).
+Either command first creates the two venvs it needs: `.venv` with Python 3.11 and the packages of `requirements.txt`, and `.venv-kpex` with klayout-pex on Python 3.12. CI runs `bash .ci/run`, which checks the machine's tools and calls `make test`.
 
 ## Tools
 
