@@ -5,30 +5,32 @@ export KPEX
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SPIRALS := spiral_5t spiral_min
 
-.PHONY: all views models pex test pytest signoff clean
+.PHONY: all venvs views models pex test pytest signoff clean
 
 all: views models pex
 
 # VENVS
-.venv/bin/python: requirements.txt
+venvs: .venv/installed .venv-kpex/installed
+
+.venv/installed: requirements.txt
 	"$$(tools/find-python 3.11)" -m venv .venv
 	.venv/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
 # klayout-pex needs Python 3.12, so it has a venv of its own.
-.venv-kpex/bin/kpex: requirements-kpex.txt
+.venv-kpex/installed: requirements-kpex.txt
 	"$$(tools/find-python 3.12)" -m venv .venv-kpex
 	.venv-kpex/bin/python -m pip install -q --disable-pip-version-check -r requirements-kpex.txt
 	touch $@
 
 # VIEWS
-views: $(PYTHON)
+views: .venv/installed
 	$(PYTHON) -m caplib.build designs/primitives.toml $(BUILD)
 
 models: views
 	$(PYTHON) -m caplib.spiral_model $(BUILD)/models/inductor3.spice
 
-pex: views $(KPEX)
+pex: views .venv-kpex/installed
 	@for cell in $(SPIRALS); do \
 		$(PYTHON) -m caplib.pex $(BUILD)/gds/$$cell.gds $$cell $(BUILD)/pex/$$cell.spice || exit 1; \
 	done
@@ -38,7 +40,7 @@ test: all
 	$(MAKE) pytest
 	$(MAKE) signoff
 
-pytest: $(PYTHON) $(KPEX)
+pytest: venvs
 	$(PYTHON) -m pytest -q tests
 
 signoff:

@@ -1,0 +1,5 @@
+kit = "ihp-sg13g2"
+
+[[cell]]
+name = "coil"
+kind = "solenoid"
