@@ -26,6 +26,10 @@ SHEET_COEFFICIENTS = {
 # d 173), port leads included.
 COUPLING = 0.75
 
+# The generator draws the marker this far beyond the outer turn, and the TopMetal1 port
+# leads run from the marker's edge to the innermost turn.
+MARGIN = 30.0               # um
+
 TEMPLATE = Path(__file__).parent / "templates" / "inductor3.spice.j2"
 
 
@@ -87,6 +91,19 @@ class Spiral:
         """Centre-line length of the turns drawn as closed regular octagons."""
         return 8 * math.tan(math.pi / 8) * self.turns * self.average
 
+    @property
+    def lead_length(self):
+        """Centre-line length of one TopMetal1 port lead, marker edge to the innermost turn.
+
+        With an odd number of turns the innermost turn opens at the far side, so the
+        leads also cross the spiral's hole.
+        """
+        pitch = self.width + self.space
+        lead = MARGIN + (self.turns - 1) * pitch + self.width / 2
+        if self.turns % 2:
+            lead += self.inner + self.width
+        return lead
+
     # ELEMENTS, SI
     @property
     def inductance(self):
@@ -97,14 +114,32 @@ class Spiral:
         """Each half of the centre-tapped model, so the halves in series give inductance."""
         return self.inductance / (2 * (1 + COUPLING))
 
-    def resistance(self, temperature=REFERENCE_C):
+    def turn_resistance(self, temperature=REFERENCE_C):
         drift = 1 + tech.TM2_TC1 * (_temperature(temperature) - REFERENCE_C)
         return tech.TM2_SHEET_OHM * self.length / self.width * drift
 
+    def lead_resistance(self, temperature=REFERENCE_C):
+        """Both port leads together."""
+        drift = 1 + tech.TM1_TC1 * (_temperature(temperature) - REFERENCE_C)
+        return 2 * tech.TM1_SHEET_OHM * self.lead_length / self.width * drift
+
+    def resistance(self, temperature=REFERENCE_C):
+        return self.turn_resistance(temperature) + self.lead_resistance(temperature)
+
     @property
-    def oxide_capacitance(self):
+    def turn_capacitance(self):
         area = self.length * self.width * UM ** 2
         return tech.OXIDE_EPS_R * tech.EPS0 * area / (tech.TM2_OXIDE_UM * UM)
+
+    @property
+    def lead_capacitance(self):
+        """Both port leads together."""
+        area = 2 * self.lead_length * self.width * UM ** 2
+        return tech.OXIDE_EPS_R * tech.EPS0 * area / (tech.TM1_OXIDE_UM * UM)
+
+    @property
+    def oxide_capacitance(self):
+        return self.turn_capacitance + self.lead_capacitance
 
     def quality_factor(self, frequency, temperature=REFERENCE_C):
         frequency = _size(frequency, "frequency")
@@ -123,6 +158,8 @@ def subckt_text():
         c1=c1, c2=c2, c3=c3, c4=c4, coupling=COUPLING, reference=REFERENCE_C,
         mu0=MU0, octant_tan=math.tan(math.pi / 8),
         sheet=tech.TM2_SHEET_OHM, tc1=tech.TM2_TC1, oxide=tech.TM2_OXIDE_UM * UM,
+        lead_sheet=tech.TM1_SHEET_OHM, lead_tc1=tech.TM1_TC1, lead_oxide=tech.TM1_OXIDE_UM * UM,
+        margin=MARGIN * UM,
         eps_r=tech.OXIDE_EPS_R, eps0=tech.EPS0)
 
 

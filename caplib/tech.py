@@ -70,6 +70,8 @@ RULES = {
 
 # PROCESS FIGURES (SG13G2 Process Specification)
 TM2_SHEET_OHM = 0.011       # TopMetal2 sheet resistance, Ohm/sq
+TM1_SHEET_OHM = 0.018       # TopMetal1 sheet resistance, Ohm/sq
+TM1_TC1 = 3.7e-3            # TopMetal1 temperature coefficient, 1/K
 TM2_TC1 = 3.8e-3            # TopMetal2 temperature coefficient, 1/K
 TM2_OXIDE_UM = 11.23        # oxide from substrate to the bottom of TopMetal2
 TM2_THICKNESS_UM = 3.0      # TTM2

@@ -61,7 +61,7 @@ First review
      - At slow_hot the tail mirror cannot deliver 0.7 mA at the emitter's low point, so the start-up loop gain is 2.3 rather than 2.8.
      - medium
      - Smaller PTAT drop, the clamp at 0.6 mA, and the start-up gain budgeted at slow_hot with the model's Q there.
-     - Not built. The ``startup`` row and the sizing script's margin (``unbuilt:colpitts_rows``). The model's Q at slow_hot is printed by the ``spiral_q`` stretch row (12.1 at 2 GHz on the extracted ``spiral_5t``).
+     - Not built. The ``startup`` row and the sizing script's margin (``unbuilt:colpitts_rows``). The model's Q at slow_hot is printed by the ``spiral_q`` stretch row (9.9 at 2 GHz on the extracted ``spiral_5t``, port leads included).
    * - R10
      - If klayout-pex fails, Magic sees the spiral as wiring and shorts ``outp`` to ``outn``.
      - medium

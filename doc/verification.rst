@@ -49,21 +49,22 @@ The locked primitives limits hold corners only, and signoff's spec check needs a
      - Q
    * - tt, 27 C
      - 9.59
-     - 16.6
+     - 13.5
    * - slow_hot, 125 C
      - 9.59
-     - 12.1
+     - 9.9
    * - fast_cold, -40 C
      - 9.59
-     - 22.3
+     - 18.1
 
-The model follows temperature alone. The kit's res and cap corners act on its devices, not on our TopMetal2 model, so L is the same at every corner. The apparent 9.59 nH is the model's 9.03 nH seen through the 41 fF of extracted capacitance at LA. A hand calculation of that series L and R with the shunt capacitance gives 7.25 + j120.5 Ohm, which is the bench's R of 7.25 Ohm and L of 9.59 nH at tt.
+The model follows temperature alone. The kit's res and cap corners act on its devices, not on our TopMetal2 model, so L is the same at every corner. The apparent 9.59 nH is the model's 9.03 nH seen through the 41 fF of extracted capacitance at LA. A hand calculation of the model's series L and R (9.03 nH, 6.42 Ohm of turns and 1.47 Ohm of leads) with that shunt capacitance gives 8.90 + j120.5 Ohm, which is the bench's R of 8.91 Ohm and L of 9.59 nH at tt.
 
 Spiral checks
 -------------
 
 - The kit's deck reads w, s and d of the 5-turn, 4-turn and smallest spirals exactly, nr_r equal to the turns, and the nets in the order LA LB LC ``vss``.
-- The model's L, R and oxide capacitance for the nominal spiral agree with a hand calculation within 1 % (9.03 nH, 6.42 Ohm, 64.6 fF, Q 17.7 at 2 GHz and 27 C), and an ngspice AC run of the rendered model agrees with the Python expressions within 1 % at 27 C and 125 C.
+- The model's L, R and oxide capacitance for the nominal spiral agree with a hand calculation within 1 %: 9.03 nH, 6.42 Ohm and 64.6 fF for the turns, and 1.47 Ohm and 15.8 fF for the two TopMetal1 port leads. With the leads, Q at 2 GHz and 27 C is 14.4 rather than the 17.7 of the turns alone. An ngspice AC run of the rendered model agrees with the Python expressions within 1 % at 27 C and 125 C, and for odd and even turns.
+- With an odd number of turns the innermost turn opens on the far side, so each lead also crosses the hole (244 um on the nominal spiral, against 57 um with 4 turns). The model computes the lead length from w, s, d and nr_r as the generator draws it, and a test holds the two equal.
 - A Greenhouse sum over the drawn centre line, port leads included, gives 8.52 nH for the nominal spiral and 5.67 nH for the 4-turn one, 0.944 and 0.947 of the current-sheet value. Both miss the 5 % we aimed for and stay in ``tests/test_spiral.py`` as listed misses. The same sum over the two halves gives the model's coupling factor of 0.75.
 
 CI budget

@@ -3,7 +3,7 @@ import pytest
 
 from caplib import deck, greenhouse, spiral_model, tech
 from caplib.build import spiral_cell
-from caplib.primitives.spiral import Geometry, centre_line, spiral
+from caplib.primitives.spiral import PIN_DEPTH, Geometry, centre_line, spiral
 
 NOMINAL = dict(turns=5, width=6.0, space=2.1, inner_diameter=173.0)
 SMALLEST = dict(turns=2, width=2.0, space=2.0, inner_diameter=46.0)
@@ -67,6 +67,16 @@ def test_centre_line_runs_on_drawn_metal(size):
     outside = [p for p, hit in zip(samples, gdstk.inside(samples, metal)) if not hit]
     assert not outside
     assert points[0][0] < 0 < points[-1][0]
+
+
+@pytest.mark.parametrize("size", [NOMINAL, SMALLEST, ONE_TURN_FEWER], ids=["5t", "min", "4t"])
+def test_model_lead_length_is_the_drawn_lead(size):
+    points = centre_line(spiral("coil", **size).geometry)
+    (x0, y0), (x1, y1) = points[:2]
+    assert x0 == x1
+    drawn = abs(y1 - y0) - PIN_DEPTH
+    model = spiral_model.Spiral(size["turns"], size["width"], size["space"], size["inner_diameter"])
+    assert model.lead_length == pytest.approx(drawn, abs=tech.GRID)
 
 
 def test_outer_diameter_follows_the_turns():

@@ -19,16 +19,30 @@ FREQUENCY = 10e6
 # centre line = 8 tan(22.5) * 5 * 211.4 = 3502.6 um
 # R = 0.011 * 3502.6/6 = 6.42 Ohm, and 6.42 * (1 + 0.0038*98) = 8.81 Ohm at 125 C
 # C = 3.9 * 8.854e-12 * 3502.6e-6 * 6e-6 / 11.23e-6 = 64.6 fF
-# Q = 2 pi 2e9 * 9.03e-9 / 6.42 = 17.7
+# each TopMetal1 lead, odd turns: 30 + 4*8.1 + 6/2 + 173 + 6 = 244.4 um
+# leads R = 2 * 0.018 * 244.4/6 = 1.466 Ohm, and 1.466 * (1 + 0.0037*98) = 1.998 Ohm at 125 C
+# leads C = 3.9 * 8.854e-12 * 2 * 244.4e-6 * 6e-6 / 6.43e-6 = 15.75 fF
+# Q = 2 pi 2e9 * 9.03e-9 / (6.42 + 1.466) = 14.4
 
 def test_nominal_against_hand_calculation():
     assert NOMINAL.outer == pytest.approx(249.8)
     assert NOMINAL.fill == pytest.approx(0.1816, rel=1e-3)
     assert NOMINAL.inductance == pytest.approx(9.03e-9, rel=0.01)
-    assert NOMINAL.resistance() == pytest.approx(6.42, rel=0.01)
-    assert NOMINAL.resistance(125) == pytest.approx(8.81, rel=0.01)
-    assert NOMINAL.oxide_capacitance == pytest.approx(64.6e-15, rel=0.01)
-    assert NOMINAL.quality_factor(2e9) == pytest.approx(17.7, rel=0.01)
+    assert NOMINAL.turn_resistance() == pytest.approx(6.42, rel=0.01)
+    assert NOMINAL.turn_resistance(125) == pytest.approx(8.81, rel=0.01)
+    assert NOMINAL.turn_capacitance == pytest.approx(64.6e-15, rel=0.01)
+    assert NOMINAL.lead_length == pytest.approx(244.4)
+    assert NOMINAL.lead_resistance() == pytest.approx(1.466, rel=0.01)
+    assert NOMINAL.lead_resistance(125) == pytest.approx(1.998, rel=0.01)
+    assert NOMINAL.lead_capacitance == pytest.approx(15.75e-15, rel=0.01)
+    assert NOMINAL.resistance() == pytest.approx(6.42 + 1.466, rel=0.01)
+    assert NOMINAL.oxide_capacitance == pytest.approx(64.6e-15 + 15.75e-15, rel=0.01)
+    assert NOMINAL.quality_factor(2e9) == pytest.approx(14.4, rel=0.01)
+
+
+def test_even_turns_keep_the_leads_short():
+    # 30 + 3*8.1 + 6/2 = 57.3 um, the leads stop at the innermost turn's near side
+    assert Spiral(4, 6, 2.1, 173).lead_length == pytest.approx(57.3)
 
 
 def test_length_sum_of_octagons():
@@ -108,9 +122,10 @@ def test_spice_series_matches_python(tmp_path, temperature):
     assert impedance.real == pytest.approx(NOMINAL.resistance(temperature), rel=0.01)
 
 
-def test_spice_follows_extracted_geometry(tmp_path):
-    spiral = Spiral(3, 8, 2.5, 120)
-    body = ("X1 la 0 lc 0 inductor3 w=8u s=2.5u d=120u nr_r=3\n"
+@pytest.mark.parametrize("turns", [3, 4])
+def test_spice_follows_extracted_geometry(tmp_path, turns):
+    spiral = Spiral(turns, 8, 2.5, 120)
+    body = (f"X1 la 0 lc 0 inductor3 w=8u s=2.5u d=120u nr_r={turns}\n"
             "I1 0 la dc 0 ac 1")
     impedance = run_ngspice(tmp_path, "geometry", body)
     assert impedance.imag / (2 * math.pi * FREQUENCY) == pytest.approx(spiral.inductance, rel=0.01)

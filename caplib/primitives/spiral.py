@@ -4,11 +4,11 @@ import math
 
 import gdstk
 
-from caplib import tech
+from caplib import spiral_model, tech
 from caplib.view import Pin, View, label_pin
 
 SQRT2 = math.sqrt(2.0)
-MARGIN = 30.0           # marker beyond the outer turn, as the kit's inductor PCells draw it
+MARGIN = spiral_model.MARGIN     # marker beyond the outer turn, as the kit's inductor PCells draw it
 PIN_DEPTH = 1.0         # pins reach this far on each side of the marker's edge
 TAP_DROP = 10.0         # centre of the tap's horizontal run below the outer turn
 
