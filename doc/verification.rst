@@ -22,10 +22,10 @@ Primitives
      - pass, extracted by the kit's deck as inductor3
      - pass, 82.9 fF of wiring
    * - ``spiral_min``
-     - smallest spiral, 2 turns, w 2 um, s 2 um, d 46 um, in a ptap ring on ``vss``
+     - smallest spiral, 2 turns, w 2 um, s 2 um, d 44.68 um (the least the crossovers and port pads allow at TM2.b), in a ptap ring on ``vss``
      - pass
      - pass
-     - pass, 3.75 fF
+     - pass, 3.7 fF
    * - ``ring_ptap``
      - ptap ring around a 20 by 10 um box, ``vss``
      - pass
@@ -62,7 +62,7 @@ The model follows temperature alone. The kit's res and cap corners act on its de
 Spiral checks
 -------------
 
-- The kit's deck reads w, s and d of the 5-turn, 4-turn and smallest spirals exactly, nr_r equal to the turns, and the nets in the order LA LB LC ``vss``.
+- The kit's deck reads w, s and d of the 5-turn, 4-turn, smallest and widest spirals exactly, nr_r equal to the turns, and the nets in the order LA LB LC ``vss``. The widest is 2 turns of 25 um at 3 um space, where the centre tap's run still fits between the outer turn and the marker; a wider trace is refused. A wider sweep outside CI (6 turns at d 140 um, 7 turns of 4 um, 8 turns of 5 um, 3 turns of 10 um and of 2.5 um) also read exactly and was clean in the kit's DRC without density rules.
 - The model's L, R and oxide capacitance for the nominal spiral agree with a hand calculation within 1 %: 9.03 nH, 6.42 Ohm and 64.6 fF for the turns, and 1.47 Ohm and 15.8 fF for the two TopMetal1 port leads. With the leads, Q at 2 GHz and 27 C is 14.4 rather than the 17.7 of the turns alone. An ngspice AC run of the rendered model agrees with the Python expressions within 1 % at 27 C and 125 C, and for odd and even turns.
 - With an odd number of turns the innermost turn opens on the far side, so each lead also crosses the hole (244 um on the nominal spiral, against 57 um with 4 turns). The model computes the lead length from w, s, d and nr_r as the generator draws it, and a test holds the two equal.
 - A Greenhouse sum over the drawn centre line, port leads included, gives 8.52 nH for the nominal spiral and 5.67 nH for the 4-turn one, 0.944 and 0.947 of the current-sheet value. Both miss the 5 % we aimed for and stay in ``tests/test_spiral.py`` as listed misses. The same sum over the two halves gives the model's coupling factor of 0.75.

@@ -6,14 +6,16 @@ from caplib.build import spiral_cell
 from caplib.primitives.spiral import PIN_DEPTH, Geometry, centre_line, spiral
 
 NOMINAL = dict(turns=5, width=6.0, space=2.1, inner_diameter=173.0)
-SMALLEST = dict(turns=2, width=2.0, space=2.0, inner_diameter=46.0)
+SMALLEST = dict(turns=2, width=2.0, space=2.0, inner_diameter=44.68)
 ONE_TURN_FEWER = dict(turns=4, width=6.0, space=2.1, inner_diameter=173.0)
+WIDEST = dict(turns=2, width=25.0, space=3.0, inner_diameter=400.0)
 TM2_THICKNESS = tech.TM2_THICKNESS_UM
 
 
 # DECK EXTRACTION
 
-@pytest.mark.parametrize("size", [NOMINAL, SMALLEST, ONE_TURN_FEWER], ids=["5t", "min", "4t"])
+@pytest.mark.parametrize("size", [NOMINAL, SMALLEST, ONE_TURN_FEWER, WIDEST],
+                         ids=["5t", "min", "4t", "widest"])
 def test_deck_reads_the_drawn_geometry(tmp_path, size):
     view = spiral_cell("coil", **size)
     view.write_gds(tmp_path / "coil.gds")
@@ -93,8 +95,9 @@ def test_outer_diameter_follows_the_turns():
     (dict(turns=1), "turns"),
     (dict(width="6"), "width"),
     (dict(turns=5.0), "turns"),
-    (dict(inner_diameter=40.0), "inner diameter"),
+    (dict(turns=2, width=2.0, space=2.0, inner_diameter=44.66), "inner diameter"),
     (dict(width=6.003), "grid"),
+    (dict(width=25.005, space=3.0, inner_diameter=400.0), "centre tap"),
 ])
 def test_refusals(change, rule):
     with pytest.raises(ValueError, match=rule):

@@ -10,7 +10,7 @@ from caplib.view import Pin, View, label_pin
 SQRT2 = math.sqrt(2.0)
 MARGIN = spiral_model.MARGIN     # marker beyond the outer turn, as the kit's inductor PCells draw it
 PIN_DEPTH = 1.0         # pins reach this far on each side of the marker's edge
-TAP_DROP = 10.0         # centre of the tap's horizontal run below the outer turn
+TAP_DROP = 10.0         # centre of the tap's horizontal run below the outer turn, at least TM2.b clear
 
 
 def _ceil_units(value):
@@ -39,6 +39,10 @@ class Geometry:
         for name, value in (("width", width), ("space", space)):
             if not tech.on_grid(value):
                 raise ValueError(f"spiral {name} {value} um is off the {tech.GRID} um grid")
+        room = MARGIN - 2 * PIN_DEPTH
+        if width + space > room + 1e-9:
+            raise ValueError(f"spiral width plus space {width + space:g} um leaves the centre tap no room "
+                             f"at TM2.b between the outer turn and the marker (at most {room:g} um)")
         if not tech.on_grid(inner_diameter / 2):
             raise ValueError(f"spiral inner diameter {inner_diameter} um must be an even number of grid steps")
 
@@ -240,7 +244,7 @@ def draw(geo, name):
     # CENTRE TAP
     # The deck orders the terminals by x, so LC leaves right of LB to keep the order LA LB LC.
     top = -geo.a_out[-1]
-    run = -geo.a_out[-1] - tech.grid_units(TAP_DROP)
+    run = -geo.a_out[-1] - max(tech.grid_units(TAP_DROP), geo.s + half + w % 2)
     tm2.append(gdstk.Polygon(_scaled(_box(-half, run - half, half, top + 1))))
     tm2.append(gdstk.Polygon(_scaled(_box(-half, run - half, geo.tap_x + half, run + w - half))))
     tm2.append(gdstk.Polygon(_scaled(_box(geo.tap_x - half, y_pin, geo.tap_x + half, run + w - half))))
