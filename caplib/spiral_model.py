@@ -98,11 +98,21 @@ class Spiral:
         With an odd number of turns the innermost turn opens at the far side, so the
         leads also cross the spiral's hole.
         """
+        return self.lead_single + self.lead_strapped
+
+    @property
+    def lead_single(self):
+        """Part of a lead in TopMetal1 alone, from the marker's edge."""
         pitch = self.width + self.space
         lead = MARGIN + (self.turns - 1) * pitch + self.width / 2
         if self.turns % 2:
-            lead += self.inner + self.width
+            lead += self.space + self.width
         return lead
+
+    @property
+    def lead_strapped(self):
+        """Part of a lead across the hole, where TopMetal2 runs over the TopMetal1."""
+        return self.inner - self.space if self.turns % 2 else 0.0
 
     # ELEMENTS, SI
     @property
@@ -120,8 +130,11 @@ class Spiral:
 
     def lead_resistance(self, temperature=REFERENCE_C):
         """Both port leads together."""
-        drift = 1 + tech.TM1_TC1 * (_temperature(temperature) - REFERENCE_C)
-        return 2 * tech.TM1_SHEET_OHM * self.lead_length / self.width * drift
+        warmer = _temperature(temperature) - REFERENCE_C
+        lower = tech.TM1_SHEET_OHM * (1 + tech.TM1_TC1 * warmer)
+        upper = tech.TM2_SHEET_OHM * (1 + tech.TM2_TC1 * warmer)
+        strapped = lower * upper / (lower + upper)
+        return 2 * (lower * self.lead_single + strapped * self.lead_strapped) / self.width
 
     def resistance(self, temperature=REFERENCE_C):
         return self.turn_resistance(temperature) + self.lead_resistance(temperature)

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-These are the faults found in the plan before any layout was drawn (R1 to R15) and the cases raised later by a second reading of it (S1 to S3). Each row gives the failing case in our words, what we changed, and the test or run that covers it. Where that test does not exist yet, the pending row that holds it is named.
+These are the faults found in the plan before any layout was drawn (R1 to R15), the cases raised later by a second reading of it (S1 to S3), and the findings on our change to the spiral and its model (C1 to C6). Each row gives the failing case in our words, what we changed, and the test or run that covers it. Where that test does not exist yet, the pending row that holds it is named.
 
 Status words: *covered* means the named test or sign-off item runs in CI and passes; *not built* means the part does not exist yet and its pending row stands.
 
@@ -120,3 +120,48 @@ Second review
      - high
      - The reduced netlist serves Liberty timing only. The logic check runs on the complete ``regfile16x4`` netlist with a Verilog model parameterised by width, and the 16-bit model is held against the full array in the release study.
      - Not built. Recorded on ``unbuilt:liberty`` and ``unbuilt:verilog``.
+
+Spiral as drawn
+---------------
+
+The kit's deck forces all three pins onto one marker edge and orders the terminals by x. Our spiral therefore brings LC out right of LB, and with an odd number of turns its TopMetal1 port leads cross the hole to the innermost turn. The model was extended to count the leads. This change was worked through the oscillator at the worst corner before it was kept, with hand calculations and ngspice runs of the rendered model and of a passive tank.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - With the leads counted, the nominal spiral's Q at 2 GHz and 125 C fell from 12.9 to 10.5, so the slow_hot start-up gain gm Q omega (L/2)/4 read 2.60 at 2 GHz and 2.36 at the 1.91 GHz the tank runs at there, against 2.5.
+     - high
+     - TopMetal2 straps over the leads across the hole, joined to the innermost turn's pads so the deck still counts one piece a turn. The leads drop from 1.47 to 0.83 Ohm at 27 C and from 2.00 to 1.13 Ohm at 125 C, and the model's Q at 125 C is 11.4. By the same hand formula the gain is then 2.83 at 2 GHz and about 2.57 at 1.91 GHz. The sizing script must hold the gain at 2.5 or more at the tank's own slow_hot frequency, with a test case just under it.
+     - The strapped leads: ``tests/test_spiral_model.py::test_nominal_against_hand_calculation`` and the ngspice comparison at 125 C. The gain: not built (``unbuilt:colpitts_rows``, the ``startup`` row).
+   * - C2
+     - The leads add about 16 fF to LA and LB.
+     - holds
+     - The tank moves by 0.4 % if it is not resized. The sizing script takes C_ox from the model (80.4 fF for the nominal spiral).
+     - Not built. The sizing script against the schematic simulation (``unbuilt:colpitts_rows``).
+   * - C3
+     - The tap's one-sided run couples 15 pH to the LA half and 31 pH to the LB half, which puts about 0.6 % common mode on the tank nodes. The amplitude detector takes the higher side, so the loop may settle up to 2 mV low. Neither the schematic nor the extraction sees it.
+     - low
+     - Kept. A straight tap at x = 0 would reverse the deck's terminal order. The 6 mV amplitude margin covers it.
+     - None yet. The ``amplitude`` rows on the extracted block will not show it, so the datasheet must state it (``unbuilt:datasheets``).
+   * - C4
+     - The odd-turn leads cost 19 % of the nominal spiral's Q, although their inductance nets out to +0.02 nH against the turns.
+     - medium
+     - The straps of C1. An even number of turns keeps the leads short (57 um for 4 turns).
+     - ``tests/test_spiral.py::test_model_lead_length_is_the_drawn_lead`` and the hand calculations of odd and even leads in ``tests/test_spiral_model.py``.
+   * - C5
+     - The fault with one turn fewer lands only 2.4 % out of the window at slow_hot, and with a 6-turn design its 5-turn fault would stay inside the window there.
+     - low
+     - If the oscillator moves to 6 turns, the fault must be planned again.
+     - Not built (``unbuilt:fault_spiral_turn``).
+   * - C6
+     - The Greenhouse sum over the drawn spiral is 5.6 % under the current-sheet value, so the real frequency may sit about 3 % above the model's. The model's leads depend on our generator's margin and odd-turn routing, which the deck does not extract.
+     - medium
+     - The Greenhouse cases stay as listed misses. The model says that it serves our own spiral only.
+     - ``tests/test_spiral.py::test_greenhouse_sum_agrees_with_the_current_sheet``, two listed misses.

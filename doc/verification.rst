@@ -49,22 +49,22 @@ The locked primitives limits hold corners only, and signoff's spec check needs a
      - Q
    * - tt, 27 C
      - 9.59
-     - 13.5
+     - 14.7
    * - slow_hot, 125 C
      - 9.59
-     - 9.9
+     - 10.7
    * - fast_cold, -40 C
      - 9.59
-     - 18.1
+     - 19.7
 
-The model follows temperature alone. The kit's res and cap corners act on its devices, not on our TopMetal2 model, so L is the same at every corner. The apparent 9.59 nH is the model's 9.03 nH seen through the 41 fF of extracted capacitance at LA. A hand calculation of the model's series L and R (9.03 nH, 6.42 Ohm of turns and 1.47 Ohm of leads) with that shunt capacitance gives 8.90 + j120.5 Ohm, which is the bench's R of 8.91 Ohm and L of 9.59 nH at tt.
+The model follows temperature alone. The kit's res and cap corners act on its devices, not on our TopMetal2 model, so L is the same at every corner. The apparent 9.59 nH is the model's 9.03 nH seen through the 41 fF of extracted capacitance at LA. A hand calculation of the model's series L and R (9.03 nH, 6.42 Ohm of turns and 0.83 Ohm of leads) with that shunt capacitance gives 8.2 + j120.5 Ohm, which is the bench's L of 9.59 nH and Q of 14.7 at tt.
 
 Spiral checks
 -------------
 
 - The kit's deck reads w, s and d of the 5-turn, 4-turn, smallest and widest spirals exactly, nr_r equal to the turns, and the nets in the order LA LB LC ``vss``. The widest is 2 turns of 25 um at 3 um space, where the centre tap's run still fits between the outer turn and the marker; a wider trace is refused. A wider sweep outside CI (6 turns at d 140 um, 7 turns of 4 um, 8 turns of 5 um, 3 turns of 10 um and of 2.5 um) also read exactly and was clean in the kit's DRC without density rules.
-- The model's L, R and oxide capacitance for the nominal spiral agree with a hand calculation within 1 %: 9.03 nH, 6.42 Ohm and 64.6 fF for the turns, and 1.47 Ohm and 15.8 fF for the two TopMetal1 port leads. With the leads, Q at 2 GHz and 27 C is 14.4 rather than the 17.7 of the turns alone. An ngspice AC run of the rendered model agrees with the Python expressions within 1 % at 27 C and 125 C, and for odd and even turns.
-- With an odd number of turns the innermost turn opens on the far side, so each lead also crosses the hole (244 um on the nominal spiral, against 57 um with 4 turns). The model computes the lead length from w, s, d and nr_r as the generator draws it, and a test holds the two equal.
+- The model's L, R and oxide capacitance for the nominal spiral agree with a hand calculation within 1 %: 9.03 nH, 6.42 Ohm and 64.6 fF for the turns, and 0.83 Ohm and 15.8 fF for the two port leads. With the leads, Q at 2 GHz is 15.6 at 27 C and 11.4 at 125 C, rather than the 17.7 and 12.9 of the turns alone. An ngspice AC run of the rendered model agrees with the Python expressions within 1 % at 27 C and 125 C, and for odd and even turns.
+- With an odd number of turns the innermost turn opens on the far side, so each lead also crosses the hole (244 um on the nominal spiral, 171 um of it in the hole, against 57 um with 4 turns). Across the hole a TopMetal2 strap runs over the TopMetal1 lead. The model computes both lengths from w, s, d and nr_r as the generator draws them, and a test holds the total equal to the drawn lead.
 - A Greenhouse sum over the drawn centre line, port leads included, gives 8.52 nH for the nominal spiral and 5.67 nH for the 4-turn one, 0.944 and 0.947 of the current-sheet value. Both miss the 5 % we aimed for and stay in ``tests/test_spiral.py`` as listed misses. The same sum over the two halves gives the model's coupling factor of 0.75.
 
 CI budget

@@ -19,10 +19,14 @@ FREQUENCY = 10e6
 # centre line = 8 tan(22.5) * 5 * 211.4 = 3502.6 um
 # R = 0.011 * 3502.6/6 = 6.42 Ohm, and 6.42 * (1 + 0.0038*98) = 8.81 Ohm at 125 C
 # C = 3.9 * 8.854e-12 * 3502.6e-6 * 6e-6 / 11.23e-6 = 64.6 fF
-# each TopMetal1 lead, odd turns: 30 + 4*8.1 + 6/2 + 173 + 6 = 244.4 um
-# leads R = 2 * 0.018 * 244.4/6 = 1.466 Ohm, and 1.466 * (1 + 0.0037*98) = 1.998 Ohm at 125 C
+# each lead, odd turns: 30 + 4*8.1 + 6/2 + 2.1 + 6 = 73.5 um of TopMetal1 alone,
+# then 173 - 2.1 = 170.9 um across the hole with TopMetal2 over it, 244.4 um in all
+# strapped sheet 0.018*0.011/0.029 = 6.828 mOhm/sq
+# leads R = 2 * (0.018*73.5 + 0.006828*170.9)/6 = 0.830 Ohm
+# at 125 C: 0.018*1.3626 = 0.02453 and 0.011*1.3724 = 0.01510 Ohm/sq, strapped 0.009345
+# leads R = 2 * (0.02453*73.5 + 0.009345*170.9)/6 = 1.133 Ohm
 # leads C = 3.9 * 8.854e-12 * 2 * 244.4e-6 * 6e-6 / 6.43e-6 = 15.75 fF
-# Q = 2 pi 2e9 * 9.03e-9 / (6.42 + 1.466) = 14.4
+# Q = 2 pi 2e9 * 9.03e-9 / (6.42 + 0.830) = 15.6
 
 def test_nominal_against_hand_calculation():
     assert NOMINAL.outer == pytest.approx(249.8)
@@ -32,17 +36,21 @@ def test_nominal_against_hand_calculation():
     assert NOMINAL.turn_resistance(125) == pytest.approx(8.81, rel=0.01)
     assert NOMINAL.turn_capacitance == pytest.approx(64.6e-15, rel=0.01)
     assert NOMINAL.lead_length == pytest.approx(244.4)
-    assert NOMINAL.lead_resistance() == pytest.approx(1.466, rel=0.01)
-    assert NOMINAL.lead_resistance(125) == pytest.approx(1.998, rel=0.01)
+    assert NOMINAL.lead_strapped == pytest.approx(170.9)
+    assert NOMINAL.lead_resistance() == pytest.approx(0.830, rel=0.01)
+    assert NOMINAL.lead_resistance(125) == pytest.approx(1.133, rel=0.01)
     assert NOMINAL.lead_capacitance == pytest.approx(15.75e-15, rel=0.01)
-    assert NOMINAL.resistance() == pytest.approx(6.42 + 1.466, rel=0.01)
+    assert NOMINAL.resistance() == pytest.approx(6.42 + 0.830, rel=0.01)
     assert NOMINAL.oxide_capacitance == pytest.approx(64.6e-15 + 15.75e-15, rel=0.01)
-    assert NOMINAL.quality_factor(2e9) == pytest.approx(14.4, rel=0.01)
+    assert NOMINAL.quality_factor(2e9) == pytest.approx(15.6, rel=0.01)
 
 
 def test_even_turns_keep_the_leads_short():
     # 30 + 3*8.1 + 6/2 = 57.3 um, the leads stop at the innermost turn's near side
-    assert Spiral(4, 6, 2.1, 173).lead_length == pytest.approx(57.3)
+    four = Spiral(4, 6, 2.1, 173)
+    assert four.lead_length == pytest.approx(57.3)
+    assert four.lead_strapped == 0
+    assert four.lead_resistance() == pytest.approx(2 * 0.018 * 57.3 / 6, rel=1e-9)
 
 
 def test_length_sum_of_octagons():

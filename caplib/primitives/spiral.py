@@ -241,6 +241,17 @@ def draw(geo, name):
         for via in _via_array(tech.grid_um(x0), tech.grid_um(pad_y0), geo.width):
             cell.add(via)
 
+    # STRAPS ACROSS THE HOLE
+    # With odd turns the leads cross the hole, and TopMetal2 over them halves their resistance
+    # there. Each strap joins the innermost turn's pad, so the deck still counts one piece a turn.
+    if side > 0:
+        strap_y0 = -geo.a_in[0] + geo.s
+        for hand in (-1, 1):
+            x0 = hand * geo.lead - half
+            tm2.append(gdstk.Polygon(_scaled(_box(x0, strap_y0, x0 + w, geo.a_in[0] + 1))))
+            for via in _via_array(tech.grid_um(x0), tech.grid_um(strap_y0), geo.width):
+                cell.add(via)
+
     # CENTRE TAP
     # The deck orders the terminals by x, so LC leaves right of LB to keep the order LA LB LC.
     top = -geo.a_out[-1]
