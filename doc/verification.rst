@@ -81,11 +81,11 @@ CI must end within 60 minutes on two cores, so the whole run is held to 100 CPU-
      - what ran
    * - installs, build of every view, pytest
      - 10
-     - 2.4
-     - two venvs (about 1.5), ``make all`` with both spiral extractions (0.4), 140 pytest cases (0.5)
+     - 1.9
+     - two venvs (about 1.1), ``make all`` with both spiral extractions (0.3), 154 pytest cases (0.5)
    * - ``primitives``
      - 5
-     - 0.8
+     - 0.6
      - DRC, LVS and pex of four cells, ``spiral_ac`` at three corners
    * - ``colpitts``
      - 35
@@ -100,4 +100,4 @@ CI must end within 60 minutes on two cores, so the whole run is held to 100 CPU-
      - not built
      -
 
-The whole ``.ci/run`` took 2 min 37 s of wall time and 3.2 CPU-minutes on an 8-core machine with an empty HOME.
+The whole ``.ci/run`` took 2 min 4 s of wall time and 2.5 CPU-minutes on an 8-core machine with an empty HOME.
