@@ -1,4 +1,3 @@
-import os
 from pathlib import Path
 
 import gdstk
@@ -8,9 +7,6 @@ import pytest
 from caplib import pex, tech
 
 CASES = Path(__file__).parent / "cases" / "pex"
-KPEX = Path(os.environ.get("KPEX") or pex.ROOT / pex.DEFAULT_KPEX)
-needs_kpex = pytest.mark.skipif(not KPEX.is_file() and not os.environ.get("CI"),
-                                reason="no klayout-pex venv here (CI runs this)")
 
 
 def write_gds(path, name, shapes):
@@ -143,7 +139,6 @@ def test_missing_kpex_fails(tmp_path, capsys, monkeypatch):
     assert not out.exists()
 
 
-@needs_kpex
 def test_spiral_extraction(tmp_path, capsys):
     from caplib.build import spiral_cell
 
