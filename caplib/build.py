@@ -8,7 +8,7 @@ import gdstk
 
 from caplib import tech
 from caplib.primitives.guard_ring import guard_ring
-from caplib.primitives.spiral import spiral
+from caplib.primitives.spiral import instance, spiral
 from caplib.view import View
 
 RING_CLEARANCE = 5.0    # um from the spiral's marker to its substrate ring
@@ -26,8 +26,7 @@ def spiral_cell(name, turns, width, space, inner_diameter, ring_width=None, kit=
     cell = gdstk.Cell(name)
     cell.add(gdstk.Reference(coil.cell), gdstk.Reference(ring.cell))
     cell.flatten()
-    model = coil.netlist.splitlines()[1].replace(" SUB ", " vss ")
-    netlist = f".subckt {name} LA LB LC vss\n{model}\n.ends {name}\n"
+    netlist = f".subckt {name} LA LB LC vss\n{instance(coil.geometry, 'vss')}\n.ends {name}\n"
     params = dict(coil.params, ring=ring.rings[0].record())
     view = View(name, cell, netlist, ["LA", "LB", "LC", "vss"], pins=coil.pins + ring.pins,
                 rings=ring.rings, params=params, kit=kit)

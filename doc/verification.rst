@@ -57,7 +57,7 @@ The locked primitives limits hold corners only, and signoff's spec check needs a
      - 9.59
      - 19.7
 
-The model follows temperature alone. The kit's res and cap corners act on its devices, not on our TopMetal2 model, so L is the same at every corner. The apparent 9.59 nH is the model's 9.03 nH seen through the 41 fF of extracted capacitance at LA. A hand calculation of the model's series L and R (9.03 nH, 6.42 Ohm of turns and 0.83 Ohm of leads) with that shunt capacitance gives 8.2 + j120.5 Ohm, which is the bench's L of 9.59 nH and Q of 14.7 at tt.
+The model follows temperature alone. The kit's res and cap corners act on its devices, not on our TopMetal2 model, so L is the same at every corner. The apparent 9.59 nH is the model's 9.03 nH seen through the 41 fF of extracted capacitance at LA. A hand calculation of the model's series L and R (9.03 nH, 6.42 Ohm of turns and 0.83 Ohm of leads) with that shunt capacitance gives 8.2 + j120.5 Ohm, which is the bench's L of 9.59 nH and Q of 14.7 at tt. ``tests/test_benches.py`` holds the deck's printed figures against the same calculation on the schematic spiral within 1 %.
 
 Spiral checks
 -------------
@@ -82,7 +82,7 @@ CI must end within 60 minutes on two cores, so the whole run is held to 100 CPU-
    * - installs, build of every view, pytest
      - 10
      - 1.9
-     - two venvs (about 1.1), ``make all`` with both spiral extractions (0.3), 154 pytest cases (0.5)
+     - two venvs (about 1.1), ``make all`` with both spiral extractions (0.3), 155 pytest cases (0.5)
    * - ``primitives``
      - 5
      - 0.6

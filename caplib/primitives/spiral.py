@@ -286,6 +286,12 @@ def draw(geo, name):
     return cell, pins
 
 
+def instance(geo, substrate, name="XL1"):
+    """The model's instance line for this geometry, with the substrate on the given net."""
+    return (f"{name} LA LB LC {substrate} inductor3 w={geo.width:g}u s={geo.space:g}u "
+            f"d={geo.inner_diameter:g}u nr_r={geo.turns}")
+
+
 def spiral(name, turns, width, space, inner_diameter, kit=tech.KIT):
     """The spiral as a View whose netlist instantiates our inductor3 model."""
     tech.require_kit(kit)
@@ -294,10 +300,7 @@ def spiral(name, turns, width, space, inner_diameter, kit=tech.KIT):
     params = {"turns": turns, "width": geo.width, "space": geo.space,
               "inner_diameter": geo.inner_diameter,
               "outer_diameter": tech.grid_um(2 * geo.a_out[-1])}
-    netlist = (f".subckt {name} LA LB LC SUB\n"
-               f"XL1 LA LB LC SUB inductor3 w={geo.width:g}u s={geo.space:g}u "
-               f"d={geo.inner_diameter:g}u nr_r={turns}\n"
-               f".ends {name}\n")
+    netlist = f".subckt {name} LA LB LC SUB\n{instance(geo, 'SUB')}\n.ends {name}\n"
     view = View(name, cell, netlist, ["LA", "LB", "LC"], pins=pins, params=params, kit=kit)
     view.geometry = geo
     return view
