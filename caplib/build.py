@@ -1,6 +1,8 @@
 """Build every view of the cells a design file lists: python -m caplib.build DESIGN BUILD."""
 
 import argparse
+import inspect
+import re
 import sys
 import tomllib
 
@@ -36,25 +38,125 @@ def spiral_cell(name, turns, width, space, inner_diameter, ring_width=None, kit=
 
 def ring_cell(name, box, ring_kind, net, width=None, kit=tech.KIT):
     args = {} if width is None else {"width": width}
-    return guard_ring(name, tuple(box), kind=ring_kind, net=net, kit=kit, **args)
+    box = tuple(box) if isinstance(box, list) else box
+    return guard_ring(name, box, kind=ring_kind, net=net, kit=kit, **args)
 
 
 KINDS = {"spiral": spiral_cell, "guard_ring": ring_cell}
 
+# Keys every kind accepts and the build does not pass on. The guard rings a cell
+# requires are listed under ring and read by caplib.layoutcheck.
+SHARED_KEYS = ("ring",)
+
+NAME_PATTERN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
+
+
+class DesignError(ValueError):
+    """A design file the build refuses, with one line for each refusal."""
+
+    def __init__(self, refusals):
+        self.refusals = [" ".join(str(refusal).split()) for refusal in refusals]
+        super().__init__("\n".join(self.refusals))
+
+
+# DESIGN KEYS
+def kind_keys(kind):
+    """Required and optional keys of a kind, taken from its function's signature."""
+    required, optional = [], []
+    for parameter in inspect.signature(KINDS[kind]).parameters.values():
+        if parameter.name == "kit":
+            continue
+        if parameter.default is inspect.Parameter.empty:
+            required.append(parameter.name)
+        else:
+            optional.append(parameter.name)
+    return required, optional + list(SHARED_KEYS)
+
+
+def describe_kind(kind):
+    required, optional = kind_keys(kind)
+    return f"a {kind} cell takes {', '.join(required)} and optionally {', '.join(optional)}"
+
+
+def _keys(keys):
+    return f"key{'s' if len(keys) > 1 else ''} {', '.join(keys)}"
+
+
+def check_cell(entry, label):
+    """The refusal of one [[cell]] table before it is drawn, or None."""
+    kind = entry.get("kind")
+    if kind is None:
+        return f"{label} has no kind, expected one of {', '.join(KINDS)}"
+    if not isinstance(kind, str) or kind not in KINDS:
+        return f"{label} has unknown kind {kind!r}, expected one of {', '.join(KINDS)}"
+
+    required, optional = kind_keys(kind)
+    keys = set(entry) - {"kind"}
+    unknown = sorted(keys - set(required) - set(optional))
+    missing = [key for key in required if key not in keys]
+    problems = []
+    if unknown:
+        problems.append(f"has unknown {_keys(unknown)}")
+    if missing:
+        problems.append(f"lacks {_keys(missing)}")
+    if problems:
+        return f"{label} {' and '.join(problems)} ({describe_kind(kind)})"
+
+    name = entry["name"]
+    if not isinstance(name, str) or not NAME_PATTERN.match(name):
+        return f"{label} name must be a plain identifier, not {name!r}"
+    return None
+
+
+# DESIGN FILE
+def read_design(design):
+    """The kit and the [[cell]] tables of a design file."""
+    try:
+        with open(design, "rb") as handle:
+            data = tomllib.load(handle)
+    except OSError as error:
+        raise DesignError([f"{design}: cannot be read ({error.strerror or error})"]) from error
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError([f"{design}: not valid TOML ({error})"]) from error
+
+    if "kit" not in data:
+        raise DesignError([f"{design}: no kit given, caplib draws for {tech.KIT}"])
+    try:
+        kit = tech.require_kit(data["kit"])
+    except ValueError as error:
+        raise DesignError([f"{design}: {error}"]) from error
+
+    cells = data.get("cell", [])
+    if not isinstance(cells, list) or not all(isinstance(entry, dict) for entry in cells):
+        raise DesignError([f"{design}: cell must be an array of tables ([[cell]])"])
+    if not cells:
+        raise DesignError([f"{design}: no cells"])
+    return kit, cells
+
 
 def views(design):
-    with open(design, "rb") as handle:
-        data = tomllib.load(handle)
-    kit = tech.require_kit(data.get("kit", ""))
-    built = []
-    for entry in data.get("cell", []):
-        entry = dict(entry)
-        kind = entry.pop("kind", None)
-        if kind not in KINDS:
-            raise ValueError(f"{design}: cell {entry.get('name')!r} has unknown kind {kind!r}")
-        built.append(KINDS[kind](kit=kit, **entry))
-    if not built:
-        raise ValueError(f"{design}: no cells")
+    """Every view of a design file, or a DesignError that lists each refused cell."""
+    kit, cells = read_design(design)
+    built, refusals, names = [], [], set()
+    for number, entry in enumerate(cells, start=1):
+        name = entry.get("name")
+        label = f"cell {name!r}" if isinstance(name, str) else f"cell number {number}"
+        refusal = check_cell(entry, label)
+        if refusal is None and name in names:
+            refusal = f"{label} repeats the name of an earlier cell"
+        if refusal is None:
+            names.add(name)
+            args = {key: value for key, value in entry.items()
+                    if key != "kind" and key not in SHARED_KEYS}
+            try:
+                built.append(KINDS[entry["kind"]](kit=kit, **args))
+            except ValueError as error:
+                refusal = f"{label}: {error}"
+        if refusal is not None:
+            refusals.append(f"{design}: {refusal}")
+
+    if refusals:
+        raise DesignError(refusals)
     return built
 
 
@@ -63,8 +165,21 @@ def main(argv=None):
     parser.add_argument("design")
     parser.add_argument("build", nargs="?", default="build")
     args = parser.parse_args(argv)
-    for view in views(args.design):
-        view.write(args.build)
+
+    # Nothing is written unless every cell of the design builds.
+    try:
+        built = views(args.design)
+    except DesignError as error:
+        for refusal in error.refusals:
+            print(refusal, file=sys.stderr)
+        return 1
+
+    for view in built:
+        try:
+            view.write(args.build)
+        except OSError as error:
+            print(f"{args.build}: cannot write {view.name} ({error.strerror or error})", file=sys.stderr)
+            return 1
         print(f"built {view.name}")
     return 0
 

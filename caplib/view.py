@@ -2,11 +2,16 @@
 
 import json
 from dataclasses import dataclass, field
+from datetime import datetime
 from pathlib import Path
 
 import gdstk
 
 from caplib import tech
+
+# gdstk stamps a library with the local time unless given a date. Every GDS carries
+# this one instead, so a rebuild of the same cell gives the same bytes.
+GDS_TIMESTAMP = datetime(1970, 1, 1)
 
 
 @dataclass
@@ -59,7 +64,7 @@ class View:
 
     def write_gds(self, path):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
-        self.library().write_gds(str(path))
+        self.library().write_gds(str(path), timestamp=GDS_TIMESTAMP)
 
     def write_spice(self, path):
         Path(path).parent.mkdir(parents=True, exist_ok=True)

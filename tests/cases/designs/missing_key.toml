@@ -1,0 +1,8 @@
+kit = "ihp-sg13g2"
+
+[[cell]]
+name = "coil"
+kind = "spiral"
+turns = 2
+width = 2.0
+inner_diameter = 46.0
