@@ -5,7 +5,7 @@ export KPEX
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SPIRALS := spiral_5t spiral_min
 
-.PHONY: all venvs views models pex test pytest signoff clean
+.PHONY: all venvs views models pex test pytest layoutcheck signoff clean
 
 all: views models pex
 
@@ -38,10 +38,15 @@ pex: views .venv-kpex/installed
 # TESTS
 test: all
 	$(MAKE) pytest
+	$(MAKE) layoutcheck
 	$(MAKE) signoff
 
 pytest: venvs
 	$(PYTHON) -m pytest -q tests
+
+# The kit's deck reads a spiral from its marker, so its winding and every required ring are traced here.
+layoutcheck: views
+	$(PYTHON) -m caplib.layoutcheck designs/primitives.toml $(BUILD)
 
 signoff:
 	@for config in $(CONFIGS); do \

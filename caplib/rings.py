@@ -1,4 +1,4 @@
-"""Closed loops of a layer in a GDS cell, and whether a ring closes around a box."""
+"""Closed loops of a layer in a GDS cell, and whether a guard ring closes around what it must hold."""
 
 import math
 from dataclasses import dataclass, field
@@ -7,6 +7,16 @@ from pathlib import Path
 import klayout.db as db
 
 from caplib import tech
+
+# layers a ring of each kind is rebuilt from, besides its contacts
+RING_LAYERS = {
+    "ptap": (tech.ACTIV, tech.PSD, tech.METAL1),
+    "ntap": (tech.ACTIV, tech.NWELL, tech.METAL1),
+}
+CONTACT_REACH = {"ptap": "LU.d1", "ntap": "LU.d"}
+
+# device markers a ring may be asked to enclose, by name
+MARKERS = {"IND": tech.IND}
 
 
 class RingCheckError(ValueError):
@@ -30,7 +40,7 @@ class LayerLoops:
 @dataclass
 class LayerVerdict:
     layer: tuple
-    status: str         # closed, open, split, holes or not enclosing
+    status: str         # closed, open, not enclosing or missing; contacts and net for the whole ring
     detail: str
 
     @property
@@ -61,7 +71,7 @@ def _layer(layer):
     return tuple(layer)
 
 
-def _read(gds, cell_name):
+def read_layout(gds):
     path = Path(gds)
     if not path.is_file():
         raise FileNotFoundError(f"no GDS file at {path}")
@@ -70,18 +80,32 @@ def _read(gds, cell_name):
         layout.read(str(path))
     except RuntimeError as error:
         raise RingCheckError(f"cannot read {path}: {error}") from error
+    return layout
+
+
+def find_cell(layout, cell_name, gds):
     cell = layout.cell(cell_name) if isinstance(cell_name, str) else None
     if cell is None:
-        raise RingCheckError(f"cell {cell_name!r} is not in {path}")
-    return layout, cell
+        raise RingCheckError(f"cell {cell_name!r} is not in {gds}")
+    return cell
+
+
+def _read(gds, cell_name):
+    layout = read_layout(gds)
+    return layout, find_cell(layout, cell_name, gds)
+
+
+def region(layout, cell, layer):
+    """Every shape of one layer under the cell, flattened and merged."""
+    index = layout.find_layer(layer[0], layer[1])
+    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def _merged(layout, cell, layer, gds):
-    index = layout.find_layer(layer[0], layer[1])
-    region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
-    if region.is_empty():
+    found = region(layout, cell, layer)
+    if found.is_empty():
         raise RingCheckError(f"layer {layer[0]}/{layer[1]} has no shapes in {cell.name} of {gds}")
-    return region.merged()
+    return found
 
 
 def layer_loops(gds, cell_name, layer):
@@ -91,9 +115,9 @@ def layer_loops(gds, cell_name, layer):
     return _loops(layout, _merged(layout, cell, layer, gds), layer)
 
 
-def _loops(layout, region, layer):
-    result = LayerLoops(layer, region.count())
-    for polygon in region.each():
+def _loops(layout, merged, layer):
+    result = LayerLoops(layer, merged.count())
+    for polygon in merged.each():
         result.holes.append(polygon.holes())
         if polygon.holes() == 1:
             hole = db.Polygon(list(polygon.each_point_hole(0)))
@@ -113,36 +137,175 @@ def _box(box):
     return tuple(float(v) for v in box)
 
 
+def _holes(polygon):
+    return [db.Region(db.Polygon(list(polygon.each_point_hole(n)))) for n in range(polygon.holes())]
+
+
+def enclosing(merged, target):
+    """The polygon of a merged layer with a hole that holds the whole target region, or None.
+
+    With no target, the first polygon that has a hole at all.
+    """
+    for polygon in merged.each():
+        for hole in _holes(polygon):
+            if target is None or (target - hole).is_empty():
+                return polygon
+    return None
+
+
+def judge_layer(layout, merged, target, layer):
+    """Closed when a hole holds the target; otherwise the nearest thing to a ring that was found."""
+    name = f"{layer[0]}/{layer[1]}"
+    found = enclosing(merged, target)
+    if found is not None:
+        hole = _um_box(found.bbox(), layout.dbu)
+        return LayerVerdict(layer, "closed", f"{name} ring {hole} holds it")
+    if target is None:
+        return LayerVerdict(layer, "open", f"{name} has no closed loop")
+
+    near = target.bbox()
+    for polygon in merged.each():
+        for hole in _holes(polygon):
+            if hole.interacting(target).count():
+                return LayerVerdict(layer, "not enclosing",
+                                    f"{name} hole {_um_box(hole.bbox(), layout.dbu)} does not hold "
+                                    f"{_um_box(near, layout.dbu)}")
+    for polygon in merged.each():
+        if polygon.bbox().contains(near.p1) and polygon.bbox().contains(near.p2):
+            return LayerVerdict(layer, "open",
+                                f"{name} around {_um_box(near, layout.dbu)} is open "
+                                f"({_um_box(polygon.bbox(), layout.dbu)} has no hole that holds it)")
+    if any(polygon.holes() for polygon in merged.each()):
+        return LayerVerdict(layer, "not enclosing",
+                            f"{name} loops lie elsewhere, none holds {_um_box(near, layout.dbu)}")
+    return LayerVerdict(layer, "missing", f"{name} has no ring around {_um_box(near, layout.dbu)}")
+
+
+def _target(layout, box):
+    dbu = layout.dbu
+    return db.Region(db.Box(round(box[0] / dbu), round(box[1] / dbu), round(box[2] / dbu), round(box[3] / dbu)))
+
+
 def ring_closed(gds, cell_name, box, layers=(tech.ACTIV, tech.METAL1)):
-    """Each layer must merge into one polygon with one hole, and the hole must hold the box."""
+    """Each layer must hold the box in the hole of one of its polygons."""
     box = _box(box)
     layers = [_layer(layer) for layer in layers]
     if not layers:
         raise RingCheckError("no layers to judge the ring on")
     layout, cell = _read(gds, cell_name)
-    dbu = layout.dbu
-    target = db.Region(db.Box(round(box[0] / dbu), round(box[1] / dbu),
-                              round(box[2] / dbu), round(box[3] / dbu)))
-
-    verdicts = []
-    for layer in layers:
-        region = _merged(layout, cell, layer, gds)
-        found = _loops(layout, region, layer)
-        name = f"{layer[0]}/{layer[1]}"
-        if found.polygons != 1:
-            verdicts.append(LayerVerdict(layer, "split", f"{name} merges into {found.polygons} polygons"))
-            continue
-        polygon = next(iter(region.each()))
-        if polygon.holes() == 0:
-            verdicts.append(LayerVerdict(layer, "open", f"{name} has no hole, the ring is open"))
-            continue
-        if polygon.holes() > 1:
-            verdicts.append(LayerVerdict(layer, "holes", f"{name} has {polygon.holes()} holes"))
-            continue
-        hole = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
-        if not (target - hole).is_empty():
-            verdicts.append(LayerVerdict(layer, "not enclosing",
-                                         f"{name} hole {found.loops[0].hole} does not hold box {box}"))
-            continue
-        verdicts.append(LayerVerdict(layer, "closed", f"{name} hole {found.loops[0].hole} holds box {box}"))
+    target = _target(layout, box)
+    verdicts = [judge_layer(layout, _merged(layout, cell, layer, gds), target, layer) for layer in layers]
     return RingVerdict(cell_name, box, verdicts)
+
+
+# REQUIRED RINGS
+
+@dataclass
+class Requirement:
+    name: str
+    kind: str           # ptap or ntap
+    net: str
+    encloses: list      # placed cell names or marker names; empty for any closed ring
+
+
+REQUIREMENT_KEYS = ("name", "kind", "net", "encloses")
+
+
+def requirement(owner, entry):
+    """A ring entry of a design file, or a RingCheckError that names what is wrong."""
+    if not isinstance(entry, dict):
+        raise RingCheckError(f"{owner}: a ring entry is a table, not {entry!r}")
+    unknown = sorted(set(entry) - set(REQUIREMENT_KEYS))
+    if unknown:
+        raise RingCheckError(f"{owner}: ring entry has unknown key(s) {', '.join(unknown)}; "
+                             f"a ring takes {', '.join(REQUIREMENT_KEYS)}")
+    for key in ("name", "kind", "net"):
+        if not isinstance(entry.get(key), str) or not entry[key]:
+            raise RingCheckError(f"{owner}: ring entry needs '{key}' as a name, not {entry.get(key)!r}")
+    if entry["kind"] not in RING_LAYERS:
+        raise RingCheckError(f"{owner}: ring {entry['name']} has unknown kind {entry['kind']!r}, "
+                             f"expected one of {', '.join(RING_LAYERS)}")
+    encloses = entry.get("encloses", [])
+    if not isinstance(encloses, list) or not all(isinstance(n, str) and n for n in encloses):
+        raise RingCheckError(f"{owner}: ring {entry['name']} encloses a list of names, not {encloses!r}")
+    return Requirement(entry["name"], entry["kind"], entry["net"], list(encloses))
+
+
+def _placements(layout, cell, name):
+    """Boxes of every placement of the named cell anywhere below cell, in the cell's coordinates."""
+    child = layout.cell(name)
+    if child is None or child.cell_index() == cell.cell_index():
+        return db.Region()
+    found = db.Region()
+    iterator = db.RecursiveInstanceIterator(layout, cell)
+    iterator.targets = [child.cell_index()]
+    while not iterator.at_end():
+        found.insert(child.bbox().transformed(iterator.trans() * iterator.inst_trans()))
+        iterator.next()
+    return found
+
+
+def enclosed_region(layout, cell, names):
+    """What the ring must hold: placements of the named cells and shapes of the named markers."""
+    target = db.Region()
+    for name in names:
+        if name in MARKERS:
+            shapes = region(layout, cell, MARKERS[name])
+        else:
+            shapes = _placements(layout, cell, name)
+        if shapes.is_empty():
+            raise RingCheckError(f"the ring must enclose {name!r}, which is neither a cell placed in "
+                                 f"{cell.name} nor a marker ({', '.join(MARKERS)}) drawn there")
+        target += shapes
+    return target.merged() if names else None
+
+
+def labels(layout, cell, layer):
+    """Every text of a layer under the cell, as (string, point) in the cell's coordinates."""
+    index = layout.find_layer(*layer)
+    if index is None:
+        return []
+    found = []
+    iterator = cell.begin_shapes_rec(index)
+    while not iterator.at_end():
+        shape = iterator.shape()
+        if shape.is_text():
+            text = shape.text.transformed(iterator.trans())
+            found.append((text.string, db.Point(text.x, text.y)))
+        iterator.next()
+    return found
+
+
+def check_requirement(layout, cell, ring):
+    """Rebuild a required ring from the layout: each layer closed, contacts along it, its net labelled."""
+    target = enclosed_region(layout, cell, ring.encloses)
+    verdicts = []
+    merged = {}
+    for layer in RING_LAYERS[ring.kind]:
+        merged[layer] = region(layout, cell, layer)
+        verdicts.append(judge_layer(layout, merged[layer], target, layer))
+
+    diffusion = enclosing(merged[tech.ACTIV], target)
+    if diffusion is not None:
+        rule = CONTACT_REACH[ring.kind]
+        reach = round(tech.RULES[rule] / layout.dbu)
+        contacts = region(layout, cell, tech.CONT)
+        bare = db.Region(diffusion) - contacts.sized(reach)
+        if bare.is_empty():
+            verdicts.append(LayerVerdict(tech.CONT, "closed", f"every point of the ring is within {rule} of a contact"))
+        else:
+            verdicts.append(LayerVerdict(tech.CONT, "contacts",
+                                         f"Activ {_um_box(bare.bbox(), layout.dbu)} lies farther than "
+                                         f"{tech.RULES[rule]} um ({rule}) from a contact"))
+
+    metal = enclosing(merged[tech.METAL1], target)
+    if metal is not None:
+        labelled = [text for text, point in labels(layout, cell, tech.METAL1_TEXT)
+                    if text == ring.net and db.Region(metal).interacting(db.Region(db.Box(point, point).enlarged(1))).count()]
+        if labelled:
+            verdicts.append(LayerVerdict(tech.METAL1_TEXT, "closed", f"Metal1 is labelled {ring.net}"))
+        else:
+            verdicts.append(LayerVerdict(tech.METAL1_TEXT, "net", f"no {ring.net} label on the ring's Metal1"))
+
+    box = None if target is None else _um_box(target.bbox(), layout.dbu)
+    return RingVerdict(cell.name, box, verdicts)

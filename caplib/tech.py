@@ -106,6 +106,13 @@ def number(owner, what, value):
     return float(value)
 
 
+def topvia2_side(size):
+    """TopVia2 squares along one side of a full array in a size by size pad, in um (TV2.a to TV2.d)."""
+    pitch = RULES["TV2.a"] + RULES["TV2.b"]
+    enclosure = max(RULES["TV2.c"], RULES["TV2.d"])
+    return max(0, int((size - 2 * enclosure + RULES["TV2.b"]) // pitch + 1e-9))
+
+
 def to_grid(value):
     """Nearest grid point, in um."""
     return round(round(value / GRID) * GRID, 6)

@@ -69,14 +69,25 @@ def test_bar_across_hole_gives_two_holes(ring_gds, tmp_path):
     barred = edited(ring_gds, tmp_path / "bar.gds", [tech.METAL1], add=(9.0, 0.0, 10.0, 10.0))
     found = rings.layer_loops(barred, "ring", tech.METAL1)
     assert found.holes == [2] and found.loops == []
-    assert rings.ring_closed(barred, "ring", (1.0, 1.0, 2.0, 2.0), layers=[tech.METAL1]).layers[0].status == "holes"
+    assert rings.ring_closed(barred, "ring", (1.0, 1.0, 2.0, 2.0), layers=[tech.METAL1]).closed
+    assert rings.ring_closed(barred, "ring", BOX, layers=[tech.METAL1]).layers[0].status == "not enclosing"
 
 
-def test_second_shape_splits(ring_gds, tmp_path):
+def test_second_shape_elsewhere_keeps_the_ring(ring_gds, tmp_path):
     extra = edited(ring_gds, tmp_path / "extra.gds", [tech.ACTIV], add=(40.0, 0.0, 41.0, 1.0))
     found = rings.layer_loops(extra, "ring", tech.ACTIV)
     assert found.polygons == 2 and len(found.loops) == 1
-    assert rings.ring_closed(extra, "ring", BOX).layers[0].status == "split"
+    assert rings.ring_closed(extra, "ring", BOX).closed
+
+
+def test_shape_inside_the_hole_keeps_the_ring(ring_gds, tmp_path):
+    inner = edited(ring_gds, tmp_path / "inner.gds", [tech.ACTIV], add=(5.0, 2.0, 6.0, 3.0))
+    assert rings.ring_closed(inner, "ring", BOX).closed
+
+
+def test_ring_in_two_pieces_is_no_ring(ring_gds, tmp_path):
+    halves = edited(ring_gds, tmp_path / "halves.gds", [tech.ACTIV], cut=(-1.0, 4.0, 21.0, 4.5))
+    assert rings.ring_closed(halves, "ring", BOX).layers[0].status == "missing"
 
 
 # INPUTS THAT CANNOT BE JUDGED

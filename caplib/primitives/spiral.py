@@ -119,8 +119,7 @@ def _via_array(x0, y0, size):
     """TopVia2 squares centred in a size by size pad at (x0, y0), in um."""
     via = tech.RULES["TV2.a"]
     pitch = via + tech.RULES["TV2.b"]
-    enclosure = max(tech.RULES["TV2.c"], tech.RULES["TV2.d"])
-    count = int((size - 2 * enclosure + tech.RULES["TV2.b"]) // pitch + 1e-9)
+    count = tech.topvia2_side(size)
     if count < 1:
         raise ValueError(f"pad of {size} um holds no TopVia2 (TV2.c, TV2.d)")
     span = count * via + (count - 1) * tech.RULES["TV2.b"]

@@ -1,0 +1,5 @@
+kit = "ihp-sg13g2"
+
+[[cell]]
+name = "ring_ptap"
+kind = "guard_ring"

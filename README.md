@@ -14,7 +14,7 @@ On a fresh machine, from the repository's root:
 | command | what it does |
 | --- | --- |
 | `make` | builds every layout, netlist, pin list, the spiral model and the spiral cells' extractions into `build/` |
-| `make test` | builds as `make` does, then runs pytest and `signoff run` on every configuration in `signoff/` |
+| `make test` | builds as `make` does, then runs pytest, the layout check (`caplib.layoutcheck`, which traces every spiral's winding and rebuilds every required guard ring from the GDS) and `signoff run` on every configuration in `signoff/` |
 
 Either command first creates the two venvs it needs: `.venv` with Python 3.11 and the packages of `requirements.txt`, and `.venv-kpex` with klayout-pex on Python 3.12. CI runs `bash .ci/run`, which checks the machine's tools and calls `make test`.
 
