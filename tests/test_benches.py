@@ -38,7 +38,11 @@ def test_spiral_ac_against_hand_calculation(tmp_path):
     series = complex(model.resistance(), omega * model.inductance)
     impedance = 1 / (1 / series + 1j * omega * model.oxide_capacitance / 2)
 
-    assert set(figures) == {"l_nh", "r_ohm", "q"}
+    # across LA and LB the two halves of the oxide capacitance are in series
+    differential = 1 / (1 / series + 1j * omega * model.oxide_capacitance / 4)
+
+    assert set(figures) == {"l_nh", "r_ohm", "q", "q_diff"}
     assert figures["l_nh"] == pytest.approx(impedance.imag / omega * 1e9, rel=0.01)
     assert figures["r_ohm"] == pytest.approx(impedance.real, rel=0.01)
     assert figures["q"] == pytest.approx(impedance.imag / impedance.real, rel=0.01)
+    assert figures["q_diff"] == pytest.approx(differential.imag / differential.real, rel=0.01)

@@ -1,8 +1,14 @@
-spiral_5t impedance from LA at 2 GHz, LB and the substrate grounded, LC open
+spiral_5t impedance at 2 GHz, from LA with LB grounded and from LA to LB floating, LC open, substrate grounded
 
+* LA TO GROUND
 Xdut la 0 lc 0 spiral_5t
 Idrive 0 la dc 0 ac 1
 Rdc lc 0 1e9
+
+* LA TO LB
+Xdiff diff_a diff_b diff_c 0 spiral_5t
+Idiff diff_b diff_a dc 0 ac 1
+Rdiff diff_c 0 1e9
 
 .control
 set num_threads=1
@@ -11,9 +17,12 @@ let z = v(la)
 let l_nh = imag(z) / (2 * pi * 2e9) * 1e9
 let r_ohm = real(z)
 let q = imag(z) / real(z)
+let z_diff = v(diff_a) - v(diff_b)
+let q_diff = imag(z_diff) / real(z_diff)
 echo "l_nh = $&l_nh"
 echo "r_ohm = $&r_ohm"
 echo "q = $&q"
+echo "q_diff = $&q_diff"
 .endc
 
 .end
