@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-These are the faults found in the plan before any layout was drawn (R1 to R15), the cases raised later by a second reading of it (S1 to S3), and the findings on our change to the spiral and its model (C1 to C6). Each row gives the failing case in our words, what we changed, and the test or run that covers it. Where that test does not exist yet, the pending row that holds it is named.
+These are the faults found in the plan before any layout was drawn (R1 to R15), the cases raised later by a second reading of it (S1 to S3), the findings on our change to the spiral and its model (C1 to C6), and the faults found by planting layout faults in the built spiral (R16). Each row gives the failing case in our words, what we changed, and the test or run that covers it. Where that test does not exist yet, the pending row that holds it is named.
 
 Status words: *covered* means the named test or sign-off item runs in CI and passes; *not built* means the part does not exist yet and its pending row stands.
 
@@ -46,7 +46,7 @@ First review
      - A ring-closure check that reads the rings from the records of the guard-ring primitive passes when a patch removes the ring together with its record.
      - high
      - The rings a block needs are listed in its design file, and the check rebuilds each from the GDS.
-     - Partly built. ``caplib.rings`` rebuilds a ring from the GDS and tells closed, open, split and not enclosing, tested on a gap, a cut on one layer, a wrong box, a missing cell and garbled files (``tests/test_rings.py``). The design-file list and the fault are ``unbuilt:fault_tank_ring``.
+     - The check is covered. Each ``[[cell.ring]]`` entry of a design file names the ring, its kind, its net and what it must enclose (placed cells, or the IND marker). ``caplib.layoutcheck`` rebuilds every listed ring from the final GDS (Activ, pSD or NWell and Metal1 closed around it, contacts within LU.d1 or LU.d, the net's label on its Metal1) and runs in ``make test`` on every cell of ``designs/primitives.toml``. ``tests/test_layoutcheck.py`` covers an open ring, a missing ring, a ring moved off its spiral, a name that is not in the layout, a ring around a placed cell, a contact gap on both sides of LU.d1 and a wrong net. The tank-ring fault itself is ``unbuilt:fault_tank_ring``.
    * - R7
      - The register file's output latch was open whenever ``clk`` was high, so a cycle with ``re`` low lost the held data.
      - medium
@@ -61,7 +61,7 @@ First review
      - At slow_hot the tail mirror cannot deliver 0.7 mA at the emitter's low point, so the start-up loop gain is 2.3 rather than 2.8.
      - medium
      - Smaller PTAT drop, the clamp at 0.6 mA, and the start-up gain budgeted at slow_hot with the model's Q there.
-     - Not built. The ``startup`` row and the sizing script's margin (``unbuilt:colpitts_rows``). The model's Q at slow_hot is printed by the ``spiral_q`` stretch row (9.9 at 2 GHz on the extracted ``spiral_5t``, port leads included).
+     - Not built. The ``startup`` row and the sizing script's margin (``unbuilt:colpitts_rows``). The spiral's differential Q at slow_hot is held at 10 or more by the binding ``spiral_quality`` row (11.07 at 2 GHz on the extracted ``spiral_5t``, port leads included, in the CI run of this release).
    * - R10
      - If klayout-pex fails, Magic sees the spiral as wiring and shorts ``outp`` to ``outn``.
      - medium
@@ -165,3 +165,23 @@ The kit's deck forces all three pins onto one marker edge and orders the termina
      - medium
      - The Greenhouse cases stay as listed misses. The model says that it serves our own spiral only.
      - ``tests/test_spiral.py::test_greenhouse_sum_agrees_with_the_current_sheet``, two listed misses.
+
+Spiral winding
+--------------
+
+A copy of the built ``spiral_5t`` with one crossover's TopVia2 array removed passed signoff's drc, lvs and pex. Of 14 layout and netlist faults planted in copies of the built primitives, this was the one signoff missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R16
+     - With the TopVia2 array at one crossover end removed, the winding is open, yet signoff's drc, lvs and pex pass. The kit's deck recognises the spiral from its marker and counts the TopMetal2 pieces, and our extraction computes the spiral from the drawn metal, so nothing traces the winding. A removed TopMetal1 crossover or a cut port lead passes the same way, and the oscillator's benches would simulate the model of an open tank.
+     - high
+     - ``caplib.layoutcheck`` traces every spiral in the final GDS alone. The TopMetal1 and TopMetal2 pieces that touch the IND marker are the nodes and the TopVia2 arrays the links, and the check passes only when LA, LC and LB lie in that order on one unbranched path, every TopMetal2 piece is on it and their count is the design file's turns, every array holds the full square of vias the trace width allows, and each link has its arrays (two where a strap doubles an odd-turn lead). It runs in ``make test`` before signoff, on every cell of ``designs/primitives.toml``.
+     - Covered. ``tests/test_layoutcheck.py``: the nominal and smallest spirals pass; a removed crossover array (in both), a removed TopMetal1 crossover, a cut lead, one via fewer, a removed strap array, shorted leads, four turns against a design of five and five against four fail with the break named; a missing GDS, a garbled or truncated GDS, a missing cell and bad design files fail. Two ``[[fault]]`` entries in ``signoff/primitives.toml`` patch the generator (``tests/faults/spiral_open_crossover.patch``, ``tests/faults/spiral_via_short.patch``), and signoff's faults check holds that ``make layoutcheck`` fails on each.
