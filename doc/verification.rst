@@ -100,7 +100,7 @@ CI must end within 60 minutes on two cores, so the whole run is held to 100 CPU-
    * - installs, build of every view, pytest, layout check
      - 10
      - 2.1
-     - two venvs (about 1.1), ``make all`` with both spiral extractions (0.3), 207 pytest cases (0.7), ``caplib.layoutcheck`` on four cells (under 0.02)
+     - two venvs (about 1.1), ``make all`` with both spiral extractions (0.3), 209 pytest cases (0.7), ``caplib.layoutcheck`` on four cells (under 0.02)
    * - ``primitives``
      - 5
      - 0.8

@@ -243,14 +243,15 @@ def test_ring_encloses_a_placed_cell(tmp_path):
     assert "does not hold (-80.33, -80.33, 80.33, 80.33)" in verdicts[2].problems[0]
 
 
+@pytest.mark.parametrize("cell_name, rule", [("ring_ptap", "LU.d1"), ("ring_ntap", "LU.d")])
 @pytest.mark.parametrize("removed, passes", [(34, True), (35, False)])
-def test_contact_gap_at_the_latchup_rule(build, removed, passes):
+def test_contact_gap_at_the_latchup_rule(build, cell_name, rule, removed, passes):
     # contacts at a 0.34 um pitch: removing n of them leaves n * 0.34 + 0.18 um between the
-    # neighbours, and LU.d1 lets Activ lie 6 um from a contact, so a gap of 12 um just passes
-    path = build / "gds" / "ring_ptap.gds"
+    # neighbours, and LU.d1 (LU.d in NWell) lets Activ lie 6 um from a contact, so a gap of 12 um just passes
+    path = build / "gds" / f"{cell_name}.gds"
     layout = db.Layout()
     layout.read(str(path))
-    cell = layout.cell("ring_ptap")
+    cell = layout.cell(cell_name)
     contacts = cell.shapes(layout.layer(*tech.CONT))
     row = sorted((s for s in contacts.each() if s.bbox().bottom < 0), key=lambda s: s.bbox().left)
     start = len(row) // 4
@@ -259,10 +260,10 @@ def test_contact_gap_at_the_latchup_rule(build, removed, passes):
     layout.write(str(path))
     gap = (row[start + removed].bbox().left - row[start - 1].bbox().right) * layout.dbu
     assert gap == pytest.approx(removed * 0.34 + 0.18)
-    found = problems(build, "ring_ptap", "ring")
+    found = problems(build, cell_name, "ring")
     assert (found == []) == passes
     if not passes:
-        assert found[0].endswith("lies farther than 6.0 um (LU.d1) from a contact")
+        assert found[0].endswith(f"lies farther than 6.0 um ({rule}) from a contact")
 
 
 def test_ring_net_label(build):
