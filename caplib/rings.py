@@ -1,5 +1,6 @@
 """Closed loops of a layer in a GDS cell, and whether a guard ring closes around what it must hold."""
 
+import fnmatch
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -205,7 +206,7 @@ class Requirement:
     name: str
     kind: str           # ptap or ntap
     net: str
-    encloses: list      # placed cell names or marker names; empty for any closed ring
+    encloses: list      # placed cell names, patterns of them or marker names; empty for any closed ring
 
 
 REQUIREMENT_KEYS = ("name", "kind", "net", "encloses")
@@ -232,14 +233,19 @@ def requirement(owner, entry):
 
 
 def _placements(layout, cell, name):
-    """Boxes of every placement of the named cell anywhere below cell, in the cell's coordinates."""
-    child = layout.cell(name)
-    if child is None or child.cell_index() == cell.cell_index():
-        return db.Region()
+    """Boxes of every placement below cell of the named cell, or of every cell a pattern such as 'nmos_*' matches."""
+    if any(sign in name for sign in "*?["):
+        children = [child for child in layout.each_cell() if fnmatch.fnmatchcase(child.name, name)]
+    else:
+        children = [layout.cell(name)] if layout.cell(name) is not None else []
+    children = [child for child in children if child.cell_index() != cell.cell_index()]
     found = db.Region()
+    if not children:
+        return found
     iterator = db.RecursiveInstanceIterator(layout, cell)
-    iterator.targets = [child.cell_index()]
+    iterator.targets = [child.cell_index() for child in children]
     while not iterator.at_end():
+        child = layout.cell(iterator.inst_cell().cell_index())
         found.insert(child.bbox().transformed(iterator.trans() * iterator.inst_trans()))
         iterator.next()
     return found

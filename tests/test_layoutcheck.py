@@ -243,6 +243,37 @@ def test_ring_encloses_a_placed_cell(tmp_path):
     assert "does not hold (-80.33, -80.33, 80.33, 80.33)" in verdicts[2].problems[0]
 
 
+def test_ring_encloses_cells_named_by_pattern(tmp_path):
+    top = db.Layout()
+    top.dbu = tech.DBU
+    ring = guard_ring("frame", (-80.0, -80.0, 80.0, 80.0), kind="ptap", net="vss")
+    ring.write_gds(tmp_path / "frame.gds")
+    top.read(str(tmp_path / "frame.gds"))
+    block = top.create_cell("block")
+    block.insert(db.CellInstArray(top.cell("frame").cell_index(), db.Trans()))
+    for name, x in (("coil_a", -70000), ("coil_b", 60000)):
+        part = top.create_cell(name)
+        part.shapes(top.layer(*tech.METAL1)).insert(db.Box(0, 0, 10000, 10000))
+        block.insert(db.CellInstArray(part.cell_index(), db.Trans(x, 0)))
+    (tmp_path / "gds").mkdir()
+    top.write(str(tmp_path / "gds" / "block.gds"))
+
+    intents = layoutcheck.intents(CASES / "block_pattern.toml")
+    verdicts = layoutcheck.check_cell(tmp_path, intents[0])
+    frame, absent = verdicts[-2:]
+    assert frame.passed, frame.problems
+    assert not absent.passed
+    assert "must enclose 'nokit_*'" in absent.problems[0]
+
+    # moved past the ring's hole, the second coil is no longer held
+    for instance in block.each_inst():
+        if instance.cell.name == "coil_b":
+            instance.transform(db.Trans(20000, 0))
+    top.write(str(tmp_path / "gds" / "block.gds"))
+    frame = layoutcheck.check_cell(tmp_path, intents[0])[-2]
+    assert not frame.passed
+
+
 @pytest.mark.parametrize("cell_name, rule", [("ring_ptap", "LU.d1"), ("ring_ntap", "LU.d")])
 @pytest.mark.parametrize("removed, passes", [(34, True), (35, False)])
 def test_contact_gap_at_the_latchup_rule(build, cell_name, rule, removed, passes):
