@@ -5,9 +5,11 @@ import inspect
 import re
 import sys
 import tomllib
+from pathlib import Path
 
 import gdstk
 
+from caplib import kit as kit_cores
 from caplib import tech
 from caplib.primitives.guard_ring import guard_ring
 from caplib.primitives.spiral import instance, spiral
@@ -150,7 +152,7 @@ def views(design):
                     if key != "kind" and key not in SHARED_KEYS}
             try:
                 built.append(KINDS[entry["kind"]](kit=kit, **args))
-            except ValueError as error:
+            except (ValueError, kit_cores.KitError) as error:
                 refusal = f"{label}: {error}"
         if refusal is not None:
             refusals.append(f"{design}: {refusal}")
@@ -165,6 +167,8 @@ def main(argv=None):
     parser.add_argument("design")
     parser.add_argument("build", nargs="?", default="build")
     args = parser.parse_args(argv)
+
+    kit_cores.CACHE = Path(args.build) / "kit"
 
     # Nothing is written unless every cell of the design builds.
     try:
