@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from caplib import build
+from caplib import kit as kit_cores
 
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases" / "designs"
@@ -134,6 +135,24 @@ def test_multi_line_refusal_prints_as_one_line(tmp_path, capsys, monkeypatch):
     err = capsys.readouterr().err
     assert err.endswith("cell 'coil': first line second line\n")
     assert err.count("\n") == 1
+
+
+def test_kit_error_is_refused_as_one_line(tmp_path, capsys, monkeypatch):
+    def no_klayout(name, turns, width, space, inner_diameter, kit):
+        kit_cores.cell("nmos", cache=tmp_path / "kit", klayout="klayout-absent", w="2u")
+
+    monkeypatch.setitem(build.KINDS, "spiral", no_klayout)
+    assert build.main([str(CASES / "coil_and_ring.toml"), str(tmp_path / "out")]) == 1
+    err = capsys.readouterr().err
+    assert err.endswith("cell 'coil': klayout-absent is not on PATH, and the kit's device cores need it\n")
+    assert err.count("\n") == 1
+    assert not (tmp_path / "out").exists()
+
+
+def test_kit_cache_follows_the_build_folder(tmp_path, monkeypatch):
+    monkeypatch.setattr(kit_cores, "CACHE", kit_cores.CACHE)
+    assert build.main([str(CASES / "one_ring.toml"), str(tmp_path)]) == 0
+    assert kit_cores.CACHE == tmp_path / "kit"
 
 
 @pytest.mark.parametrize("case", ["garbled.toml", "refused_cells.toml"])
