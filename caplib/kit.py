@@ -160,7 +160,7 @@ def _read(path, name):
 # REQUESTS
 def cells(requests, cache=None, klayout="klayout"):
     """gdstk cells of the requested (device, parameters) pairs, in order; parameters as strings such as '2u'."""
-    cache = Path(cache or CACHE)
+    cache = Path(cache or CACHE).resolve()
     wanted = []
     for device, params in requests:
         params = _normalise(params)

@@ -29,6 +29,13 @@ def test_devices_drawn_and_cached(cache):
     assert again[0].name == cells[0].name
 
 
+def test_relative_cache(tmp_path, monkeypatch):
+    # KLayout runs in a scratch folder, so a relative cache must still reach it.
+    monkeypatch.chdir(tmp_path)
+    found = kit.cell("nmos", cache="relative/kit", w="2u", l="0.5u")
+    assert (tmp_path / "relative" / "kit" / f"{found.name}.gds").is_file()
+
+
 def test_key_follows_parameters():
     assert kit.key("nmos", {"w": "1u", "l": "0.13u"}) == kit.key("nmos", {"l": "0.13u", "w": "1u"})
     assert kit.key("nmos", {"w": "1u"}) != kit.key("nmos", {"w": "1.01u"})

@@ -22,7 +22,7 @@ Either command first creates the two venvs it needs: `.venv` with Python 3.11 an
 
 | tool | use |
 | --- | --- |
-| KLayout (`klayout`, and the `klayout` module in `$PYTHON_EXE`) | the kit's DRC and LVS decks and PCells |
+| KLayout (`klayout`, and the `klayout` module in `$PYTHON_EXE`) | the kit's DRC and LVS decks, and the kit's device PCells, which `caplib.kit` runs under `klayout -zz` and caches in `build/kit/` |
 | ngspice 45 | model tests and, later, the benches |
 | klayout-pex 0.6.12 | extraction of the cells that hold the spiral, in its own Python 3.12 venv |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
