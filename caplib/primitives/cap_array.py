@@ -1,0 +1,322 @@
+"""Common-centroid array of cap_cmim units, each group on its own Metal5 and TopMetal1 tracks."""
+
+import re
+from pathlib import Path
+
+import gdstk
+
+from caplib import centroid, tech
+from caplib import kit as kit_cores
+from caplib.view import Pin, View, label_pin
+
+# LAYERS
+MIM = (36, 0)
+METAL5 = (67, 0)
+METAL5_PIN = (67, 2)
+METAL5_TEXT = (67, 25)
+TOPVIA1 = (125, 0)
+
+RULES = {
+    "MIM.a": 1.14,      # MIM width
+    "MIM.c": 0.60,      # Metal5 enclosure of MIM
+    "MIM.f": 1.30,      # MIM area per device, um2
+    "MIM.g": 5625.0,    # largest MIM area per device, um2
+    "Mn.e": 0.24,       # Metal5 space next to a line wider than 0.39 um
+    "TV1.a": 0.42,      # TopVia1 width, exact
+    "TV1.b": 0.42,      # TopVia1 space
+    "TV1.c": 0.10,      # Metal5 enclosure of TopVia1
+    "TV1.d": 0.42,      # TopMetal1 enclosure of TopVia1
+}
+
+TOP_WIDTH = 2.0         # TopMetal1 tracks, stubs and arcs
+BOTTOM_WIDTH = 1.0      # Metal5 tracks, stubs and arcs
+GAP = 0.6               # in plan between a TopMetal1 and a Metal5 track, and between Metal5 tracks
+END = 1.0               # free track ends beyond the Metal5 plates
+PAD = 6.0               # vss pads at the left ends of the vss tracks
+STRAP = 3.0             # TopMetal2 strap that joins the two vss pads
+
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
+LETTERS = "ABCDEFGHIJKLMNOPQRSTUVWXYZ"
+
+
+def _r(value):
+    return round(value, 4)
+
+
+def _box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((_r(x0), _r(y0)), (_r(x1), _r(y1)), layer=layer[0], datatype=layer[1]))
+
+
+def _name(owner, what, value):
+    if not isinstance(value, str) or not NAME.match(value):
+        raise ValueError(f"{owner} {what} must be a plain identifier, not {value!r}")
+    return value
+
+
+# PARAMETERS
+def read_groups(owner, groups):
+    """(name, units) of each group; groups pair up in order, the first two in the outer rows."""
+    if not isinstance(groups, (list, tuple)) or not groups:
+        raise ValueError(f"{owner} groups must be a list of {{name, units}} tables")
+    found = []
+    for entry in groups:
+        if isinstance(entry, dict):
+            if set(entry) != {"name", "units"}:
+                raise ValueError(f"{owner} group {entry!r} must have exactly the keys name and units")
+            group, units = entry["name"], entry["units"]
+        elif isinstance(entry, (list, tuple)) and len(entry) == 2:
+            group, units = entry
+        else:
+            raise ValueError(f"{owner} group {entry!r} must be {{name, units}}")
+        _name(owner, "group name", group)
+        if group == "vss":
+            raise ValueError(f"{owner} group name vss is the dummies' net")
+        if isinstance(units, bool) or not isinstance(units, int) or units < 4 or units % 4:
+            raise ValueError(f"{owner} group {group} units must be a multiple of 4 (rows of XYYX blocks), "
+                             f"not {units!r}")
+        found.append((group, units))
+    names = [group for group, _ in found]
+    if len(set(names)) != len(names):
+        raise ValueError(f"{owner} group names repeat: {names}")
+    if len(found) % 2 or len(found) > len(LETTERS):
+        raise ValueError(f"{owner} needs an even number of groups, which pair up row by row, not {len(found)}")
+    if len({units for _, units in found}) != 1:
+        raise ValueError(f"{owner} draws groups of equal unit count only, not {[units for _, units in found]}")
+    return found
+
+
+def pattern(groups, dummies):
+    """Rows of unit letters, bottom row first; pair k fills rows k and R-1-k with XYYX and YXXY blocks."""
+    pairs = len(groups) // 2
+    blocks = groups[0][1] // 4
+    rows = [None] * (2 * pairs)
+    for k in range(pairs):
+        outer, inner = LETTERS[2 * k], LETTERS[2 * k + 1]
+        rows[k] = (outer + inner + inner + outer) * blocks
+        rows[2 * pairs - 1 - k] = (inner + outer + outer + inner) * blocks
+    width = len(rows[0])
+    return [centroid.DUMMY * width] * dummies + rows + [centroid.DUMMY * width] * dummies
+
+
+def unit_capacitance(unit_w, unit_l, area=1.5e-15, perimeter=40e-18):
+    """cap_cmim of one unit in F, from the kit's area (F/um2) and perimeter (F/um) constants."""
+    return area * unit_w * unit_l + perimeter * 2 * (unit_w + unit_l)
+
+
+def netlist(name, unit_w, unit_l, groups, dummies=1):
+    ports = [f"{group}_{plate}" for group, _ in groups for plate in ("top", "bottom")]
+    if dummies:
+        ports.append("vss")
+    size = f"w={unit_w:g}u l={unit_l:g}u"
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    for number, (group, units) in enumerate(groups, start=1):
+        lines.append(f"XC{number} {group}_top {group}_bottom cap_cmim {size} m={units}")
+    if dummies:
+        spare = 2 * dummies * groups[0][1]
+        lines.append(f"XCD vss vss cap_cmim {size} m={spare}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n", ports
+
+
+def _check_unit(owner, unit_w, unit_l):
+    for what, value in (("unit_w", unit_w), ("unit_l", unit_l)):
+        if value < RULES["MIM.a"] - 1e-9:
+            raise ValueError(f"{owner} {what} {value} um is under MIM.a ({RULES['MIM.a']} um)")
+        if not tech.on_grid(value):
+            raise ValueError(f"{owner} {what} {value} um is off the {tech.GRID} um grid")
+    area = unit_w * unit_l
+    if area < RULES["MIM.f"] - 1e-9:
+        raise ValueError(f"{owner} unit area {area:g} um2 is under MIM.f ({RULES['MIM.f']} um2)")
+    if area > RULES["MIM.g"] + 1e-9:
+        raise ValueError(f"{owner} unit area {area:g} um2 is over MIM.g ({RULES['MIM.g']} um2)")
+
+
+def _plate(unit, layer):
+    shapes = [p.bounding_box() for p in unit.polygons if (p.layer, p.datatype) == layer]
+    if not shapes:
+        raise kit_cores.KitError(f"{unit.name} holds no {layer} plate")
+    return (min(b[0][0] for b in shapes), min(b[0][1] for b in shapes),
+            max(b[1][0] for b in shapes), max(b[1][1] for b in shapes))
+
+
+# ARRAY
+def cap_array(name, unit_w, unit_l, groups, spacing=1.0, dummies=1, kit=tech.KIT):
+    """Groups of cap_cmim units in XYYX rows, dummy rows above and below, tracks in the channels between rows."""
+    tech.require_kit(kit)
+    owner = f"cap_array {name}"
+    _name("cap_array", "name", name)
+    unit_w = tech.number(owner, "unit_w", unit_w)
+    unit_l = tech.number(owner, "unit_l", unit_l)
+    spacing = tech.number(owner, "spacing", spacing)
+    _check_unit(owner, unit_w, unit_l)
+    groups = read_groups(owner, groups)
+    if isinstance(dummies, bool) or dummies not in (0, 1):
+        raise ValueError(f"{owner} dummies must be 0 or 1 (a dummy row above and below the array), not {dummies!r}")
+    if spacing < RULES["Mn.e"] - 1e-9 or not tech.on_grid(spacing):
+        raise ValueError(f"{owner} spacing {spacing} um between Metal5 plates must be on grid and at least "
+                         f"Mn.e ({RULES['Mn.e']} um)")
+
+    # Relative cache paths break the kit bridge, whose KLayout runs in a scratch folder.
+    unit = kit_cores.cells([("cmim", {"w": f"{unit_w:g}u", "l": f"{unit_l:g}u"})],
+                           cache=Path(kit_cores.CACHE).resolve())[0]
+    top_plate = _plate(unit, tech.TOPMETAL1)
+
+    rim = RULES["MIM.c"]
+    tm1_space = tech.RULES["TM1.b"]
+    pitch_x = _r(unit_w + 2 * rim + spacing)
+    if pitch_x - (top_plate[2] - top_plate[0]) < tm1_space - 1e-9:
+        raise ValueError(f"{owner} spacing {spacing} um leaves the top plates closer than TM1.b ({tm1_space} um)")
+
+    # channel above a row: TopMetal1 up, Metal5 up, Metal5 down, TopMetal1 down
+    t_low = top_plate[3] + tm1_space
+    m_low = t_low + TOP_WIDTH + GAP
+    m_up = m_low + BOTTOM_WIDTH + GAP
+    t_up = m_up + BOTTOM_WIDTH + GAP
+    pitch_y = _r(t_up + TOP_WIDTH + tm1_space - top_plate[1])
+    slots = {"t_low": (t_low, TOP_WIDTH), "m_low": (m_low, BOTTOM_WIDTH),
+             "m_up": (m_up, BOTTOM_WIDTH), "t_up": (t_up, TOP_WIDTH)}
+
+    rows = pattern(groups, dummies)
+    letters = {LETTERS[index]: group for index, (group, _) in enumerate(groups)}
+    active = len(rows) - 2 * dummies
+    columns = len(rows[0])
+    cell = gdstk.Cell(name)
+
+    # UNITS
+    centres = {}
+    for index, row in enumerate(rows):
+        for column, letter in enumerate(row):
+            x, y = _r(column * pitch_x), _r(index * pitch_y)
+            cell.add(gdstk.Reference(unit, (x, y)))
+            centres.setdefault(letter, []).append((x + unit_w / 2, y + unit_l / 2))
+    everything = [place for places in centres.values() for place in places]
+    middle = ((min(p[0] for p in everything) + max(p[0] for p in everything)) / 2,
+              (min(p[1] for p in everything) + max(p[1] for p in everything)) / 2)
+    centroid.check({letter: places for letter, places in centres.items() if letter != centroid.DUMMY},
+                   middle, owner)
+
+    left = -rim
+    right = (columns - 1) * pitch_x + unit_w + rim
+    slot = tm1_space + TOP_WIDTH + GAP + BOTTOM_WIDTH
+    pairs = len(groups) // 2
+
+    def slot_y(channel, which):
+        """Bottom and top of a track slot; channel c lies under active row c."""
+        base, width = slots[which]
+        y = (channel - 1 + dummies) * pitch_y + base
+        return _r(y), _r(y + width)
+
+    def arcs_x(pair, side):
+        """x ranges of the TopMetal1 and Metal5 arcs of a pair, inner pairs nearest the array."""
+        inner_edge = (left - END if side < 0 else right + END) + side * (pairs - 1 - pair) * slot
+        top = sorted((inner_edge + side * tm1_space, inner_edge + side * (tm1_space + TOP_WIDTH)))
+        bottom_start = top[0] - GAP if side < 0 else top[1] + GAP
+        bottom = sorted((bottom_start, bottom_start + side * BOTTOM_WIDTH))
+        return top, bottom
+
+    # TRACKS, ARCS AND STUBS
+    pins = []
+    tracks = {}
+    for index, row in enumerate(rows[dummies:dummies + active]):
+        for column, letter in enumerate(row):
+            group = letters[letter]
+            # The first group of a pair takes its top plates up and the second down, in both of
+            # its rows, so the two top tracks in every channel belong to different groups.
+            up = LETTERS.index(letter) % 2 == 0
+            x = column * pitch_x + unit_w / 2
+            y = (index + dummies) * pitch_y
+            if up:
+                top_track, bottom_track = (index + 1, "t_low"), (index, "m_up")
+                _box(cell, tech.TOPMETAL1, x - TOP_WIDTH / 2, y + top_plate[3] - TOP_WIDTH,
+                     x + TOP_WIDTH / 2, slot_y(*top_track)[1])
+                _box(cell, METAL5, x - BOTTOM_WIDTH / 2, slot_y(*bottom_track)[0],
+                     x + BOTTOM_WIDTH / 2, y - rim + BOTTOM_WIDTH)
+            else:
+                top_track, bottom_track = (index, "t_up"), (index + 1, "m_low")
+                _box(cell, tech.TOPMETAL1, x - TOP_WIDTH / 2, slot_y(*top_track)[0],
+                     x + TOP_WIDTH / 2, y + top_plate[1] + TOP_WIDTH)
+                _box(cell, METAL5, x - BOTTOM_WIDTH / 2, y + unit_l + rim - BOTTOM_WIDTH,
+                     x + BOTTOM_WIDTH / 2, slot_y(*bottom_track)[1])
+            tracks.setdefault((group, "top"), set()).add(top_track)
+            tracks.setdefault((group, "bottom"), set()).add(bottom_track)
+
+    for number, (group, _) in enumerate(groups):
+        pair, side = number // 2, (-1 if number % 2 == 0 else 1)
+        top_x, bottom_x = arcs_x(pair, side)
+        for plate, layer, span, text in (("top", tech.TOPMETAL1, top_x, (tech.TOPMETAL1_TEXT, tech.TOPMETAL1_PIN)),
+                                         ("bottom", METAL5, bottom_x, (METAL5_TEXT, METAL5_PIN))):
+            found = sorted(tracks[(group, plate)])
+            if len(found) != 2:
+                raise AssertionError(f"{owner}: group {group} {plate} plates reach {len(found)} tracks")
+            ys = [slot_y(*track) for track in found]
+            x0 = span[0] if side < 0 else left - END
+            x1 = right + END if side < 0 else span[1]
+            for y0, y1 in ys:
+                _box(cell, layer, x0, y0, x1, y1)
+            arc = [ys[0][0], ys[1][1]]
+            if plate == "top" and pair:
+                # Inner top arcs run on to the next pair's tracks, so every top net has
+                # about the same length of TopMetal1 beside the array.
+                outside = sorted(tracks[(groups[number - 2][0], "top")])
+                arc = [slot_y(*outside[0])[1] + tm1_space, slot_y(*outside[1])[0] - tm1_space]
+            _box(cell, layer, span[0], arc[0], span[1], arc[1])
+            mid = (ys[0][0] + ys[1][1]) / 2
+            pin = Pin(f"{group}_{plate}", layer, (_r(span[0]), _r(mid - 1.0), _r(span[1]), _r(mid + 1.0)))
+            label_pin(cell, pin, *text)
+            pins.append(pin)
+
+    # DUMMIES
+    if dummies:
+        ends = [(0, ("t_low", "m_low")), (active, ("t_up", "m_up"))]
+        outermost = min(arcs_x(0, -1)[1][0], arcs_x(0, -1)[0][0])
+        pad_x1 = outermost - tm1_space
+        pad_x0 = pad_x1 - PAD
+        for row_offset, (top_slot, bottom_slot) in ends:
+            dummy_y = (row_offset + (0 if row_offset == 0 else dummies)) * pitch_y
+            top_span, bottom_span = slot_y(row_offset, top_slot), slot_y(row_offset, bottom_slot)
+            for column in range(columns):
+                x = column * pitch_x + unit_w / 2
+                if row_offset == 0:
+                    _box(cell, tech.TOPMETAL1, x - TOP_WIDTH / 2, top_plate[3] - TOP_WIDTH,
+                         x + TOP_WIDTH / 2, top_span[1])
+                    _box(cell, METAL5, x - BOTTOM_WIDTH / 2, unit_l + rim - BOTTOM_WIDTH,
+                         x + BOTTOM_WIDTH / 2, bottom_span[1])
+                else:
+                    _box(cell, tech.TOPMETAL1, x - TOP_WIDTH / 2, top_span[0],
+                         x + TOP_WIDTH / 2, dummy_y + top_plate[1] + TOP_WIDTH)
+                    _box(cell, METAL5, x - BOTTOM_WIDTH / 2, bottom_span[0],
+                         x + BOTTOM_WIDTH / 2, dummy_y - rim + BOTTOM_WIDTH)
+            _box(cell, tech.TOPMETAL1, pad_x1, top_span[0], right + END, top_span[1])
+            _box(cell, METAL5, pad_x1, bottom_span[0], right + END, bottom_span[1])
+
+            # pad joining both vss tracks, TopVia1 to the right of TopVia2
+            y0, y1 = min(top_span[0], bottom_span[0]), max(top_span[1], bottom_span[1])
+            _box(cell, tech.TOPMETAL1, pad_x0, y0, pad_x1, y1)
+            _box(cell, METAL5, pad_x0 + PAD / 2, y0, pad_x1, y1)
+            via = RULES["TV1.a"]
+            step = via + RULES["TV1.b"]
+            vx = pad_x1 - RULES["TV1.d"] - via
+            while vx >= pad_x0 + PAD / 2 + RULES["TV1.d"] - 1e-9:
+                vy = y0 + RULES["TV1.d"]
+                while vy + via <= y1 - RULES["TV1.d"] + 1e-9:
+                    _box(cell, TOPVIA1, vx, vy, vx + via, vy + via)
+                    vy += step
+                vx -= step
+            via2 = tech.RULES["TV2.a"]
+            cx, cy = pad_x0 + PAD / 4, (y0 + y1) / 2
+            _box(cell, tech.TOPVIA2, cx - via2 / 2, cy - via2 / 2, cx + via2 / 2, cy + via2 / 2)
+            if row_offset == 0:
+                bottom_pad = (y0, y1)
+                pin = Pin("vss", tech.TOPMETAL1, (_r(pad_x0), _r(y0), _r(pad_x0 + PAD / 2), _r(y1)))
+                label_pin(cell, pin, tech.TOPMETAL1_TEXT, tech.TOPMETAL1_PIN)
+                pins.append(pin)
+            else:
+                top_pad = (y0, y1)
+        cx = pad_x0 + PAD / 4
+        _box(cell, tech.TOPMETAL2, cx - STRAP / 2, bottom_pad[0], cx + STRAP / 2, top_pad[1])
+
+    text, ports = netlist(name, unit_w, unit_l, groups, dummies)
+    params = {"unit_w": unit_w, "unit_l": unit_l, "spacing": spacing, "dummies": dummies,
+              "groups": [{"name": group, "units": units} for group, units in groups],
+              "pattern": "/".join(rows), "pitch": [pitch_x, pitch_y]}
+    return View(name, cell, text, ports, pins=pins, params=params, kit=kit)
