@@ -1,0 +1,388 @@
+"""MOS current mirror: units of the kit's nmos or pmos PCell in a matched pattern inside its own tie ring."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import gdstk
+
+from caplib import centroid, tech
+from caplib import kit as kit_cores
+from caplib.primitives.guard_ring import guard_ring
+from caplib.view import Pin, View, label_pin
+
+POLARITIES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+RAIL = {"nmos": "vss", "pmos": "vdd"}
+TIE = {"nmos": "ptap", "pmos": "ntap"}
+
+# LAYERS
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_PIN = (30, 2)
+METAL3_TEXT = (30, 25)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+METAL4_PIN = (50, 2)
+METAL4_TEXT = (50, 25)
+
+# RULES, um, beyond those in caplib.tech
+RULES = {
+    "Gat.a": 0.13,      # GatPoly width
+    "Gat.c": 0.18,      # GatPoly extension over Activ
+    "Cnt.d": 0.07,      # GatPoly enclosure of Cont
+    "Cnt.e": 0.14,      # Cont on GatPoly space to Activ
+    "V1.a": 0.19,       # Via1 width, exact
+    "V1.b1": 0.29,      # Via1 space in arrays
+    "V1.c1": 0.05,      # Metal1 endcap enclosure of Via1
+    "Vn.c1": 0.05,      # Metal(n) endcap enclosure of Via(n)
+    "Mn.a": 0.20,       # Metal(n) width
+    "Mn.e": 0.24,       # Metal(n) space next to a line wider than 0.39 um
+}
+
+VIA = RULES["V1.a"]
+VIA_PITCH = RULES["V1.a"] + RULES["V1.b1"]
+CONTACT_PITCH = tech.RULES["Cnt.a"] + tech.RULES["Cnt.b1"]
+
+# ROW FLOOR PLAN, um from the row's base
+BUS = 1.2               # source bus on Metal1 and Metal2 over the tie strip
+TIE_STRIP = (0.15, 1.05)
+DEVICE = 1.8            # bottom of the units' Activ
+TRACK_MARGIN = 0.1      # drain tracks inside the Activ height
+TRACK_SPACE = 0.3
+BAR = (0.18, 0.52)      # poly gate bar above the Activ
+GATE_LINE = (0.22, 0.48)
+ROW_GAP = 0.52          # gate line to the next row's bus
+
+UNIT_GAP = 1.2          # Activ to Activ between units
+STRAP = 1.0             # Metal3 and Metal4 rail straps between units
+TRUNK = 1.0             # Metal3 trunks of the drain nets
+TRUNK_SPACE = 0.6
+RING_MARGIN = 2.0       # array to the ring's inner Activ edge
+WELL_INSET = 1.0        # ring's inner Activ edge to the array's own NWell
+
+
+def _units(value):
+    return tech.grid_units(value)
+
+
+def _rect(cell, layer, x0, y0, x1, y1):
+    """A rectangle given in grid units."""
+    cell.add(gdstk.rectangle((tech.grid_um(x0), tech.grid_um(y0)), (tech.grid_um(x1), tech.grid_um(y1)),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def _spread(low, high, size, pitch):
+    """Lower edges of squares of a size at a pitch, centred in low..high (grid units)."""
+    count = (high - low - size) // pitch + 1
+    if count <= 0:
+        return []
+    start = low + (high - low - size - (count - 1) * pitch) // 2
+    return [start + k * pitch for k in range(count)]
+
+
+def _via_array(cell, layer, x0, y0, x1, y1, inset_x=RULES["Vn.c1"], inset_y=RULES["Vn.c1"]):
+    """Fill a box with square vias kept the given insets from its edges."""
+    size, pitch = _units(VIA), _units(VIA_PITCH)
+    xs = _spread(x0 + _units(inset_x), x1 - _units(inset_x), size, pitch)
+    ys = _spread(y0 + _units(inset_y), y1 - _units(inset_y), size, pitch)
+    for x in xs:
+        for y in ys:
+            _rect(cell, layer, x, y, x + size, y + size)
+    return len(xs) * len(ys)
+
+
+# PARAMETERS
+def interdigitated(ratio):
+    """One symmetric row such as ABCCBA for a ratio; at most one side may have an odd unit count."""
+    letters = [chr(ord("A") + k) for k in range(len(ratio))]
+    odd = [letter for letter, count in zip(letters, ratio) if count % 2]
+    if len(odd) > 1:
+        raise ValueError(f"ratio {ratio} has {len(odd)} sides with odd unit counts; in one row only one side "
+                         f"can hold the centre, so the others would lie off the array's centre")
+    left = dict(zip(letters, (count // 2 for count in ratio)))
+    half = []
+    while any(left.values()):
+        for letter in letters:
+            if left[letter]:
+                half.append(letter)
+                left[letter] -= 1
+    return "".join(half) + "".join(odd) + "".join(reversed(half))
+
+
+def _ratio(ratio):
+    if not isinstance(ratio, (list, tuple)) or len(ratio) < 2:
+        raise ValueError(f"mirror ratio must list the unit counts of the input and at least one output, not {ratio!r}")
+    for count in ratio:
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise ValueError(f"mirror ratio holds whole unit counts of 1 or more, not {count!r}")
+    if len(ratio) > 26:
+        raise ValueError(f"mirror ratio lists {len(ratio)} sides, a pattern names at most 26")
+    return list(ratio)
+
+
+def _rows(pattern, ratio, dummies, owner):
+    if pattern == "interdigitated":
+        pattern = interdigitated(ratio)
+    rows = centroid.parse(pattern)
+    if any(centroid.DUMMY in row for row in rows):
+        raise ValueError(f"{owner}: pattern {pattern!r} places dummies inside a row; they go at the row ends "
+                         f"(dummies = N)")
+    wanted = {chr(ord("A") + k): count for k, count in enumerate(ratio)}
+    found = centroid.counts(rows)
+    if found != wanted:
+        raise ValueError(f"{owner}: pattern {pattern!r} holds units {found}, the ratio {ratio} asks for {wanted}")
+    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 1:
+        raise ValueError(f"{owner}: dummies must be a whole number of 1 or more at each row end, not {dummies!r}")
+    edge = centroid.DUMMY * dummies
+    return [edge + row + edge for row in rows]
+
+
+@dataclass
+class Unit:
+    """Where the PCell's diffusion strips, gates and Activ lie, in grid units of the PCell."""
+    width: int          # Activ
+    height: int
+    strips: list        # left edges of the Metal1 strips over the source and drain columns
+    strip: int          # strip width
+    gates: list         # (left, right) of each poly finger
+
+
+def _unit_geometry(core):
+    boxes = {}
+    for polygon in core.polygons:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        box = tuple(_units(v) for v in (x0, y0, x1, y1))
+        boxes.setdefault((polygon.layer, polygon.datatype), set()).add(box)
+    activ = max(boxes[tech.ACTIV], key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
+    if activ[:2] != (0, 0):
+        raise kit_cores.KitError(f"{core.name}: the PCell's Activ does not start at its origin")
+    strips = sorted(box for box in boxes[tech.METAL1] if box[1] == 0 and box[3] == activ[3])
+    gates = sorted({(box[0], box[2]) for box in boxes[tech.GATPOLY]})
+    if len(strips) != len(gates) + 1:
+        raise kit_cores.KitError(f"{core.name}: {len(strips)} diffusion strips for {len(gates)} gates")
+    return Unit(activ[2], activ[3], [box[0] for box in strips], strips[0][2] - strips[0][0], gates)
+
+
+# MIRROR
+def mirror(name, polarity, w, l, fingers, ratio, pattern="interdigitated", dummies=1, kit=tech.KIT):
+    """A current mirror: ratio lists the unit counts of the input and every output; the input is diode-connected."""
+    tech.require_kit(kit)
+    owner = f"mirror {name}"
+    if polarity not in POLARITIES:
+        raise ValueError(f"{owner}: polarity must be one of {', '.join(POLARITIES)}, not {polarity!r}")
+    device = POLARITIES[polarity]
+    w = tech.number(owner, "w", w)
+    l = tech.number(owner, "l", l)
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 2 or fingers % 2:
+        raise ValueError(f"{owner}: fingers must be an even whole number, so that both outer diffusions of a unit "
+                         f"are sources, not {fingers!r}")
+    if l < RULES["Gat.a"] - 1e-9:
+        raise ValueError(f"{owner}: l {l} um is under Gat.a ({RULES['Gat.a']} um)")
+    finger = w / fingers
+    for what, value in (("l", l), ("finger width w/fingers", finger)):
+        if not tech.on_grid(value):
+            raise ValueError(f"{owner}: {what} {value:g} um is off the {tech.GRID} um grid")
+    ratio = _ratio(ratio)
+    sides = len(ratio)
+    track = (finger - 2 * TRACK_MARGIN - (sides - 1) * TRACK_SPACE) / sides
+    least = VIA + 2 * RULES["Vn.c1"]
+    if track < least - 1e-9:
+        raise ValueError(f"{owner}: a finger of {finger:g} um leaves {sides} drain tracks {track:.3f} um each, "
+                         f"under one Via1 with its endcaps (V1.a, V1.c1: {least:g} um); widen the fingers")
+    rows = _rows(pattern, ratio, dummies, owner)
+
+    # klayout draws in a scratch folder, so the cache is handed over as a whole path.
+    requests = [(device, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": fingers})]
+    core = kit_cores.cells(requests, cache=Path(kit_cores.CACHE).resolve())[0]
+    unit = _unit_geometry(core)
+    return _draw(name, device, w, l, fingers, ratio, rows, dummies, core, unit, kit)
+
+
+def _draw(name, device, w, l, fingers, ratio, rows, dummies, core, unit, kit_name):
+    rail = RAIL[device]
+    sides = ["in"] + [f"out{k}" for k in range(1, len(ratio))]
+    letters = {chr(ord("A") + k): side for k, side in enumerate(sides)}
+    cell = gdstk.Cell(name)
+
+    gap, strap = _units(UNIT_GAP), _units(STRAP)
+    pitch_x = unit.width + gap
+    columns = len(rows[0])
+    bus, device_y = _units(BUS), _units(DEVICE)
+    top = device_y + unit.height
+    pitch_y = top + _units(GATE_LINE[1]) + _units(ROW_GAP)
+    left, right = -strap // 2, columns * pitch_x + strap // 2
+
+    # TRACKS inside each row's Activ height, input first
+    margin, space = _units(TRACK_MARGIN), _units(TRACK_SPACE)
+    height = (unit.height - 2 * margin - (len(sides) - 1) * space) // len(sides)
+    tracks = [(device_y + margin + k * (height + space), device_y + margin + k * (height + space) + height)
+              for k in range(len(sides))]
+
+    trunk, trunk_space = _units(TRUNK), _units(TRUNK_SPACE)
+    trunk_x = [right + trunk_space + k * (trunk + trunk_space) for k in range(len(sides))]
+    last_row = (len(rows) - 1) * pitch_y
+    array_top = last_row + top + _units(GATE_LINE[1])
+
+    # UNITS
+    placed = {}
+    for row_index, row in enumerate(rows):
+        base = row_index * pitch_y
+        for column, letter in enumerate(row):
+            x0 = gap // 2 + column * pitch_x
+            y0 = base + device_y
+            cell.add(gdstk.Reference(core, (tech.grid_um(x0), tech.grid_um(y0))))
+            centre = (tech.grid_um(x0 + unit.width // 2), tech.grid_um(y0 + unit.height // 2))
+            placed.setdefault(letter, []).append(centre)
+            dummy = letter == centroid.DUMMY
+            _unit_wiring(cell, unit, x0, base, dummy, column < columns // 2, tracks,
+                         None if dummy else sides.index(letters[letter]))
+
+        # TIE STRIP AND SOURCE BUS
+        _rect(cell, tech.ACTIV, left, base + _units(TIE_STRIP[0]), right, base + _units(TIE_STRIP[1]))
+        if device == "nmos":
+            grow = _units(tech.RULES["pSD.c1"])
+            _rect(cell, tech.PSD, left - grow, base + _units(TIE_STRIP[0]) - grow,
+                  right + grow, base + _units(TIE_STRIP[1]) + grow)
+        size = _units(tech.RULES["Cnt.a"])
+        inset = _units(tech.RULES["Cnt.c"])
+        for x in _spread(left + inset, right - inset, size, _units(CONTACT_PITCH)):
+            for y in (base + _units(TIE_STRIP[0]) + inset, base + _units(TIE_STRIP[1]) - inset - size):
+                _rect(cell, tech.CONT, x, y, x + size, y + size)
+        _rect(cell, tech.METAL1, left, base, right, base + bus)
+        _rect(cell, METAL2, left, base, right, base + bus)
+        _via_array(cell, VIA1, left, base, right, base + bus)
+
+        # DRAIN TRACKS AND GATE LINE, out to the trunks on the right
+        for k, (y0, y1) in enumerate(tracks):
+            _rect(cell, METAL2, gap // 2, base + y0, trunk_x[k] + trunk, base + y1)
+            _via_array(cell, VIA2, trunk_x[k], base + y0, trunk_x[k] + trunk, base + y1)
+        g0, g1 = base + top + _units(GATE_LINE[0]), base + top + _units(GATE_LINE[1])
+        first = min(column for column, letter in enumerate(row) if letter != centroid.DUMMY)
+        _rect(cell, METAL2, gap // 2 + first * pitch_x + unit.gates[0][0], g0, trunk_x[0] + trunk, g1)
+        _via_array(cell, VIA2, trunk_x[0], g0, trunk_x[0] + trunk, g1, inset_y=0.0)
+
+    # RAIL STRAPS on Metal3 and Metal4, one between every two columns and one at each end
+    for column in range(columns + 1):
+        x0 = column * pitch_x - strap // 2
+        _rect(cell, METAL3, x0, 0, x0 + strap, last_row + bus)
+        _rect(cell, METAL4, x0, 0, x0 + strap, last_row + bus)
+        _via_array(cell, VIA3, x0, 0, x0 + strap, last_row + bus)
+        for row_index in range(len(rows)):
+            base = row_index * pitch_y
+            _via_array(cell, VIA2, x0, base, x0 + strap, base + bus)
+    for row_index in range(len(rows)):
+        base = row_index * pitch_y
+        _rect(cell, METAL4, left, base, right, base + bus)
+
+    # TRUNKS AND PINS
+    pins = []
+    for k, side in enumerate(sides):
+        x0 = trunk_x[k]
+        _rect(cell, METAL3, x0, 0, x0 + trunk, array_top)
+        pin = Pin(side, METAL3, (tech.grid_um(x0), tech.grid_um(array_top - trunk),
+                                 tech.grid_um(x0 + trunk), tech.grid_um(array_top)))
+        label_pin(cell, pin, METAL3_TEXT, METAL3_PIN)
+        pins.append(pin)
+    middle = (columns // 2) * pitch_x
+    centre_y = (last_row + bus) // 2
+    half = strap // 2
+    pin = Pin(rail, METAL4, (tech.grid_um(middle - half), tech.grid_um(centre_y - half),
+                             tech.grid_um(middle - half + strap), tech.grid_um(centre_y - half + strap)))
+    label_pin(cell, pin, METAL4_TEXT, METAL4_PIN)
+    pins.append(pin)
+
+    # MATCHING
+    middle_point = (tech.grid_um(gap // 2 + ((columns - 1) * pitch_x + unit.width) // 2),
+                    tech.grid_um(device_y + ((len(rows) - 1) * pitch_y + unit.height) // 2))
+    groups = {letters[letter]: places for letter, places in placed.items() if letter != centroid.DUMMY}
+    centroid.check(groups, middle_point, f"mirror {name}")
+
+    # TIE RING
+    ring_margin = _units(RING_MARGIN)
+    box = (left - ring_margin, -ring_margin, trunk_x[-1] + trunk + ring_margin, array_top + ring_margin)
+    ring = guard_ring(f"{name}_ring", tuple(tech.grid_um(v) for v in box), kind=TIE[device], net=rail, kit=kit_name)
+    cell.add(gdstk.Reference(ring.cell))
+
+    # The ring joins the bottom bus on Metal2 at one point, so it carries no rail current and its Metal1
+    # stays a closed loop around the units.
+    width = _units(ring.params["width"])
+    link0, link1 = middle - strap // 2, middle + strap // 2
+    _rect(cell, METAL2, link0, box[1] - width, link1, bus)
+    _via_array(cell, VIA1, link0, box[1] - width, link1, box[1], inset_y=(ring.params["width"] - VIA) / 2)
+
+    # The array's NWell stands apart from the ring's (NW.b), tied by the strips under the source buses.
+    if device == "pmos":
+        inset = _units(WELL_INSET)
+        _rect(cell, tech.NWELL, box[0] + inset, box[1] + inset, box[2] - inset, box[3] - inset)
+
+    netlist = _netlist(name, polarity_name(device), w, l, fingers, rows, letters, rail, sides)
+    params = {"polarity": polarity_name(device), "w": w, "l": l, "fingers": fingers, "ratio": ratio,
+              "rows": rows, "dummies": dummies, "unit_cell": core.name,
+              "centres": {side: [list(place) for place in places] for side, places in groups.items()},
+              "middle": list(middle_point), "ring": ring.rings[0].record(),
+              "unit_size": [tech.grid_um(unit.width), tech.grid_um(unit.height)],
+              "tracks": [[tech.grid_um(y0), tech.grid_um(y1)] for y0, y1 in tracks],
+              "row_pitch": tech.grid_um(pitch_y)}
+    return View(name, cell, netlist, sides + [rail], pins=pins + ring.pins, rings=ring.rings,
+                params=params, kit=kit_name)
+
+
+def polarity_name(device):
+    return {value: key for key, value in POLARITIES.items()}[device]
+
+
+def _unit_wiring(cell, unit, x0, base, dummy, left_half, tracks, side):
+    """Source strips down to the bus, drain strips up to their track, the gate bar and its Metal1."""
+    y0 = base + _units(DEVICE)
+    top = y0 + unit.height
+    bus = base + _units(BUS)
+    wide = _units(VIA + 2 * 0.01)
+    for index, strip in enumerate(unit.strips):
+        x = x0 + strip
+        if index % 2 == 0 or dummy:
+            _rect(cell, tech.METAL1, x, bus - 1, x + unit.strip, y0 + 1)
+            continue
+        # widened under the track so that Via1 keeps its enclosure (V1.c, V1.c1)
+        low, high = tracks[side]
+        x0_wide = x + unit.strip // 2 - wide // 2
+        _rect(cell, tech.METAL1, x0_wide, base + low, x0_wide + wide, base + high)
+        _via_array(cell, VIA1, x0_wide, base + low, x0_wide + wide, base + high, inset_x=0.0)
+
+    # GATE BAR
+    bar0, bar1 = top + _units(BAR[0]), top + _units(BAR[1])
+    gx0, gx1 = x0 + unit.gates[0][0], x0 + unit.gates[-1][1]
+    _rect(cell, tech.GATPOLY, gx0, bar0, gx1, bar1)
+    size = _units(tech.RULES["Cnt.a"])
+    cy = (bar0 + bar1) // 2 - size // 2
+    for x in _spread(gx0 + _units(RULES["Cnt.d"]), gx1 - _units(RULES["Cnt.d"]), size, _units(CONTACT_PITCH)):
+        _rect(cell, tech.CONT, x, cy, x + size, cy + size)
+    m0, m1 = top + _units(GATE_LINE[0]), top + _units(GATE_LINE[1])
+    if dummy:
+        # a dummy's gate goes to the rail through its outer source strip
+        strip = unit.strips[0] if left_half else unit.strips[-1]
+        sx = x0 + strip
+        _rect(cell, tech.METAL1, min(gx0, sx), m0, max(gx1, sx + unit.strip), m1)
+        _rect(cell, tech.METAL1, sx, top - 1, sx + unit.strip, m1)
+    else:
+        _rect(cell, tech.METAL1, gx0, m0, gx1, m1)
+        _via_array(cell, VIA1, gx0, m0, gx1, m1, inset_y=0.0)
+
+
+def _netlist(name, model, w, l, fingers, rows, letters, rail, sides):
+    size = f"w={w:g}u l={l:g}u ng={fingers}"
+    lines = [f"* {model} mirror {name}, rows {'/'.join(rows)} bottom first",
+             f".subckt {name} {' '.join(sides)} {rail}"]
+    count = {}
+    for row in rows:
+        for letter in row:
+            if letter == centroid.DUMMY:
+                key, drain, gate = "dummy", rail, rail
+            else:
+                key = drain = letters[letter]
+                gate = "in"
+            count[key] = count.get(key, 0) + 1
+            lines.append(f"X{key}_{count[key]} {drain} {gate} {rail} {rail} {model} {size}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
