@@ -1,4 +1,5 @@
-"""Trace spiral windings and rebuild required guard rings from the GDS: python -m caplib.layoutcheck DESIGN BUILD."""
+"""Trace spiral windings, hold mirror ratios to their schematics and rebuild required guard rings from the GDS:
+python -m caplib.layoutcheck DESIGN BUILD."""
 
 import argparse
 import sys
@@ -7,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from caplib import build, rings, tech
+from caplib import build, mirrorcheck, rings, tech
 
 PORT_METAL = {"LA": tech.TOPMETAL1, "LB": tech.TOPMETAL1, "LC": tech.TOPMETAL2}
 
@@ -26,6 +27,7 @@ class SpiralIntent:
 class CellIntent:
     name: str
     spiral: SpiralIntent = None
+    mirror: bool = False
     rings: list = field(default_factory=list)
 
 
@@ -55,7 +57,7 @@ def intents(design):
         name = entry.get("name")
         if not isinstance(name, str) or not name:
             raise LayoutCheckError(f"{design}: a cell has no name")
-        intent = CellIntent(name)
+        intent = CellIntent(name, mirror=entry.get("kind") == "mirror")
         if entry.get("kind") == "spiral":
             turns, width = entry.get("turns"), entry.get("width")
             if isinstance(turns, bool) or not isinstance(turns, int) or turns < 2:
@@ -240,6 +242,9 @@ def check_cell(folder, intent):
     elif has_marker:
         verdicts.append(Verdict(intent.name, "spiral", ["the cell holds an IND marker, but the design file "
                                                         "describes no spiral in it"]))
+    if intent.mirror:
+        problems, summary = mirrorcheck.check(gds, Path(folder) / "spice" / f"{intent.name}.spice", intent.name)
+        verdicts.append(Verdict(intent.name, "mirror ratio", problems, summary))
     for ring in intent.rings:
         what = f"ring {ring.name} ({ring.kind}, {ring.net})"
         try:
@@ -276,7 +281,7 @@ def main(argv=None):
             for problem in verdict.problems:
                 print(f"FAIL {verdict.cell}: {verdict.what}: {problem}")
     if not judged:
-        print("layoutcheck: the design file asks for no spiral or ring", file=sys.stderr)
+        print("layoutcheck: the design file asks for no spiral, mirror or ring", file=sys.stderr)
         return 1
     print(f"layoutcheck: {judged - failed} of {judged} passed")
     return 1 if failed else 0

@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from caplib import layoutcheck, tech
+from caplib import kit, layoutcheck, tech
 from caplib.build import spiral_cell, views
 from caplib.primitives.guard_ring import guard_ring
 from caplib.primitives.spiral import Geometry
@@ -345,4 +345,39 @@ def test_bad_design_files(build, capsys, case, match):
 
 def test_nothing_to_judge_fails(build, capsys):
     assert layoutcheck.main([str(CASES / "nothing.toml"), str(build)]) == 1
-    assert "no spiral or ring" in capsys.readouterr().err
+    assert "no spiral, mirror or ring" in capsys.readouterr().err
+
+
+# MIRROR RATIO
+
+MIRRORS = Path(__file__).parent / "cases" / "mirror" / "cells.toml"
+
+
+@pytest.fixture
+def mirror_build(tmp_path, monkeypatch):
+    monkeypatch.setattr(kit, "CACHE", tmp_path / "kit")
+    for view in views(MIRRORS):
+        view.write(tmp_path)
+    return tmp_path
+
+
+def test_mirror_ratio_and_ring_pass(mirror_build, capsys):
+    assert layoutcheck.main([str(MIRRORS), str(mirror_build)]) == 0
+    out = capsys.readouterr().out
+    assert "pass mirror_ptat: mirror ratio: ratio 16:16:16 um of gate width in 4/4/4 gates" in out
+    assert "2 of 2 passed" in out
+
+
+def test_mirror_with_a_drain_on_the_other_side_fails(mirror_build, capsys):
+    path = mirror_build / "spice" / "mirror_ptat.spice"
+    path.write_text(path.read_text().replace("Xout2_1 out2 in", "Xout2_1 out1 in"))
+    assert layoutcheck.main([str(MIRRORS), str(mirror_build)]) == 1
+    out = capsys.readouterr().out
+    assert "FAIL mirror_ptat: mirror ratio: out1 is drawn at 1 times the input" in out
+    assert "1 of 2 passed" in out
+
+
+def test_mirror_without_a_netlist_fails(mirror_build, capsys):
+    (mirror_build / "spice" / "mirror_ptat.spice").unlink()
+    assert layoutcheck.main([str(MIRRORS), str(mirror_build)]) == 1
+    assert "FAIL mirror_ptat: mirror ratio: no schematic netlist" in capsys.readouterr().out

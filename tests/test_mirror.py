@@ -1,0 +1,298 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from caplib import centroid, kit, mirrorcheck, tech
+from caplib.primitives import mirror as mirror_module
+from caplib.primitives.mirror import interdigitated, mirror
+
+BENCHES = Path(__file__).parents[1] / "benches"
+TAIL = dict(polarity="sg13_lv_nmos", w=60.0, l=1.0, fingers=6, ratio=[6, 6, 6], pattern="ABCCBA/BCAACB/CABBAC")
+PTAT = dict(polarity="sg13_lv_pmos", w=8.0, l=2.0, fingers=2, ratio=[2, 2, 2])
+VIA1 = (19, 0)
+
+
+@pytest.fixture(scope="module", autouse=True)
+def kit_cache(tmp_path_factory):
+    saved = kit.CACHE
+    kit.CACHE = tmp_path_factory.mktemp("kit")
+    yield kit.CACHE
+    kit.CACHE = saved
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory, kit_cache):
+    folder = tmp_path_factory.mktemp("build")
+    views = {"mirror_tail": mirror("mirror_tail", **TAIL), "mirror_ptat": mirror("mirror_ptat", **PTAT)}
+    for view in views.values():
+        view.write(folder)
+    return folder, views
+
+
+@pytest.fixture
+def build(built, tmp_path):
+    copy = tmp_path / "build"
+    shutil.copytree(built[0], copy)
+    return copy, built[1]
+
+
+# PATTERNS
+
+def test_interdigitated_rows():
+    assert interdigitated([2, 2, 2]) == "ABCCBA"
+    assert interdigitated([4, 4, 4]) == "ABCABCCBACBA"
+    assert interdigitated([1, 2]) == "BAB"
+    assert interdigitated([2, 4]) == "ABBBBA"
+    with pytest.raises(ValueError, match="odd unit counts"):
+        interdigitated([1, 1, 2])
+
+
+# CELLS
+
+def test_tail_netlist_pins_and_matching(built):
+    view = built[1]["mirror_tail"]
+    assert view.ports == ["in", "out1", "out2", "vss"]
+    lines = [line for line in view.netlist.splitlines() if line.startswith("X")]
+    assert len(lines) == 18 + 6
+    assert sum(line.startswith("Xin_") and " in in vss vss " in line for line in lines) == 6
+    assert sum(line.startswith("Xout1_") and " out1 in vss vss " in line for line in lines) == 6
+    assert sum(line.startswith("Xdummy_") and " vss vss vss vss " in line for line in lines) == 6
+    assert all(line.endswith("sg13_lv_nmos w=60u l=1u ng=6") for line in lines)
+    assert view.params["rows"] == ["-ABCCBA-", "-BCAACB-", "-CABBAC-"]
+    assert not centroid.off_centre(view.params["centres"], view.params["middle"])
+    assert {pin.name for pin in view.pins} == {"in", "out1", "out2", "vss"}
+    assert view.rings[0].kind == "ptap" and view.rings[0].net == "vss"
+
+
+def test_ptat_is_pmos_in_an_ntap_ring(built):
+    view = built[1]["mirror_ptat"]
+    assert view.ports == ["in", "out1", "out2", "vdd"]
+    assert view.params["rows"] == ["-ABCCBA-"]
+    assert view.rings[0].kind == "ntap" and view.rings[0].net == "vdd"
+    assert " in in vdd vdd sg13_lv_pmos w=8u l=2u ng=2" in view.netlist
+
+
+def test_units_are_references_to_one_kit_cell(built):
+    view = built[1]["mirror_tail"]
+    names = {reference.cell.name for reference in view.cell.references}
+    assert view.params["unit_cell"] in names
+    assert sum(reference.cell.name.startswith("nmos_") for reference in view.cell.references) == 24
+
+
+# REFUSALS
+
+@pytest.mark.parametrize("change,message", [
+    (dict(polarity="sg13_hv_nmos"), "polarity must be one of"),
+    (dict(fingers=5), "fingers must be an even"),
+    (dict(l=0.1), "Gat.a"),
+    (dict(w=1.8, fingers=6), "V1.a, V1.c1"),
+    (dict(ratio=[6]), "at least one output"),
+    (dict(ratio=[6, 0, 6]), "unit counts of 1 or more"),
+    (dict(ratio=[6, 6, 4]), "asks for"),
+    (dict(pattern="ABCCBA/BCAACB/CABBCA"), "centroid"),
+    (dict(pattern="A-BCCBA/BCAACB-/CABBAC"), "unequal length|inside a row"),
+    (dict(dummies=0), "dummies must be"),
+])
+def test_refused(change, message):
+    with pytest.raises(ValueError, match=message):
+        mirror("bad", **{**TAIL, **change})
+
+
+def test_off_centre_group_is_refused_by_the_drawn_centres(monkeypatch):
+    # A drawing that puts one unit a grid step off must be caught on the drawn centres.
+    real = centroid.check
+
+    def shifted(units, middle, owner, tolerance=tech.GRID):
+        units = {group: list(places) for group, places in units.items()}
+        x, y = units["out1"][0]
+        units["out1"][0] = (x + 6 * tech.GRID * len(units["out1"]), y)
+        return real(units, middle, owner, tolerance)
+
+    monkeypatch.setattr(mirror_module.centroid, "check", shifted)
+    with pytest.raises(ValueError, match="group out1 has its centroid"):
+        mirror("shifted", **PTAT)
+
+
+# RATIO CHECK
+
+def unit_box(view, side, index=0):
+    cx, cy = view.params["centres"][side][index]
+    width, height = view.params["unit_size"]
+    return cx - width / 2, cy - height / 2, cx + width / 2, cy + height / 2
+
+
+def edit(path, cell, change):
+    layout = db.Layout()
+    layout.read(str(path))
+    change(layout, layout.cell(cell))
+    layout.write(str(path))
+
+
+def move_unit(build, name, side, to_side):
+    """Shift the Via1s of one unit's drains from its own track to another side's."""
+    folder, views = build
+    view = views[name]
+    x0, _, x1, _ = unit_box(view, side)
+    tracks = view.params["tracks"]
+    sides = view.ports[:-1]
+    low, high = tracks[sides.index(side)]
+    shift = tracks[sides.index(to_side)][0] - low
+
+    def change(layout, top):
+        shapes = top.shapes(layout.layer(*VIA1))
+        area = db.Region(db.DBox(x0, low, x1, high).to_itype(layout.dbu))
+        moved = db.Region(shapes).inside(area)
+        assert moved.count() > 0
+        kept = db.Region(shapes) - moved
+        shapes.clear()
+        shapes.insert(kept)
+        shapes.insert(moved.moved(0, round(shift / layout.dbu)))
+
+    edit(folder / "gds" / f"{name}.gds", name, change)
+
+
+def check(build, name):
+    folder = build[0]
+    return mirrorcheck.check(folder / "gds" / f"{name}.gds", folder / "spice" / f"{name}.spice", name)
+
+
+@pytest.mark.parametrize("name,summary", [
+    ("mirror_tail", "ratio 360:360:360 um of gate width in 36/36/36 gates"),
+    ("mirror_ptat", "ratio 16:16:16 um of gate width in 4/4/4 gates"),
+])
+def test_drawn_ratio_matches(build, name, summary):
+    problems, found = check(build, name)
+    assert problems == []
+    assert summary in found
+
+
+@pytest.mark.parametrize("side,to_side,wanted", [("in", "out1", "out1 is drawn at 1.4 times"),
+                                                 ("out2", "out1", "out2 is drawn at 0.833333 times")])
+def test_unit_moved_to_another_side_fails(build, side, to_side, wanted):
+    move_unit(build, "mirror_tail", side, to_side)
+    problems, _ = check(build, "mirror_tail")
+    assert any(wanted in problem for problem in problems), problems
+
+
+def test_unit_width_changed_fails(build):
+    folder, views = build
+    x0, y0, x1, _ = unit_box(views["mirror_ptat"], "out2")
+
+    def change(layout, top):
+        top.flatten(-1, True)
+        index = layout.layer(*tech.ACTIV)
+        cut = db.Region(top.shapes(index)) - db.Region(db.DBox(x0, y0, x1, y0 + 0.5).to_itype(layout.dbu))
+        top.shapes(index).clear()
+        top.shapes(index).insert(cut)
+
+    edit(folder / "gds" / "mirror_ptat.gds", "mirror_ptat", change)
+    problems, _ = check(build, "mirror_ptat")
+    assert any(problem.startswith("out2 is drawn at 0.9375 times") for problem in problems), problems
+
+
+def test_schematic_with_another_ratio_fails(build):
+    path = build[0] / "spice" / "mirror_ptat.spice"
+    text = path.read_text()
+    path.write_text(text.replace("Xout1_1 out1 in", "Xout1_1 out2 in", 1))
+    problems, _ = check(build, "mirror_ptat")
+    assert any("out1 is drawn at 1 times" in problem and "the schematic says 0.5" in problem
+               for problem in problems), problems
+    assert any("out2 is drawn at 1 times" in problem and "the schematic says 1.5" in problem
+               for problem in problems), problems
+
+
+@pytest.mark.parametrize("text,wanted", [
+    (None, "no schematic netlist"),
+    ("* nothing here\n", "0 subcircuits named mirror_ptat"),
+    (".subckt mirror_ptat in out1 vdd\nXa in in vdd vdd sg13_lv_pmos w=8u l=2u\n", "has no .ends"),
+    (".subckt mirror_ptat in out1 vdd\nXa in in vdd vdd sg13_lv_pmos w=8x l=2u\n.ends\n", "unreadable value"),
+    (".subckt mirror_ptat in out1 vdd\nR1 in vdd 1k\n.ends\n", "not a mirror device"),
+    (".subckt mirror_ptat in out1 vdd\n.ends\n", "holds no device"),
+    (".subckt mirror_ptat in out1 vdd\nXa in in vdd vdd sg13_lv_pmos l=2u\n.ends\n", "no w or l"),
+])
+def test_missing_or_garbled_netlist_fails(build, text, wanted):
+    path = build[0] / "spice" / "mirror_ptat.spice"
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    problems, summary = check(build, "mirror_ptat")
+    assert summary == ""
+    assert any(wanted in problem for problem in problems), problems
+
+
+def test_missing_layout_fails(build):
+    (build[0] / "gds" / "mirror_ptat.gds").unlink()
+    problems, _ = check(build, "mirror_ptat")
+    assert problems and "no GDS file" in problems[0]
+
+
+def test_main_exit_codes(build, capsys):
+    folder = build[0]
+    arguments = [str(folder / "gds" / "mirror_ptat.gds"), str(folder / "spice" / "mirror_ptat.spice"), "mirror_ptat"]
+    assert mirrorcheck.main(arguments) == 0
+    (folder / "spice" / "mirror_ptat.spice").write_text("garbage\n")
+    assert mirrorcheck.main(arguments) == 1
+    assert "FAIL mirror_ptat" in capsys.readouterr().out
+
+
+# BENCH
+
+def run_bench(folder, cells):
+    """Run mirror_dc at tt with the kit's models, as signoff would."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on PATH")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set")
+    kit_root = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    osdi = sorted((kit_root / "osdi").glob("*.osdi"))
+    if not osdi:
+        pytest.fail(f"no OSDI models under {kit_root}")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
+                                       + "".join(f"osdi {path}\n" for path in osdi))
+    title, body = (BENCHES / "primitives" / "mirror_dc.sp").read_text().split("\n", 1)
+    header = (f".lib {kit_root / 'models' / 'cornerMOSlv.lib'} mos_tt\n.temp 27\n.param vdd=1.2\n")
+    (folder / "run.sp").write_text(f"{title}\n{header}{cells}{body}")
+    environment = {**os.environ, "PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
+    if result.returncode != 0 or re.search(r"(?im)^\s*error", result.stdout + result.stderr):
+        pytest.fail(f"ngspice failed on mirror_dc:\n{result.stdout}\n{result.stderr}")
+    found = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M):
+        found.setdefault(name, []).append(float(value))
+    return found
+
+
+def renamed(view):
+    return view.netlist.replace(view.name, "mirror_tail")
+
+
+def test_mirror_dc_against_the_drawn_ratio(tmp_path, built):
+    # schematic mirror_tail at tt: each output is 6/6 of the 0.6 mA input, with both drains at v(in)
+    figures = run_bench(tmp_path, built[1]["mirror_tail"].netlist)
+    assert set(figures) == {"ratio_error_pct", "ratio_dev_out1_pct", "ratio_dev_out2_pct", "ratio_dev_pct"}
+    assert len(figures["ratio_error_pct"]) == 2 and len(figures["ratio_dev_pct"]) == 1
+    for deviation in figures["ratio_dev_out1_pct"] + figures["ratio_dev_out2_pct"]:
+        assert abs(deviation) < 0.5
+    assert figures["ratio_error_pct"] == pytest.approx([abs(figures["ratio_dev_out1_pct"][0]),
+                                                        abs(figures["ratio_dev_out2_pct"][0])])
+
+
+@pytest.mark.parametrize("ratio,pattern,worst", [
+    ([6, 6, 3], "ABCBA/BACAB/ABCBA", "ratio_dev_out2_pct"),
+    ([6, 3, 6], "ACBCA/CABAC/ACBCA", "ratio_dev_out1_pct"),
+])
+def test_mirror_dc_reads_a_half_output(tmp_path, ratio, pattern, worst):
+    # an output of 3 units against the bench's 6:6 reads -50 %; the farther output is the one printed
+    view = mirror("half", **{**TAIL, "ratio": ratio, "pattern": pattern})
+    figures = run_bench(tmp_path, renamed(view))
+    assert figures[worst][0] == pytest.approx(-50.0, abs=0.5)
+    assert figures["ratio_dev_pct"][0] == figures[worst][0]
+    assert max(figures["ratio_error_pct"]) == pytest.approx(50.0, abs=0.5)
