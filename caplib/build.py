@@ -14,6 +14,7 @@ from caplib import tech
 from caplib.primitives.cap_array import cap_array
 from caplib.primitives.guard_ring import guard_ring
 from caplib.primitives.hbt_pair import hbt_pair
+from caplib.primitives.mirror import mirror
 from caplib.primitives.spiral import instance, spiral
 from caplib.view import View
 
@@ -51,6 +52,7 @@ KINDS = {
     "guard_ring": ring_cell,
     "hbt_pair": hbt_pair,
     "cap_array": cap_array,
+    "mirror": mirror,
 }
 
 # Keys every kind accepts and the build does not pass on. The guard rings a cell
