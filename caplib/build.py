@@ -12,6 +12,7 @@ import gdstk
 from caplib import kit as kit_cores
 from caplib import tech
 from caplib.primitives.guard_ring import guard_ring
+from caplib.primitives.res_string import res_string
 from caplib.primitives.spiral import instance, spiral
 from caplib.view import View
 
@@ -44,7 +45,7 @@ def ring_cell(name, box, ring_kind, net, width=None, kit=tech.KIT):
     return guard_ring(name, box, kind=ring_kind, net=net, kit=kit, **args)
 
 
-KINDS = {"spiral": spiral_cell, "guard_ring": ring_cell}
+KINDS = {"spiral": spiral_cell, "guard_ring": ring_cell, "res_string": res_string}
 
 # Keys every kind accepts and the build does not pass on. The guard rings a cell
 # requires are listed under ring and read by caplib.layoutcheck.
