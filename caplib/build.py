@@ -15,6 +15,7 @@ from caplib.primitives.cap_array import cap_array
 from caplib.primitives.guard_ring import guard_ring
 from caplib.primitives.hbt_pair import hbt_pair
 from caplib.primitives.mirror import mirror
+from caplib.primitives.res_string import res_string
 from caplib.primitives.spiral import instance, spiral
 from caplib.view import View
 
@@ -53,6 +54,7 @@ KINDS = {
     "hbt_pair": hbt_pair,
     "cap_array": cap_array,
     "mirror": mirror,
+    "res_string": res_string,
 }
 
 # Keys every kind accepts and the build does not pass on. The guard rings a cell
