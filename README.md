@@ -2,10 +2,18 @@
 
 caplib is a Python library of parameterised layout primitives for the IHP SG13G2 open PDK, and the blocks built from them. Each primitive is generated from one set of parameters into a GDS cell, a SPICE subcircuit and a pin list, so the three views cannot drift apart. The blocks are a 2 GHz duty-cycled Colpitts oscillator and a 16 by 16 register file for the lookup table of an on-chip frequency reference.
 
-This release holds the first two primitives:
+This release holds the primitives the oscillator is built from:
 
-- `spiral`, a symmetric octagonal TopMetal2 spiral with a centre tap. Each turn is its own TopMetal2 piece, the turns are joined by TopMetal1 crossovers, and the cell is marked so that the kit's LVS deck extracts it as `inductor3` with the drawn w, s, d and nr_r. Its model (`caplib/templates/inductor3.spice.j2`) is computed from the same geometry.
-- `guard_ring`, a closed ptap or ntap ring of Activ, implant, contacts and Metal1 around a box.
+| primitive | what it draws |
+| --- | --- |
+| `spiral` | a symmetric octagonal TopMetal2 spiral with a centre tap. Each turn is its own TopMetal2 piece, the turns are joined by TopMetal1 crossovers, and the cell is marked so that the kit's LVS deck extracts it as `inductor3` with the drawn w, s, d and nr_r. Its model (`caplib/templates/inductor3.spice.j2`) is computed from the same geometry. |
+| `guard_ring` | a closed ptap or ntap ring of Activ, implant, contacts and Metal1 around a box |
+| `hbt_pair` | two npn13G2 with a dummy at each end (base, emitter and collector on `vss`), mirrored about the row's centre, in a ptap ring |
+| `mirror` | sg13_lv_nmos or sg13_lv_pmos mirrors, one input and any number of outputs, in a centred pattern with dummies at the row ends and its own tie ring |
+| `cap_array` | a common-centroid cap_cmim array, every group on its own Metal5 and TopMetal1 tracks, with dummy rows |
+| `res_string` | rppd segments with `b = 0` joined on Metal1 in series or parallel, with dummies and a ptap ring |
+
+The device cores are the kit's own PCells (npn13G2, nmos, pmos, cmim, rppd), drawn by KLayout through `caplib.kit` and cached by parameter set. Everything around them is drawn by caplib.
 
 ## Use
 
@@ -14,7 +22,7 @@ On a fresh machine, from the repository's root:
 | command | what it does |
 | --- | --- |
 | `make` | builds every layout, netlist, pin list, the spiral model and the spiral cells' extractions into `build/` |
-| `make test` | builds as `make` does, then runs pytest, the layout check (`caplib.layoutcheck`, which traces every spiral's winding and rebuilds every required guard ring from the GDS) and `signoff run` on every configuration in `signoff/` |
+| `make test` | builds as `make` does, then runs pytest, the layout check (`caplib.layoutcheck`, which traces every spiral's winding, rebuilds every required guard ring and holds every mirror's drawn ratio to its schematic, all from the GDS) and `signoff run` on every configuration in `signoff/` |
 
 Either command first creates the two venvs it needs: `.venv` with Python 3.11 and the packages of `requirements.txt`, and `.venv-kpex` with klayout-pex on Python 3.12. CI runs `bash .ci/run`, which checks the machine's tools and calls `make test`.
 
@@ -23,7 +31,7 @@ Either command first creates the two venvs it needs: `.venv` with Python 3.11 an
 | tool | use |
 | --- | --- |
 | KLayout (`klayout`, and the `klayout` module in `$PYTHON_EXE`) | the kit's DRC and LVS decks, and the kit's device PCells, which `caplib.kit` runs under `klayout -zz` and caches in `build/kit/` |
-| ngspice 45 | model tests and, later, the benches |
+| ngspice 45 | the benches and the model tests |
 | klayout-pex 0.6.12 | extraction of the cells that hold the spiral, in its own Python 3.12 venv |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 
