@@ -15,17 +15,34 @@ NSD = (7, 0)
 METAL1 = (8, 0)
 METAL1_PIN = (8, 2)
 METAL1_TEXT = (8, 25)
+METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+METAL2_TEXT = (10, 25)
 PSD = (14, 0)
+VIA1 = (19, 0)
 IND = (27, 0)
 IND_PIN = (27, 2)
 IND_TEXT = (27, 25)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_PIN = (30, 2)
+METAL3_TEXT = (30, 25)
 NWELL = (31, 0)
+MIM = (36, 0)
 PWELL_BLOCK = (46, 21)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+METAL4_PIN = (50, 2)
+METAL4_TEXT = (50, 25)
 TEXT = (63, 0)
-TOPVIA2 = (133, 0)
+METAL5 = (67, 0)
+METAL5_PIN = (67, 2)
+METAL5_TEXT = (67, 25)
+TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 TOPMETAL1_PIN = (126, 2)
 TOPMETAL1_TEXT = (126, 25)
+TOPVIA2 = (133, 0)
 TOPMETAL2 = (134, 0)
 TOPMETAL2_PIN = (134, 2)
 TOPMETAL2_TEXT = (134, 25)
@@ -66,6 +83,27 @@ RULES = {
     "TM2.a": 2.00,      # TopMetal2 width
     "TM2.b": 2.00,      # TopMetal2 space
     "Slt.c": 30.0,      # widest metal without a slit
+    "MIM.a": 1.14,      # MIM width
+    "MIM.c": 0.60,      # Metal5 enclosure of MIM
+    "MIM.f": 1.30,      # MIM area per device, um2
+    "MIM.g": 5625.0,    # largest MIM area per device, um2
+    "Mn.e": 0.24,       # Metal(n) space next to a line wider than 0.39 um
+    "TV1.a": 0.42,      # TopVia1 width, exact
+    "TV1.b": 0.42,      # TopVia1 space
+    "TV1.c": 0.10,      # Metal5 enclosure of TopVia1
+    "TV1.d": 0.42,      # TopMetal1 enclosure of TopVia1
+    "Gat.a": 0.13,      # GatPoly width
+    "Gat.c": 0.18,      # GatPoly extension over Activ
+    "Cnt.d": 0.07,      # GatPoly enclosure of Cont
+    "Cnt.e": 0.14,      # Cont on GatPoly space to Activ
+    "V1.a": 0.19,       # Via1 width, exact
+    "V1.b1": 0.29,      # Via1 space in arrays
+    "V1.c1": 0.05,      # Metal1 endcap enclosure of Via1
+    "Vn.c1": 0.05,      # Metal(n) endcap enclosure of Via(n)
+    "Mn.a": 0.20,       # Metal(n) width
+    "Rppd.a": 0.50,     # GatPoly width of the resistor
+    "Rppd.e": 0.50,     # SalBlock length
+    "Sal.b": 0.42,      # SalBlock space
 }
 
 # PROCESS FIGURES (SG13G2 Process Specification)

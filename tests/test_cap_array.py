@@ -7,7 +7,6 @@ from pathlib import Path
 import pytest
 
 from caplib import cap_symmetry, centroid
-from caplib import kit as kit_cores
 from caplib.primitives import cap_array as array
 
 ROOT = Path(__file__).parents[1]
@@ -17,7 +16,6 @@ TANK = [{"name": name, "units": 8} for name in ("c1p", "c1n", "c2p", "c2n")]
 
 @pytest.fixture(scope="module")
 def tank():
-    kit_cores.CACHE = ROOT / "build" / "kit"
     return array.cap_array("cap_tank", 12.43, 12.43, TANK)
 
 

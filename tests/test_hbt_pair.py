@@ -9,16 +9,8 @@ from caplib.primitives.hbt_pair import hbt_pair
 
 CASES = Path(__file__).parent / "cases" / "hbt_pair"
 PORTS = ["c1", "b1", "e1", "c2", "b2", "e2", "vss"]
-PIN_LAYERS = {"c": module.METAL2, "b": module.METAL2, "e": module.METAL3, "v": tech.METAL1}
-TEXT_LAYERS = {module.METAL2: module.METAL2_TEXT, module.METAL3: module.METAL3_TEXT, tech.METAL1: tech.METAL1_TEXT}
-
-
-@pytest.fixture(scope="module", autouse=True)
-def cache(tmp_path_factory):
-    before = kit.CACHE
-    kit.CACHE = tmp_path_factory.mktemp("kit")
-    yield kit.CACHE
-    kit.CACHE = before
+PIN_LAYERS = {"c": tech.METAL2, "b": tech.METAL2, "e": tech.METAL3, "v": tech.METAL1}
+TEXT_LAYERS = {tech.METAL2: tech.METAL2_TEXT, tech.METAL3: tech.METAL3_TEXT, tech.METAL1: tech.METAL1_TEXT}
 
 
 @pytest.fixture(scope="module")
@@ -99,7 +91,7 @@ def test_active_devices_mirror_about_the_centre(pair):
 
 def test_whole_drawing_mirrors_about_the_centre(pair):
     twice_centre = 2 * pair.params["centre_x"]
-    skipped = {tech.METAL1_PIN, module.METAL2_PIN, module.METAL3_PIN}
+    skipped = {tech.METAL1_PIN, tech.METAL2_PIN, tech.METAL3_PIN}
     polygons = [polygon for polygon in pair.cell.get_polygons()
                 if (polygon.layer, polygon.datatype) not in skipped]
     assert mirrored(polygons, twice_centre) == mirrored(polygons, None)

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from caplib import centroid, kit, mirrorcheck, tech
+from caplib import centroid, mirrorcheck, tech
 from caplib.primitives import mirror as mirror_module
 from caplib.primitives.mirror import interdigitated, mirror
 
@@ -15,14 +15,6 @@ BENCHES = Path(__file__).parents[1] / "benches"
 TAIL = dict(polarity="sg13_lv_nmos", w=60.0, l=1.0, fingers=6, ratio=[6, 6, 6], pattern="ABCCBA/BCAACB/CABBAC")
 PTAT = dict(polarity="sg13_lv_pmos", w=8.0, l=2.0, fingers=2, ratio=[2, 2, 2])
 VIA1 = (19, 0)
-
-
-@pytest.fixture(scope="module", autouse=True)
-def kit_cache(tmp_path_factory):
-    saved = kit.CACHE
-    kit.CACHE = tmp_path_factory.mktemp("kit")
-    yield kit.CACHE
-    kit.CACHE = saved
 
 
 @pytest.fixture(scope="module")

@@ -10,20 +10,12 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from caplib import build, kit, tech
+from caplib import build, tech
 from caplib.primitives import res_string as rs
 
 ROOT = Path(__file__).parents[1]
 DECK = ROOT / "benches" / "primitives" / "res_dc.sp"
 CASES = Path(__file__).parent / "cases" / "res_string"
-
-
-@pytest.fixture(autouse=True, scope="module")
-def cache(tmp_path_factory):
-    saved = kit.CACHE
-    kit.CACHE = tmp_path_factory.mktemp("kit")
-    yield kit.CACHE
-    kit.CACHE = saved
 
 
 # HAND CALCULATION

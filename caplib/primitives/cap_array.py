@@ -9,25 +9,6 @@ from caplib import centroid, tech
 from caplib import kit as kit_cores
 from caplib.view import Pin, View, label_pin
 
-# LAYERS
-MIM = (36, 0)
-METAL5 = (67, 0)
-METAL5_PIN = (67, 2)
-METAL5_TEXT = (67, 25)
-TOPVIA1 = (125, 0)
-
-RULES = {
-    "MIM.a": 1.14,      # MIM width
-    "MIM.c": 0.60,      # Metal5 enclosure of MIM
-    "MIM.f": 1.30,      # MIM area per device, um2
-    "MIM.g": 5625.0,    # largest MIM area per device, um2
-    "Mn.e": 0.24,       # Metal5 space next to a line wider than 0.39 um
-    "TV1.a": 0.42,      # TopVia1 width, exact
-    "TV1.b": 0.42,      # TopVia1 space
-    "TV1.c": 0.10,      # Metal5 enclosure of TopVia1
-    "TV1.d": 0.42,      # TopMetal1 enclosure of TopVia1
-}
-
 TOP_WIDTH = 2.0         # TopMetal1 tracks, stubs and arcs
 BOTTOM_WIDTH = 1.0      # Metal5 tracks, stubs and arcs
 GAP = 0.6               # in plan between a TopMetal1 and a Metal5 track, and between Metal5 tracks
@@ -120,15 +101,15 @@ def netlist(name, unit_w, unit_l, groups, dummies=1):
 
 def _check_unit(owner, unit_w, unit_l):
     for what, value in (("unit_w", unit_w), ("unit_l", unit_l)):
-        if value < RULES["MIM.a"] - 1e-9:
-            raise ValueError(f"{owner} {what} {value} um is under MIM.a ({RULES['MIM.a']} um)")
+        if value < tech.RULES["MIM.a"] - 1e-9:
+            raise ValueError(f"{owner} {what} {value} um is under MIM.a ({tech.RULES['MIM.a']} um)")
         if not tech.on_grid(value):
             raise ValueError(f"{owner} {what} {value} um is off the {tech.GRID} um grid")
     area = unit_w * unit_l
-    if area < RULES["MIM.f"] - 1e-9:
-        raise ValueError(f"{owner} unit area {area:g} um2 is under MIM.f ({RULES['MIM.f']} um2)")
-    if area > RULES["MIM.g"] + 1e-9:
-        raise ValueError(f"{owner} unit area {area:g} um2 is over MIM.g ({RULES['MIM.g']} um2)")
+    if area < tech.RULES["MIM.f"] - 1e-9:
+        raise ValueError(f"{owner} unit area {area:g} um2 is under MIM.f ({tech.RULES['MIM.f']} um2)")
+    if area > tech.RULES["MIM.g"] + 1e-9:
+        raise ValueError(f"{owner} unit area {area:g} um2 is over MIM.g ({tech.RULES['MIM.g']} um2)")
 
 
 def _plate(unit, layer):
@@ -152,16 +133,16 @@ def cap_array(name, unit_w, unit_l, groups, spacing=1.0, dummies=1, kit=tech.KIT
     groups = read_groups(owner, groups)
     if isinstance(dummies, bool) or dummies not in (0, 1):
         raise ValueError(f"{owner} dummies must be 0 or 1 (a dummy row above and below the array), not {dummies!r}")
-    if spacing < RULES["Mn.e"] - 1e-9 or not tech.on_grid(spacing):
+    if spacing < tech.RULES["Mn.e"] - 1e-9 or not tech.on_grid(spacing):
         raise ValueError(f"{owner} spacing {spacing} um between Metal5 plates must be on grid and at least "
-                         f"Mn.e ({RULES['Mn.e']} um)")
+                         f"Mn.e ({tech.RULES['Mn.e']} um)")
 
     # Relative cache paths break the kit bridge, whose KLayout runs in a scratch folder.
     unit = kit_cores.cells([("cmim", {"w": f"{unit_w:g}u", "l": f"{unit_l:g}u"})],
                            cache=Path(kit_cores.CACHE).resolve())[0]
     top_plate = _plate(unit, tech.TOPMETAL1)
 
-    rim = RULES["MIM.c"]
+    rim = tech.RULES["MIM.c"]
     tm1_space = tech.RULES["TM1.b"]
     pitch_x = _r(unit_w + 2 * rim + spacing)
     if pitch_x - (top_plate[2] - top_plate[0]) < tm1_space - 1e-9:
@@ -229,13 +210,13 @@ def cap_array(name, unit_w, unit_l, groups, spacing=1.0, dummies=1, kit=tech.KIT
                 top_track, bottom_track = (index + 1, "t_low"), (index, "m_up")
                 _box(cell, tech.TOPMETAL1, x - TOP_WIDTH / 2, y + top_plate[3] - TOP_WIDTH,
                      x + TOP_WIDTH / 2, slot_y(*top_track)[1])
-                _box(cell, METAL5, x - BOTTOM_WIDTH / 2, slot_y(*bottom_track)[0],
+                _box(cell, tech.METAL5, x - BOTTOM_WIDTH / 2, slot_y(*bottom_track)[0],
                      x + BOTTOM_WIDTH / 2, y - rim + BOTTOM_WIDTH)
             else:
                 top_track, bottom_track = (index, "t_up"), (index + 1, "m_low")
                 _box(cell, tech.TOPMETAL1, x - TOP_WIDTH / 2, slot_y(*top_track)[0],
                      x + TOP_WIDTH / 2, y + top_plate[1] + TOP_WIDTH)
-                _box(cell, METAL5, x - BOTTOM_WIDTH / 2, y + unit_l + rim - BOTTOM_WIDTH,
+                _box(cell, tech.METAL5, x - BOTTOM_WIDTH / 2, y + unit_l + rim - BOTTOM_WIDTH,
                      x + BOTTOM_WIDTH / 2, slot_y(*bottom_track)[1])
             tracks.setdefault((group, "top"), set()).add(top_track)
             tracks.setdefault((group, "bottom"), set()).add(bottom_track)
@@ -244,7 +225,7 @@ def cap_array(name, unit_w, unit_l, groups, spacing=1.0, dummies=1, kit=tech.KIT
         pair, side = number // 2, (-1 if number % 2 == 0 else 1)
         top_x, bottom_x = arcs_x(pair, side)
         for plate, layer, span, text in (("top", tech.TOPMETAL1, top_x, (tech.TOPMETAL1_TEXT, tech.TOPMETAL1_PIN)),
-                                         ("bottom", METAL5, bottom_x, (METAL5_TEXT, METAL5_PIN))):
+                                         ("bottom", tech.METAL5, bottom_x, (tech.METAL5_TEXT, tech.METAL5_PIN))):
             found = sorted(tracks[(group, plate)])
             if len(found) != 2:
                 raise AssertionError(f"{owner}: group {group} {plate} plates reach {len(found)} tracks")
@@ -279,27 +260,27 @@ def cap_array(name, unit_w, unit_l, groups, spacing=1.0, dummies=1, kit=tech.KIT
                 if row_offset == 0:
                     _box(cell, tech.TOPMETAL1, x - TOP_WIDTH / 2, top_plate[3] - TOP_WIDTH,
                          x + TOP_WIDTH / 2, top_span[1])
-                    _box(cell, METAL5, x - BOTTOM_WIDTH / 2, unit_l + rim - BOTTOM_WIDTH,
+                    _box(cell, tech.METAL5, x - BOTTOM_WIDTH / 2, unit_l + rim - BOTTOM_WIDTH,
                          x + BOTTOM_WIDTH / 2, bottom_span[1])
                 else:
                     _box(cell, tech.TOPMETAL1, x - TOP_WIDTH / 2, top_span[0],
                          x + TOP_WIDTH / 2, dummy_y + top_plate[1] + TOP_WIDTH)
-                    _box(cell, METAL5, x - BOTTOM_WIDTH / 2, bottom_span[0],
+                    _box(cell, tech.METAL5, x - BOTTOM_WIDTH / 2, bottom_span[0],
                          x + BOTTOM_WIDTH / 2, dummy_y - rim + BOTTOM_WIDTH)
             _box(cell, tech.TOPMETAL1, pad_x1, top_span[0], right + END, top_span[1])
-            _box(cell, METAL5, pad_x1, bottom_span[0], right + END, bottom_span[1])
+            _box(cell, tech.METAL5, pad_x1, bottom_span[0], right + END, bottom_span[1])
 
             # pad joining both vss tracks, TopVia1 to the right of TopVia2
             y0, y1 = min(top_span[0], bottom_span[0]), max(top_span[1], bottom_span[1])
             _box(cell, tech.TOPMETAL1, pad_x0, y0, pad_x1, y1)
-            _box(cell, METAL5, pad_x0 + PAD / 2, y0, pad_x1, y1)
-            via = RULES["TV1.a"]
-            step = via + RULES["TV1.b"]
-            vx = pad_x1 - RULES["TV1.d"] - via
-            while vx >= pad_x0 + PAD / 2 + RULES["TV1.d"] - 1e-9:
-                vy = y0 + RULES["TV1.d"]
-                while vy + via <= y1 - RULES["TV1.d"] + 1e-9:
-                    _box(cell, TOPVIA1, vx, vy, vx + via, vy + via)
+            _box(cell, tech.METAL5, pad_x0 + PAD / 2, y0, pad_x1, y1)
+            via = tech.RULES["TV1.a"]
+            step = via + tech.RULES["TV1.b"]
+            vx = pad_x1 - tech.RULES["TV1.d"] - via
+            while vx >= pad_x0 + PAD / 2 + tech.RULES["TV1.d"] - 1e-9:
+                vy = y0 + tech.RULES["TV1.d"]
+                while vy + via <= y1 - tech.RULES["TV1.d"] + 1e-9:
+                    _box(cell, tech.TOPVIA1, vx, vy, vx + via, vy + via)
                     vy += step
                 vx -= step
             via2 = tech.RULES["TV2.a"]

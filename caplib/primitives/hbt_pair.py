@@ -11,16 +11,6 @@ from caplib import tech
 from caplib.primitives.guard_ring import guard_ring
 from caplib.view import Pin, View, label_pin
 
-# LAYERS
-METAL2 = (10, 0)
-METAL2_PIN = (10, 2)
-METAL2_TEXT = (10, 25)
-METAL3 = (30, 0)
-METAL3_PIN = (30, 2)
-METAL3_TEXT = (30, 25)
-VIA1 = (19, 0)
-VIA2 = (29, 0)
-
 # RULES, um
 VIA_SIZE = 0.19         # V1.a and V2.a, exact
 VIA_SPACE = 0.22        # V1.b and V2.b
@@ -125,7 +115,7 @@ class Core:
         activ = _shapes(cell, tech.ACTIV)
         implant = _shapes(cell, tech.PSD)
         pins = sorted(_shapes(cell, tech.METAL1_PIN), key=lambda box: box[1])
-        bars = _shapes(cell, METAL2)
+        bars = _shapes(cell, tech.METAL2)
         if not activ or not implant or len(pins) != 2 or len(bars) != 1:
             raise kit_cores.KitError(f"{cell.name} is not drawn as the npn13G2 PCell draws it "
                                      f"(tie Activ, pSD, collector and base pins on Metal1, emitter bar on Metal2)")
@@ -253,10 +243,10 @@ def hbt_pair(name, emitters=2, emitter_length=EMITTER_LENGTH, spacing=tech.RULES
 
         # Metal2 joins the plate to the ring, whose Metal1 must stay a closed loop.
         bridge = (outer[0], plate[1], plate[0] + _units(BRIDGE), plate[3])
-        drawing.both(METAL2, bridge)
+        drawing.both(tech.METAL2, bridge)
         side, endcap = _units(VIA_SIDE), _units(VIA_ENDCAP)
-        drawing.vias(VIA1, (outer[0], plate[1], box[0], plate[3]), side, endcap)
-        drawing.vias(VIA1, (plate[0], plate[1], bridge[2], plate[3]), side, endcap)
+        drawing.vias(tech.VIA1, (outer[0], plate[1], box[0], plate[3]), side, endcap)
+        drawing.vias(tech.VIA1, (plate[0], plate[1], bridge[2], plate[3]), side, endcap)
 
     # TERMINAL STRAPS
     origin = reach + dummies * (core.width + gap) - core.tie[0]
@@ -267,26 +257,26 @@ def hbt_pair(name, emitters=2, emitter_length=EMITTER_LENGTH, spacing=tech.RULES
     side, endcap = _units(VIA_SIDE), _units(VIA_ENDCAP)
 
     collector_strap = (collector[0], collector[1], collector[2], top)
-    drawing.both(METAL2, collector_strap)
-    drawing.vias(VIA1, collector, endcap, side)
+    drawing.both(tech.METAL2, collector_strap)
+    drawing.vias(tech.VIA1, collector, endcap, side)
 
     base_strap = (base[0], bottom, base[0] + _units(BASE_STRAP), emitter[1] - _units(M2_WIDE_SPACE))
-    drawing.both(METAL2, base_strap)
-    drawing.vias(VIA1, (base_strap[0], base[1], base_strap[2], base[3]), endcap, side)
+    drawing.both(tech.METAL2, base_strap)
+    drawing.vias(tech.VIA1, (base_strap[0], base[1], base_strap[2], base[3]), endcap, side)
 
     emitter_strap = (base_strap[2] + _units(COLUMN_GAP), bottom, emitter[2], emitter[3])
     if emitter_strap[2] - emitter_strap[0] < _units(VIA_SIZE) + 2 * endcap:
         raise ValueError(f"hbt_pair emitter strap {_um(emitter_strap[2] - emitter_strap[0])} um is too narrow "
                          f"for one Via2 (V2.a, V2.c1)")
-    drawing.both(METAL3, emitter_strap)
-    drawing.vias(VIA2, (emitter_strap[0], emitter[1], emitter_strap[2], emitter[3]), endcap, endcap)
+    drawing.both(tech.METAL3, emitter_strap)
+    drawing.vias(tech.VIA2, (emitter_strap[0], emitter[1], emitter_strap[2], emitter[3]), endcap, endcap)
 
     # PINS
     pins = []
-    ends = {"c": (METAL2, (collector_strap[0], outer[3], collector_strap[2], top)),
-            "b": (METAL2, (base_strap[0], bottom, base_strap[2], outer[1])),
-            "e": (METAL3, (emitter_strap[0], bottom, emitter_strap[2], outer[1]))}
-    texts = {METAL2: (METAL2_TEXT, METAL2_PIN), METAL3: (METAL3_TEXT, METAL3_PIN),
+    ends = {"c": (tech.METAL2, (collector_strap[0], outer[3], collector_strap[2], top)),
+            "b": (tech.METAL2, (base_strap[0], bottom, base_strap[2], outer[1])),
+            "e": (tech.METAL3, (emitter_strap[0], bottom, emitter_strap[2], outer[1]))}
+    texts = {tech.METAL2: (tech.METAL2_TEXT, tech.METAL2_PIN), tech.METAL3: (tech.METAL3_TEXT, tech.METAL3_PIN),
              tech.METAL1: (tech.METAL1_TEXT, tech.METAL1_PIN)}
     for terminal, (layer, end) in ends.items():
         x0, y0, x1, y1 = _even(end)

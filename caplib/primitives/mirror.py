@@ -14,35 +14,8 @@ POLARITIES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 RAIL = {"nmos": "vss", "pmos": "vdd"}
 TIE = {"nmos": "ptap", "pmos": "ntap"}
 
-# LAYERS
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-METAL2_PIN = (10, 2)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-METAL3_PIN = (30, 2)
-METAL3_TEXT = (30, 25)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-METAL4_PIN = (50, 2)
-METAL4_TEXT = (50, 25)
-
-# RULES, um, beyond those in caplib.tech
-RULES = {
-    "Gat.a": 0.13,      # GatPoly width
-    "Gat.c": 0.18,      # GatPoly extension over Activ
-    "Cnt.d": 0.07,      # GatPoly enclosure of Cont
-    "Cnt.e": 0.14,      # Cont on GatPoly space to Activ
-    "V1.a": 0.19,       # Via1 width, exact
-    "V1.b1": 0.29,      # Via1 space in arrays
-    "V1.c1": 0.05,      # Metal1 endcap enclosure of Via1
-    "Vn.c1": 0.05,      # Metal(n) endcap enclosure of Via(n)
-    "Mn.a": 0.20,       # Metal(n) width
-    "Mn.e": 0.24,       # Metal(n) space next to a line wider than 0.39 um
-}
-
-VIA = RULES["V1.a"]
-VIA_PITCH = RULES["V1.a"] + RULES["V1.b1"]
+VIA = tech.RULES["V1.a"]
+VIA_PITCH = tech.RULES["V1.a"] + tech.RULES["V1.b1"]
 CONTACT_PITCH = tech.RULES["Cnt.a"] + tech.RULES["Cnt.b1"]
 
 # ROW FLOOR PLAN, um from the row's base
@@ -82,7 +55,7 @@ def _spread(low, high, size, pitch):
     return [start + k * pitch for k in range(count)]
 
 
-def _via_array(cell, layer, x0, y0, x1, y1, inset_x=RULES["Vn.c1"], inset_y=RULES["Vn.c1"]):
+def _via_array(cell, layer, x0, y0, x1, y1, inset_x=tech.RULES["Vn.c1"], inset_y=tech.RULES["Vn.c1"]):
     """Fill a box with square vias kept the given insets from its edges."""
     size, pitch = _units(VIA), _units(VIA_PITCH)
     xs = _spread(x0 + _units(inset_x), x1 - _units(inset_x), size, pitch)
@@ -178,8 +151,8 @@ def mirror(name, polarity, w, l, fingers, ratio, pattern="interdigitated", dummi
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 2 or fingers % 2:
         raise ValueError(f"{owner}: fingers must be an even whole number, so that both outer diffusions of a unit "
                          f"are sources, not {fingers!r}")
-    if l < RULES["Gat.a"] - 1e-9:
-        raise ValueError(f"{owner}: l {l} um is under Gat.a ({RULES['Gat.a']} um)")
+    if l < tech.RULES["Gat.a"] - 1e-9:
+        raise ValueError(f"{owner}: l {l} um is under Gat.a ({tech.RULES['Gat.a']} um)")
     finger = w / fingers
     for what, value in (("l", l), ("finger width w/fingers", finger)):
         if not tech.on_grid(value):
@@ -187,7 +160,7 @@ def mirror(name, polarity, w, l, fingers, ratio, pattern="interdigitated", dummi
     ratio = _ratio(ratio)
     sides = len(ratio)
     track = (finger - 2 * TRACK_MARGIN - (sides - 1) * TRACK_SPACE) / sides
-    least = VIA + 2 * RULES["Vn.c1"]
+    least = VIA + 2 * tech.RULES["Vn.c1"]
     if track < least - 1e-9:
         raise ValueError(f"{owner}: a finger of {finger:g} um leaves {sides} drain tracks {track:.3f} um each, "
                          f"under one Via1 with its endcaps (V1.a, V1.c1: {least:g} um); widen the fingers")
@@ -251,46 +224,46 @@ def _draw(name, device, w, l, fingers, ratio, rows, dummies, core, unit, kit_nam
             for y in (base + _units(TIE_STRIP[0]) + inset, base + _units(TIE_STRIP[1]) - inset - size):
                 _rect(cell, tech.CONT, x, y, x + size, y + size)
         _rect(cell, tech.METAL1, left, base, right, base + bus)
-        _rect(cell, METAL2, left, base, right, base + bus)
-        _via_array(cell, VIA1, left, base, right, base + bus)
+        _rect(cell, tech.METAL2, left, base, right, base + bus)
+        _via_array(cell, tech.VIA1, left, base, right, base + bus)
 
         # DRAIN TRACKS AND GATE LINE, out to the trunks on the right
         for k, (y0, y1) in enumerate(tracks):
-            _rect(cell, METAL2, gap // 2, base + y0, trunk_x[k] + trunk, base + y1)
-            _via_array(cell, VIA2, trunk_x[k], base + y0, trunk_x[k] + trunk, base + y1)
+            _rect(cell, tech.METAL2, gap // 2, base + y0, trunk_x[k] + trunk, base + y1)
+            _via_array(cell, tech.VIA2, trunk_x[k], base + y0, trunk_x[k] + trunk, base + y1)
         g0, g1 = base + top + _units(GATE_LINE[0]), base + top + _units(GATE_LINE[1])
         first = min(column for column, letter in enumerate(row) if letter != centroid.DUMMY)
-        _rect(cell, METAL2, gap // 2 + first * pitch_x + unit.gates[0][0], g0, trunk_x[0] + trunk, g1)
-        _via_array(cell, VIA2, trunk_x[0], g0, trunk_x[0] + trunk, g1, inset_y=0.0)
+        _rect(cell, tech.METAL2, gap // 2 + first * pitch_x + unit.gates[0][0], g0, trunk_x[0] + trunk, g1)
+        _via_array(cell, tech.VIA2, trunk_x[0], g0, trunk_x[0] + trunk, g1, inset_y=0.0)
 
     # RAIL STRAPS on Metal3 and Metal4, one between every two columns and one at each end
     for column in range(columns + 1):
         x0 = column * pitch_x - strap // 2
-        _rect(cell, METAL3, x0, 0, x0 + strap, last_row + bus)
-        _rect(cell, METAL4, x0, 0, x0 + strap, last_row + bus)
-        _via_array(cell, VIA3, x0, 0, x0 + strap, last_row + bus)
+        _rect(cell, tech.METAL3, x0, 0, x0 + strap, last_row + bus)
+        _rect(cell, tech.METAL4, x0, 0, x0 + strap, last_row + bus)
+        _via_array(cell, tech.VIA3, x0, 0, x0 + strap, last_row + bus)
         for row_index in range(len(rows)):
             base = row_index * pitch_y
-            _via_array(cell, VIA2, x0, base, x0 + strap, base + bus)
+            _via_array(cell, tech.VIA2, x0, base, x0 + strap, base + bus)
     for row_index in range(len(rows)):
         base = row_index * pitch_y
-        _rect(cell, METAL4, left, base, right, base + bus)
+        _rect(cell, tech.METAL4, left, base, right, base + bus)
 
     # TRUNKS AND PINS
     pins = []
     for k, side in enumerate(sides):
         x0 = trunk_x[k]
-        _rect(cell, METAL3, x0, 0, x0 + trunk, array_top)
-        pin = Pin(side, METAL3, (tech.grid_um(x0), tech.grid_um(array_top - trunk),
+        _rect(cell, tech.METAL3, x0, 0, x0 + trunk, array_top)
+        pin = Pin(side, tech.METAL3, (tech.grid_um(x0), tech.grid_um(array_top - trunk),
                                  tech.grid_um(x0 + trunk), tech.grid_um(array_top)))
-        label_pin(cell, pin, METAL3_TEXT, METAL3_PIN)
+        label_pin(cell, pin, tech.METAL3_TEXT, tech.METAL3_PIN)
         pins.append(pin)
     middle = (columns // 2) * pitch_x
     centre_y = (last_row + bus) // 2
     half = strap // 2
-    pin = Pin(rail, METAL4, (tech.grid_um(middle - half), tech.grid_um(centre_y - half),
+    pin = Pin(rail, tech.METAL4, (tech.grid_um(middle - half), tech.grid_um(centre_y - half),
                              tech.grid_um(middle - half + strap), tech.grid_um(centre_y - half + strap)))
-    label_pin(cell, pin, METAL4_TEXT, METAL4_PIN)
+    label_pin(cell, pin, tech.METAL4_TEXT, tech.METAL4_PIN)
     pins.append(pin)
 
     # MATCHING
@@ -309,8 +282,8 @@ def _draw(name, device, w, l, fingers, ratio, rows, dummies, core, unit, kit_nam
     # stays a closed loop around the units.
     width = _units(ring.params["width"])
     link0, link1 = middle - strap // 2, middle + strap // 2
-    _rect(cell, METAL2, link0, box[1] - width, link1, bus)
-    _via_array(cell, VIA1, link0, box[1] - width, link1, box[1], inset_y=(ring.params["width"] - VIA) / 2)
+    _rect(cell, tech.METAL2, link0, box[1] - width, link1, bus)
+    _via_array(cell, tech.VIA1, link0, box[1] - width, link1, box[1], inset_y=(ring.params["width"] - VIA) / 2)
 
     # The array's NWell stands apart from the ring's (NW.b), tied by the strips under the source buses.
     if device == "pmos":
@@ -348,7 +321,7 @@ def _unit_wiring(cell, unit, x0, base, dummy, left_half, tracks, side):
         low, high = tracks[side]
         x0_wide = x + unit.strip // 2 - wide // 2
         _rect(cell, tech.METAL1, x0_wide, base + low, x0_wide + wide, base + high)
-        _via_array(cell, VIA1, x0_wide, base + low, x0_wide + wide, base + high, inset_x=0.0)
+        _via_array(cell, tech.VIA1, x0_wide, base + low, x0_wide + wide, base + high, inset_x=0.0)
 
     # GATE BAR
     bar0, bar1 = top + _units(BAR[0]), top + _units(BAR[1])
@@ -356,7 +329,7 @@ def _unit_wiring(cell, unit, x0, base, dummy, left_half, tracks, side):
     _rect(cell, tech.GATPOLY, gx0, bar0, gx1, bar1)
     size = _units(tech.RULES["Cnt.a"])
     cy = (bar0 + bar1) // 2 - size // 2
-    for x in _spread(gx0 + _units(RULES["Cnt.d"]), gx1 - _units(RULES["Cnt.d"]), size, _units(CONTACT_PITCH)):
+    for x in _spread(gx0 + _units(tech.RULES["Cnt.d"]), gx1 - _units(tech.RULES["Cnt.d"]), size, _units(CONTACT_PITCH)):
         _rect(cell, tech.CONT, x, cy, x + size, cy + size)
     m0, m1 = top + _units(GATE_LINE[0]), top + _units(GATE_LINE[1])
     if dummy:
@@ -367,7 +340,7 @@ def _unit_wiring(cell, unit, x0, base, dummy, left_half, tracks, side):
         _rect(cell, tech.METAL1, sx, top - 1, sx + unit.strip, m1)
     else:
         _rect(cell, tech.METAL1, gx0, m0, gx1, m1)
-        _via_array(cell, VIA1, gx0, m0, gx1, m1, inset_y=0.0)
+        _via_array(cell, tech.VIA1, gx0, m0, gx1, m1, inset_y=0.0)
 
 
 def _netlist(name, model, w, l, fingers, rows, letters, rail, sides):

@@ -24,16 +24,7 @@ MAX_LENGTH = 1000.0         # rppd_maxL, um
 RING_CLEARANCE = 0.6        # um from the row's implant and EXTBlock to the ring's inner Activ edge
 DEFAULT_SPACE = 0.6         # um between the SalBlock of neighbouring segments
 
-VIA1 = (19, 0)
-METAL2 = (10, 0)
 
-RULES = {
-    "Rppd.a": 0.50,         # GatPoly width of the resistor
-    "Rppd.e": 0.50,         # SalBlock length
-    "Sal.b": 0.42,          # SalBlock space
-    "V1.a": 0.19,           # Via1 width, exact
-    "V1.c1": 0.05,          # Metal1 endcap enclosure of Via1
-}
 
 NAME_PATTERN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 
@@ -54,8 +45,8 @@ def string_resistance(width, length, segments, connection, sheet=SHEET_OHM):
 # PARAMETERS
 def _length(what, value, rule, largest):
     value = tech.number("res_string", what, value)
-    if value < RULES[rule] - 1e-9:
-        raise ValueError(f"res_string {what} {value:g} um is under {rule} ({RULES[rule]} um)")
+    if value < tech.RULES[rule] - 1e-9:
+        raise ValueError(f"res_string {what} {value:g} um is under {rule} ({tech.RULES[rule]} um)")
     if value > largest + 1e-9:
         raise ValueError(f"res_string {what} {value:g} um is over the rppd PCell's limit of {largest:g} um")
     if not tech.on_grid(value):
@@ -88,8 +79,8 @@ def _check(name, width, length, segments, connection, dummies, space, net):
     if connection not in CONNECTIONS:
         raise ValueError(f"res_string connection must be one of {', '.join(CONNECTIONS)}, not {connection!r}")
     space = tech.number("res_string", "space", space)
-    if space < RULES["Sal.b"] - 1e-9:
-        raise ValueError(f"res_string space {space:g} um between segments is under Sal.b ({RULES['Sal.b']} um)")
+    if space < tech.RULES["Sal.b"] - 1e-9:
+        raise ValueError(f"res_string space {space:g} um between segments is under Sal.b ({tech.RULES['Sal.b']} um)")
     if not tech.on_grid(space):
         raise ValueError(f"res_string space {space} um is off the {tech.GRID} um grid")
     return width, length, segments, dummies, space
@@ -121,10 +112,10 @@ def _rectangle(cell, box, layer):
 
 def _via(cell, box):
     """One Via1 at the centre of a box, in grid units."""
-    size = tech.grid_units(RULES["V1.a"])
+    size = tech.grid_units(tech.RULES["V1.a"])
     x = (box[0] + box[2] - size) // 2
     y = (box[1] + box[3] - size) // 2
-    _rectangle(cell, (x, y, x + size, y + size), VIA1)
+    _rectangle(cell, (x, y, x + size, y + size), tech.VIA1)
 
 
 def _pin(cell, name, pad):
@@ -205,18 +196,18 @@ def res_string(name, width, length, segments, connection="series", dummies=1, sp
     # DUMMIES TIED TO THE RING
     # The ties run on Metal2, so the ring's Metal1 stays a closed loop around the row.
     if dummies:
-        least = tech.grid_units(RULES["V1.a"] + 2 * RULES["V1.c1"])
+        least = tech.grid_units(tech.RULES["V1.a"] + 2 * tech.RULES["V1.c1"])
         if min(bottom[3] - bottom[1], outer[2] - inner[2]) < least:
             raise ValueError(f"res_string head pad or ring too narrow for a Via1 within V1.c1 "
-                             f"({RULES['V1.c1']} um)")
+                             f"({tech.RULES['V1.c1']} um)")
         for head in (bottom, top):
             for index in list(range(dummies)) + list(range(row - dummies, row)):
                 _via(cell, pad(index, head))
             left, right = pad(0, head), pad(row - 1, head)
             _via(cell, (outer[0], left[1], inner[0], left[3]))
             _via(cell, (inner[2], right[1], outer[2], right[3]))
-            _rectangle(cell, (outer[0], left[1], pad(dummies - 1, head)[2], left[3]), METAL2)
-            _rectangle(cell, (pad(row - dummies, head)[0], right[1], outer[2], right[3]), METAL2)
+            _rectangle(cell, (outer[0], left[1], pad(dummies - 1, head)[2], left[3]), tech.METAL2)
+            _rectangle(cell, (pad(row - dummies, head)[0], right[1], outer[2], right[3]), tech.METAL2)
     pins.append(_pin(cell, net, tuple(tech.grid_units(v) for v in ring.pins[0].box)))
 
     resistance = string_resistance(width, length, segments, connection)
