@@ -1,7 +1,6 @@
 """Common-centroid array of cap_cmim units, each group on its own Metal5 and TopMetal1 tracks."""
 
 import re
-from pathlib import Path
 
 import gdstk
 
@@ -137,9 +136,7 @@ def cap_array(name, unit_w, unit_l, groups, spacing=1.0, dummies=1, kit=tech.KIT
         raise ValueError(f"{owner} spacing {spacing} um between Metal5 plates must be on grid and at least "
                          f"Mn.e ({tech.RULES['Mn.e']} um)")
 
-    # Relative cache paths break the kit bridge, whose KLayout runs in a scratch folder.
-    unit = kit_cores.cells([("cmim", {"w": f"{unit_w:g}u", "l": f"{unit_l:g}u"})],
-                           cache=Path(kit_cores.CACHE).resolve())[0]
+    unit = kit_cores.cell("cmim", w=f"{unit_w:g}u", l=f"{unit_l:g}u")
     top_plate = _plate(unit, tech.TOPMETAL1)
 
     rim = tech.RULES["MIM.c"]

@@ -2,7 +2,6 @@
 
 import math
 import re
-from pathlib import Path
 
 import gdstk
 
@@ -201,10 +200,7 @@ def hbt_pair(name, emitters=2, emitter_length=EMITTER_LENGTH, spacing=tech.RULES
     emitter_length = _check_emitter_length(emitter_length)
     dummies = _check_dummies(dummies)
 
-    # The bridge hands KLayout paths inside the cache while KLayout runs in another folder, so the cache
-    # is given as an absolute path.
-    cache = Path(kit_cores.CACHE).resolve()
-    core = Core(kit_cores.cell("npn13G2", cache=cache, Nx=emitters, le=f"{emitter_length:g}u"))
+    core = Core(kit_cores.cell("npn13G2", Nx=emitters, le=f"{emitter_length:g}u"))
     gap = _check_spacing(spacing, core)
 
     # RING

@@ -1,7 +1,6 @@
 """MOS current mirror: units of the kit's nmos or pmos PCell in a matched pattern inside its own tie ring."""
 
 from dataclasses import dataclass
-from pathlib import Path
 
 import gdstk
 
@@ -166,9 +165,7 @@ def mirror(name, polarity, w, l, fingers, ratio, pattern="interdigitated", dummi
                          f"under one Via1 with its endcaps (V1.a, V1.c1: {least:g} um); widen the fingers")
     rows = _rows(pattern, ratio, dummies, owner)
 
-    # klayout draws in a scratch folder, so the cache is handed over as a whole path.
-    requests = [(device, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": fingers})]
-    core = kit_cores.cells(requests, cache=Path(kit_cores.CACHE).resolve())[0]
+    core = kit_cores.cell(device, w=f"{w:g}u", l=f"{l:g}u", ng=fingers)
     unit = _unit_geometry(core)
     return _draw(name, device, w, l, fingers, ratio, rows, dummies, core, unit, kit)
 

@@ -1,7 +1,6 @@
 """String of rppd segments joined on Metal1, with dummies and a substrate ring."""
 
 import re
-from pathlib import Path
 
 import gdstk
 
@@ -88,9 +87,7 @@ def _check(name, width, length, segments, connection, dummies, space, net):
 
 # SEGMENT
 def _segment(width, length):
-    # The bridge takes its cache folder relative to klayout's scratch folder, so give it an absolute one.
-    params = {"w": f"{width:g}u", "l": f"{length:g}u", "b": 0}
-    return kit_cores.cell("rppd", cache=Path(kit_cores.CACHE).resolve(), **params)
+    return kit_cores.cell("rppd", w=f"{width:g}u", l=f"{length:g}u", b=0)
 
 
 def _heads(segment):
