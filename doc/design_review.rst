@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-These are the faults found in the plan before any layout was drawn (R1 to R15), the cases raised later by a second reading of it (S1 to S3), the findings on our change to the spiral and its model (C1 to C6), and the faults found by planting layout faults in the built spiral (R16). Each row gives the failing case in our words, what we changed, and the test or run that covers it. Where that test does not exist yet, the pending row that holds it is named.
+These are the faults found in the plan before any layout was drawn (R1 to R15), the cases raised later by a second reading of it (S1 to S3), the findings on our change to the spiral and its model (C1 to C6), the faults found by planting layout faults in the built spiral (R16), and what building the device primitives showed (D1 to D5). Each row gives the failing case in our words, what we changed, and the test or run that covers it. Where that test does not exist yet, the pending row that holds it is named.
 
 Status words: *covered* means the named test or sign-off item runs in CI and passes; *not built* means the part does not exist yet and its pending row stands.
 
@@ -61,7 +61,7 @@ First review
      - At slow_hot the tail mirror cannot deliver 0.7 mA at the emitter's low point, so the start-up loop gain is 2.3 rather than 2.8.
      - medium
      - Smaller PTAT drop, the clamp at 0.6 mA, and the start-up gain budgeted at slow_hot with the model's Q there.
-     - Not built. The ``startup`` row and the sizing script's margin (``unbuilt:colpitts_rows``). The spiral's differential Q at slow_hot is held at 10 or more by the binding ``spiral_quality`` row (11.07 at 2 GHz on the extracted ``spiral_5t``, port leads included, in the CI run of this release).
+     - Not built. The ``startup`` row and the sizing script's margin (``unbuilt:colpitts_rows``). The spiral's differential Q at slow_hot is held at 10 or more by the binding ``spiral_quality`` row (11.07 at 2 GHz on the extracted ``spiral_5t``, port leads included, in the CI run of this release). The tail's current at the emitter's low point is printed by the stretch row ``tail_headroom_current`` (D2).
    * - R10
      - If klayout-pex fails, Magic sees the spiral as wiring and shorts ``outp`` to ``outn``.
      - medium
@@ -185,3 +185,43 @@ A copy of the built ``spiral_5t`` with one crossover's TopVia2 array removed pas
      - high
      - ``caplib.layoutcheck`` traces every spiral in the final GDS alone. The TopMetal1 and TopMetal2 pieces that touch the IND marker are the nodes and the TopVia2 arrays the links, and the check passes only when LA, LC and LB lie in that order on one unbranched path, every TopMetal2 piece is on it and their count is the design file's turns, every array holds the full square of vias the trace width allows, and each link has its arrays (two where a strap doubles an odd-turn lead). It runs in ``make test`` before signoff, on every cell of ``designs/primitives.toml``.
      - Covered. ``tests/test_layoutcheck.py``: the nominal and smallest spirals pass; a removed crossover array (in both), a removed TopMetal1 crossover, a cut lead, one via fewer, a removed strap array, shorted leads, four turns against a design of five and five against four fail with the break named; a missing GDS, a garbled or truncated GDS, a missing cell and bad design files fail. Two ``[[fault]]`` entries in ``signoff/primitives.toml`` patch the generator (``tests/faults/spiral_open_crossover.patch``, ``tests/faults/spiral_via_short.patch``), and signoff's faults check holds that ``make layoutcheck`` fails on each.
+
+Device primitives
+-----------------
+
+Found while the four device primitives were built and taken through sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - The kit's PCells draw broken devices without a word for some sizes, and KLayout ignores a parameter name the PCell does not declare, so a misspelt ``ng`` gives a one-finger device.
+     - high
+     - ``caplib.kit`` refuses the known broken sizes with the rule that would break, refuses undeclared parameters, and fails on a PCell that complains or draws nothing.
+     - Covered. ``tests/test_kit.py``, a case at and just past each limit, and the missing-tool and garbled-output cases.
+   * - D2
+     - With 0.6 mA into ``mirror_tail`` and each output at 0.22 V, the emitter's low peak at slow_hot, the outputs carry 0.567 to 0.572 mA at the three corners, about 5 % under the clamp current the plan budgets.
+     - medium
+     - The loop's clamp must set about 0.63 mA into the mirror, or the tail must grow. The sizing script takes the figure from the bench.
+     - Stretch row ``tail_headroom_current`` in ``signoff/primitives.toml`` at every corner; the clamp itself is held by the ``startup`` and ``core_current`` rows (``unbuilt:colpitts_rows``).
+   * - D3
+     - signoff's lvs drops the pair's dummies because every terminal is on ``vss``, so a pair drawn without dummies, or with a dummy's substrate terminal on another net, still passes.
+     - low
+     - The dummies' count, nets and place are our own tests.
+     - Covered for count, nets and symmetry (``tests/test_hbt_pair.py``). The dummy's substrate net is not checked, a listed weakness.
+   * - D4
+     - In ``cap_tank`` the port loops of ``c2p`` and ``c2n`` lie inside those of ``c1p`` and ``c1n`` on the same layers, so the block can reach them only from TopMetal2 or Metal4.
+     - medium
+     - The oscillator's layout takes C2 up through TopVia2 and down through Via4, both unused in the array.
+     - Not built (``unbuilt:colpitts``).
+   * - D5
+     - signoff's extraction makes every finger of the tail mirror a device of its own, so the extracted tail holds 144 PSP instances against 24 in the schematic, which costs simulation time in every colpitts bench (R21).
+     - medium
+     - The colpitts CI budget is measured on the extracted block before its benches are fixed.
+     - Not built (``unbuilt:colpitts_rows``); measured when the block exists.

@@ -6,7 +6,7 @@ Every cell is judged by ``signoff run`` on its configuration in ``signoff/``, an
 Primitives
 ----------
 
-``signoff/primitives.toml`` judges four test cells, built from ``designs/primitives.toml``.
+``signoff/primitives.toml`` judges fourteen test cells, built from ``designs/primitives.toml``. The figures in this section are from ``signoff run signoff/primitives.toml`` on this release, and the per-corner bench figures from ``signoff sim signoff/primitives.toml BENCH --corner CORNER`` on the same build.
 
 .. list-table::
    :header-rows: 1
@@ -36,8 +36,58 @@ Primitives
      - pass
      - open, ``tool:`` row
      - pass
+   * - ``hbt_pair_osc``
+     - the oscillator's core pair, two npn13G2 of Nx 2 with one dummy at each end, in a ptap ring on ``vss``
+     - pass
+     - pass, 4 devices (the dummies are shorted and dropped)
+     - pass, 8.6 fF
+   * - ``hbt_pair_min``
+     - two npn13G2 of Nx 1, one dummy at each end
+     - pass
+     - pass
+     - pass, 5.5 fF
+   * - ``hbt_pair_wide``
+     - two npn13G2 of Nx 10 (the PCell's largest), 0.71 um apart so that the devices' pSD keeps pSD.b, two dummies at each end
+     - pass
+     - pass
+     - pass, 32.5 fF
+   * - ``mirror_tail``
+     - the oscillator's tail, sg13_lv_nmos, units of w 60 um, l 1 um, 6 fingers, one input and two outputs of 6 units each (W/L 360 a side) in rows ``ABCCBA/BCAACB/CABBAC`` with a dummy at each row end, in a ptap ring on ``vss``
+     - pass
+     - pass, 24 devices
+     - pass, ``rc``, 531 fF and 2272 resistors
+   * - ``mirror_ptat``
+     - the PTAT cell's PMOS mirror, sg13_lv_pmos, units of w 8 um, l 2 um, 2 fingers, 2:2:2 in one row ``-ABCCBA-``, in an ntap ring on ``vdd``
+     - pass
+     - pass, 8 devices
+     - pass, ``rc``, 64.8 fF and 286 resistors
+   * - ``cap_tank``
+     - the oscillator's tank, four groups (``c1p``, ``c1n``, ``c2p``, ``c2n``) of 8 cap_cmim units of 12.43 by 12.43 um, 1.87 pF each for the 6-turn spiral, with a dummy row above and below
+     - pass
+     - pass, 5 devices
+     - pass, 455.8 fF
+   * - ``cap_pair``
+     - two groups of 4 units of 8 by 8 um
+     - pass
+     - pass
+     - pass, 97.5 fF
+   * - ``res_100k``
+     - the oscillator's 100 kOhm class string, 10 rppd segments of w 1 um and l 38.65 um in series with a dummy at each end, in a ptap ring
+     - pass
+     - pass, 12 devices
+     - pass, ``rc``, 81.2 fF and 78 resistors
+   * - ``res_par4``
+     - 4 segments of w 2 um and l 5 um in parallel
+     - pass
+     - pass
+     - pass, 11.9 fF
+   * - ``res_min``
+     - 3 segments at Rppd.a and Rppd.e (0.5 by 0.5 um) in series, no dummies
+     - pass
+     - pass
+     - pass, 1.2 fF
 
-signoff's lvs refuses a schematic that holds no device, so the bare rings stay open under a ``tool:`` row. They are DRC-clean, ``caplib.layoutcheck`` rebuilds each from the GDS in every CI run (below), and the ptap ring passes lvs as part of both spiral cells, where it carries the inductor's substrate terminal.
+signoff's lvs refuses a schematic that holds no device, so the bare rings stay open under a ``tool:`` row. They are DRC-clean, ``caplib.layoutcheck`` rebuilds each from the GDS in every CI run (below), and both ring kinds pass lvs around devices: the ptap ring in the spiral, pair, tail mirror and string cells, the ntap ring in ``mirror_ptat``.
 
 The spiral's binding row is ``spiral_quality``, its differential Q at 2 GHz driven from LA to LB with LC open, at least 10 at every corner. The ``spiral_ac`` bench measures it on the extracted ``spiral_5t`` with the substrate grounded, and prints two stretch figures beside it, L and Q seen from LA with LB grounded. These figures are from ``make test`` on this release.
 
@@ -63,7 +113,81 @@ The spiral's binding row is ``spiral_quality``, its differential Q at 2 GHz driv
 
 The model follows temperature alone. The kit's res and cap corners act on its devices, not on our TopMetal2 model, so L is the same at every corner. The apparent 9.59 nH is the model's 9.03 nH seen through the 41 fF of extracted capacitance at LA. A hand calculation of the model's series L and R (9.03 nH, 6.42 Ohm of turns and 0.83 Ohm of leads) with that shunt capacitance gives 8.2 + j120.5 Ohm, which is the bench's L of 9.59 nH and Q of 14.7 at tt. Driven differentially, the two shunt capacitances are in series across the port, and on the schematic spiral the same calculation gives 7.69 + j116.8 Ohm, a Q of 15.19. ``tests/test_benches.py`` holds all four printed figures against these calculations on the schematic spiral within 1 %.
 
-The other four binding rows (``mirror_ratio_error``, ``mirror_mismatch``, ``cap_array_symmetry``, ``res_string_accuracy``) belong to primitives that are not built yet, and each stands as ``primitives:spec:ROW`` in ``signoff/pending``.
+Device primitives
+-----------------
+
+The device cores are the kit's own PCells, drawn by ``caplib.kit`` and placed by reference, and everything around them is drawn by our generators. The four other binding rows are measured on the oscillator's own sizes, after extraction, and all of them pass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - bench and cell
+     - limit
+     - tt
+     - slow_hot
+     - fast_cold
+   * - ``mirror_ratio_error``
+     - ``mirror_dc`` on ``mirror_tail`` (``rc``), 0.6 mA in, each output held at the input's gate voltage, worse output
+     - 1 %
+     - 0.019 %
+     - 0.017 %
+     - 0.022 %
+   * - ``mirror_mismatch``
+     - ``mirror_dc``, sigma of the signed departure over 20 samples, the output farther off in each sample
+     - 1 %
+     - 0.62 %
+     - not judged
+     - not judged
+   * - ``cap_array_symmetry``
+     - ``cap_ac`` on ``cap_tank``, each group driven at its top plate with every other terminal grounded
+     - 0.5 %
+     - 0.127 %
+     - 0.116 %
+     - 0.140 %
+   * - ``res_string_accuracy``
+     - ``res_dc`` on ``res_100k`` (``rc``), against the generator's 99 998 Ohm
+     - 2 %
+     - 0.017 %
+     - not judged
+     - not judged
+
+- The tank groups read 1943.8, 1943.3, 1941.4 and 1941.4 fF at tt on the extracted array, against 1870 fF on the schematic. Each top plate gains about 72 fF of wiring (3.9 %), which the sizing script must take from the extracted figures. The C1 pair sits in the outer rows and the C2 pair in the inner rows, so the largest difference is between C1 and C2, never between the two sides.
+- The string reads 100 015 Ohm at tt, 112 130 Ohm at slow_hot and 89 267 Ohm at fast_cold. The row is judged at tt only, because the resistor corners move the value by design. The generator's value holds at 27 C, and the sizing script must apply the kit's temperature coefficients itself.
+- The extracted mirror's sigma (0.62 %) is a little under the schematic's (0.71 %), because the extraction makes every finger a device of its own and the kit's mismatch model averages over more devices. Per output the extracted sigma is 0.52 and 0.46 % (``signoff sim signoff/primitives.toml mirror_dc --corner tt --samples 20``, and with ``--schematic`` for the schematic figure).
+- signoff accepts one value a sample for a sigma row, so ``ratio_dev_pct`` is the signed departure of whichever output is farther off, which can only overstate the sigma. The deck also prints each output's departure.
+- The stretch row ``tail_headroom_current`` (bench ``mirror_headroom``) holds each tail output at 0.22 V, the emitter's low peak at slow_hot, with 0.6 mA in. It reads 0.567 mA at tt, 0.572 mA at slow_hot and 0.567 mA at fast_cold on the extracted cell, about 5 % under the clamp, so the loop must feed about 0.63 mA to clamp at 0.6 mA (design review D2).
+
+Each bench's figure is held to a hand calculation on the schematic in pytest:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - hand calculation
+     - schematic at tt
+     - test
+   * - ``mirror_dc``
+     - output current equals input current times the drawn ratio, within 0.5 %
+     - 0.6 mA in, departure 4.6e-5 % on each output
+     - ``tests/test_mirror.py``
+   * - ``cap_ac``
+     - each group from the unit area and perimeter with the kit's cap_cmim constants (1.5 fF/um2, 0.04 fF/um), within 2 %
+     - 1870 fF a group against 1869.97 fF
+     - ``tests/test_cap_array.py``
+   * - ``res_dc``
+     - 260 Ohm/sq over the width plus the model's 0.012 um width offset, and 35e-6 Ohm m over the width at each head, times the segment count, within 3 %
+     - 99 998 Ohm against 99 998.4 Ohm
+     - ``tests/test_res_string.py``
+
+The post scripts that pick ``asymmetry_pct`` (``caplib.cap_symmetry``) and compute ``error_pct`` (``caplib.res_dc``) have their own tests: unequal groups in both orders, groups of unequal count kept apart, and a missing or garbled figure or pin list, on which they exit non-zero and print no figure.
+
+Device checks
+-------------
+
+- ``caplib.kit`` refuses, before KLayout runs, the sizes for which the kit's PCells draw a broken device without a word: a MOS finger under 0.3 um that is no multiple of 10 nm (no source or drain contact), an rppd with an even bend count and ps of 0.4 um or more (the PCell stops half way), and rppd segments that overlap. It also fails on a PCell that does not exist, a parameter the PCell does not declare (KLayout itself ignores it), a value the PCell complains about or draws nothing for, a missing klayout and a klayout that stops early. ``tests/test_kit.py`` has a case at and just past each limit.
+- The mirror and the cap array refuse any placement in which a side or group has its centroid more than one grid step from the array's centre (``caplib.centroid``, run on the drawn unit centres). ``tests/test_centroid.py`` holds good patterns, two units swapped, unequal groups in both orders and garbled patterns.
+- The pair's dummies are shorted on every terminal, so signoff's lvs drops them and a layout without them would still pass. ``tests/test_hbt_pair.py`` holds their count, their nets and the mirror symmetry of the row.
 
 Spiral checks
 -------------
@@ -79,9 +203,10 @@ Layout check
 The kit's deck recognises the spiral from its marker and never traces the winding, and it sees ptap1 as a wire, so ``caplib.layoutcheck`` judges both from the final GDS in ``make test``, before signoff runs. It reads every cell of ``designs/primitives.toml``:
 
 - Each spiral is traced from LA through LC to LB over its TopMetal1 and TopMetal2 pieces and TopVia2 arrays. The design file gives the turns and the trace width. Every array must hold the full square of vias that width allows (3 by 3 at 6 um, one via at 2 um).
-- Each ring listed under ``[[cell.ring]]`` must be closed on Activ, pSD (ptap) or NWell (ntap) and Metal1 around what it encloses, with every part of its Activ within LU.d1 or LU.d of a contact and its net's label on its Metal1.
+- Each ring listed under ``[[cell.ring]]`` must be closed on Activ, pSD (ptap) or NWell (ntap) and Metal1 around what it encloses (placed cells, patterns of them such as ``nmos_*``, or the IND marker), with every part of its Activ within LU.d1 or LU.d of a contact and its net's label on its Metal1.
+- Each mirror's gates are extracted from the GDS and each drain is followed to its labelled pin. The summed gate width of every output against the input must equal the schematic's ratio, and each side's gate count and gate length must match the schematic (``caplib.mirrorcheck``).
 
-On this release it passes both spirals (5 turns with 12 arrays of 9 vias, 2 turns with 4 single vias) and the four rings, in 1.0 CPU-second. A copy of the project with ``tests/faults/spiral_open_crossover.patch`` applied still passed signoff's drc and pex, and lvs on both spirals, while the layout check failed both spirals with the open winding named. signoff's faults check plants that patch and ``tests/faults/spiral_via_short.patch`` on every run and holds that ``make layoutcheck`` fails.
+On this release it passes both spirals (5 turns with 12 arrays of 9 vias, 2 turns with 4 single vias), the twelve rings and both mirrors (360:360:360 um of gate width on the tail, 16:16:16 um on the PTAT mirror). A copy of the project with ``tests/faults/spiral_open_crossover.patch`` applied still passed signoff's drc and pex, and lvs on both spirals, while the layout check failed both spirals with the open winding named. signoff's faults check plants that patch, ``tests/faults/spiral_via_short.patch`` and ``tests/faults/mirror_drain_swap.patch`` (the first unit of every mirror row drained into the input's track, which the tail's layout check reads as 0.625 of the input on each output) on every run and holds that ``make layoutcheck`` fails.
 
 Rebuilds are byte-identical, because every GDS carries a fixed date in place of the clock (``tests/test_build.py``).
 
