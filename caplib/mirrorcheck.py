@@ -17,9 +17,10 @@ PROBLEMS_SHOWN = 5
 
 # LAYERS
 CONNECTED = [("activ", tech.ACTIV), ("poly", tech.GATPOLY), ("cont", tech.CONT), ("metal1", tech.METAL1),
-             ("via1", (19, 0)), ("metal2", (10, 0)), ("via2", (29, 0)), ("metal3", (30, 0)),
-             ("via3", (49, 0)), ("metal4", (50, 0)), ("via4", (66, 0)), ("metal5", (67, 0))]
-TEXTS = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25), "metal4": (50, 25), "metal5": (67, 25)}
+             ("via1", tech.VIA1), ("metal2", tech.METAL2), ("via2", tech.VIA2), ("metal3", tech.METAL3),
+             ("via3", tech.VIA3), ("metal4", tech.METAL4), ("via4", tech.VIA4), ("metal5", tech.METAL5)]
+TEXTS = {"metal1": tech.METAL1_TEXT, "metal2": tech.METAL2_TEXT, "metal3": tech.METAL3_TEXT,
+         "metal4": tech.METAL4_TEXT, "metal5": tech.METAL5_TEXT}
 STACK = ["metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5"]
 
 
