@@ -224,12 +224,12 @@ CI must end within 60 minutes on two cores, so the whole run is held to 100 CPU-
      - what ran
    * - installs, build of every view, pytest, layout check
      - 10
-     - 2.1
-     - two venvs (about 1.1), ``make all`` with both spiral extractions (0.3), 209 pytest cases (0.7), ``caplib.layoutcheck`` on four cells (under 0.02)
+     - 3.5
+     - two venvs (about 0.1, and 70 s of wall time, mostly downloads), ``make all`` with the kit's device cores drawn by KLayout and both spiral extractions (1.0), 413 pytest cases (2.3), ``caplib.layoutcheck`` on sixteen cells with its rebuild of the views (0.1)
    * - ``primitives``
      - 5
-     - 0.8
-     - DRC, LVS and pex of four cells, ``spiral_ac`` at three corners, two faults each rebuilding the views
+     - 2.1
+     - DRC, LVS and pex of fourteen cells (two mirrors with ``rc``), ``spiral_ac``, ``cap_ac``, ``mirror_dc`` and ``mirror_headroom`` at three corners, ``res_dc`` at tt, 20 mismatch samples of ``mirror_dc``, three faults each rebuilding the views
    * - ``colpitts``
      - 35
      - not built
@@ -243,4 +243,4 @@ CI must end within 60 minutes on two cores, so the whole run is held to 100 CPU-
      - not built
      -
 
-The whole ``.ci/run`` took 2 min 42 s of wall time and 3.4 CPU-minutes on an 8-core machine with an empty HOME.
+The whole ``.ci/run`` took 4 min 14 s of wall time and 5.6 CPU-minutes on an 8-core machine with an empty HOME. The stages were then run one by one in the same clone (``make all``, ``make pytest``, ``make layoutcheck``, ``make signoff``) for the figures above. The device primitives raised the ``primitives`` stage from 0.8 to 2.1 CPU-minutes, inside its 5.
