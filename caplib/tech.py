@@ -98,8 +98,10 @@ RULES = {
     "Cnt.d": 0.07,      # GatPoly enclosure of Cont
     "Cnt.e": 0.14,      # Cont on GatPoly space to Activ
     "V1.a": 0.19,       # Via1 width, exact
+    "V1.b": 0.22,       # Via1 space
     "V1.b1": 0.29,      # Via1 space in arrays
     "V1.c1": 0.05,      # Metal1 endcap enclosure of Via1
+    "Vn.c": 0.005,      # Metal(n) enclosure of Via(n)
     "Vn.c1": 0.05,      # Metal(n) endcap enclosure of Via(n)
     "Mn.a": 0.20,       # Metal(n) width
     "Rppd.a": 0.50,     # GatPoly width of the resistor

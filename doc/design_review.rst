@@ -211,7 +211,7 @@ Found while the four device primitives were built and taken through sign-off.
      - The loop's clamp must set about 0.63 mA into the mirror, or the tail must grow. The sizing script takes the figure from the bench.
      - Stretch row ``tail_headroom_current`` in ``signoff/primitives.toml`` at every corner; the clamp itself is held by the ``startup`` and ``core_current`` rows (``unbuilt:colpitts_rows``).
    * - D3
-     - signoff's lvs drops the pair's dummies because every terminal is on ``vss``, so a pair drawn without dummies, or with a dummy's substrate terminal on another net, still passes.
+     - signoff's lvs drops the pair's dummies because every terminal is on ``vss``, so a pair drawn without dummies would still pass. A copy of the pair with one dummy's substrate terminal moved to another net also passed signoff's lvs when the pair was built.
      - low
      - The dummies' count, nets and place are our own tests.
      - Covered for count, nets and symmetry (``tests/test_hbt_pair.py``). The dummy's substrate net is not checked, a listed weakness.

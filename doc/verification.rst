@@ -171,6 +171,10 @@ Each bench's figure is held to a hand calculation on the schematic in pytest:
      - output current equals input current times the drawn ratio, within 0.5 %
      - 0.6 mA in, departure 4.6e-5 % on each output
      - ``tests/test_mirror.py``
+   * - ``mirror_headroom``
+     - both outputs equal and between 0.5 and 0.6 mA, and a 3-unit output at half a 6-unit one within 1 %
+     - 0.567 mA on each output
+     - ``tests/test_mirror.py``
    * - ``cap_ac``
      - each group from the unit area and perimeter with the kit's cap_cmim constants (1.5 fF/um2, 0.04 fF/um), within 2 %
      - 1870 fF a group against 1869.97 fF

@@ -235,8 +235,8 @@ def test_main_exit_codes(build, capsys):
 
 # BENCH
 
-def run_bench(folder, cells):
-    """Run mirror_dc at tt with the kit's models, as signoff would."""
+def run_bench(folder, cells, deck="mirror_dc"):
+    """Run a mirror deck at tt with the kit's models, as signoff would."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("ngspice is not on PATH")
@@ -249,13 +249,13 @@ def run_bench(folder, cells):
         pytest.fail(f"no OSDI models under {kit_root}")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
                                        + "".join(f"osdi {path}\n" for path in osdi))
-    title, body = (BENCHES / "primitives" / "mirror_dc.sp").read_text().split("\n", 1)
+    title, body = (BENCHES / "primitives" / f"{deck}.sp").read_text().split("\n", 1)
     header = (f".lib {kit_root / 'models' / 'cornerMOSlv.lib'} mos_tt\n.temp 27\n.param vdd=1.2\n")
     (folder / "run.sp").write_text(f"{title}\n{header}{cells}{body}")
     environment = {**os.environ, "PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
     result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
     if result.returncode != 0 or re.search(r"(?im)^\s*error", result.stdout + result.stderr):
-        pytest.fail(f"ngspice failed on mirror_dc:\n{result.stdout}\n{result.stderr}")
+        pytest.fail(f"ngspice failed on {deck}:\n{result.stdout}\n{result.stderr}")
     found = {}
     for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M):
         found.setdefault(name, []).append(float(value))
@@ -288,3 +288,19 @@ def test_mirror_dc_reads_a_half_output(tmp_path, ratio, pattern, worst):
     assert figures[worst][0] == pytest.approx(-50.0, abs=0.5)
     assert figures["ratio_dev_pct"][0] == figures[worst][0]
     assert max(figures["ratio_error_pct"]) == pytest.approx(50.0, abs=0.5)
+
+
+def test_mirror_headroom_on_the_schematic(tmp_path, built):
+    # at 0.22 V the outputs sit below the 0.6 mA they carry at v(in), but well inside saturation
+    figures = run_bench(tmp_path, built[1]["mirror_tail"].netlist, deck="mirror_headroom")
+    assert set(figures) == {"iout_ma"}
+    first, second = figures["iout_ma"]
+    assert first == pytest.approx(second, rel=1e-4)
+    assert 0.5 < first < 0.6
+
+
+def test_mirror_headroom_reads_a_half_output(tmp_path):
+    # a 3-unit second output carries half the first, so a factor or a swapped output shows
+    view = mirror("half", **{**TAIL, "ratio": [6, 6, 3], "pattern": "ABCBA/BACAB/ABCBA"})
+    first, second = run_bench(tmp_path, renamed(view), deck="mirror_headroom")["iout_ma"]
+    assert second == pytest.approx(first / 2, rel=0.01)

@@ -10,15 +10,15 @@ from caplib import tech
 from caplib.primitives.guard_ring import guard_ring
 from caplib.view import Pin, View, label_pin
 
-# RULES, um
-VIA_SIZE = 0.19         # V1.a and V2.a, exact
-VIA_SPACE = 0.22        # V1.b and V2.b
-VIA_ARRAY_SPACE = 0.29  # V1.b1 and V2.b1, along x in arrays of three or more rows
-VIA_ENDCAP = 0.05       # V1.c1, V2.c1 and Mn.c1
-VIA_SIDE = 0.025        # past V1.c (0.01) and Vn.c (0.005)
-VIA_ENCLOSURE = 0.005   # Vn.c
-M2_WIDE_SPACE = 0.24    # Mn.e
-M1_WIDE_SPACE = 0.22    # M1.e
+# RULES, um; Via2 takes the same figures as Via1
+VIA_SIZE = tech.RULES["V1.a"]
+VIA_SPACE = tech.RULES["V1.b"]
+VIA_ARRAY_SPACE = tech.RULES["V1.b1"]   # along x in arrays of three or more rows
+VIA_ENDCAP = tech.RULES["V1.c1"]
+VIA_SIDE = 0.025                        # past V1.c (0.01) and Vn.c (0.005)
+VIA_ENCLOSURE = tech.RULES["Vn.c"]
+M2_WIDE_SPACE = tech.RULES["Mn.e"]
+M1_WIDE_SPACE = tech.RULES["M1.e"]
 
 # PCELL
 EMITTERS = (1, 10)      # Nx of the npn13G2 PCell and of its model

@@ -23,8 +23,6 @@ MAX_LENGTH = 1000.0         # rppd_maxL, um
 RING_CLEARANCE = 0.6        # um from the row's implant and EXTBlock to the ring's inner Activ edge
 DEFAULT_SPACE = 0.6         # um between the SalBlock of neighbouring segments
 
-
-
 NAME_PATTERN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 
 
