@@ -247,4 +247,4 @@ CI must end within 60 minutes on two cores, so the whole run is held to 100 CPU-
      - not built
      -
 
-The whole ``.ci/run`` took 4 min 14 s of wall time and 5.6 CPU-minutes on an 8-core machine with an empty HOME, and 5 min 25 s and 6.8 CPU-minutes in a second clean clone two commits later, where only the mirror check's layer names and the docs had changed. The stages were run one by one in the first clone (``make all``, ``make pytest``, ``make layoutcheck``, ``make signoff``) for the figures above. The device primitives raised the ``primitives`` stage from 0.8 to 2.1 CPU-minutes, inside its 5.
+The whole ``.ci/run`` took 4 min 14 s of wall time and 5.6 CPU-minutes on an 8-core machine with an empty HOME, and 4 min 41 s and 6.0 CPU-minutes in the last clean clone, of the commit that added the headroom bench's tests (415 pytest cases). The stages were run one by one in the first clone (``make all``, ``make pytest``, ``make layoutcheck``, ``make signoff``) for the figures above. The device primitives raised the ``primitives`` stage from 0.8 to 2.1 CPU-minutes, inside its 5.
