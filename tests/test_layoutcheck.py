@@ -370,7 +370,9 @@ def test_mirror_ratio_and_ring_pass(mirror_build, capsys):
 
 def test_mirror_with_a_drain_on_the_other_side_fails(mirror_build, capsys):
     path = mirror_build / "spice" / "mirror_ptat.spice"
-    path.write_text(path.read_text().replace("Xout2_1 out2 in", "Xout2_1 out1 in"))
+    device = "in vdd vdd sg13_lv_pmos w=8u l=2u ng=2"
+    moved = f"Xout2 out2 {device} m=1\nXout2_moved out1 {device} m=1"
+    path.write_text(path.read_text().replace(f"Xout2 out2 {device} m=2", moved))
     assert layoutcheck.main([str(MIRRORS), str(mirror_build)]) == 1
     out = capsys.readouterr().out
     assert "FAIL mirror_ptat: mirror ratio: out1 is drawn at 1 times the input" in out

@@ -50,11 +50,9 @@ def test_tail_netlist_pins_and_matching(built):
     view = built[1]["mirror_tail"]
     assert view.ports == ["in", "out1", "out2", "vss"]
     lines = [line for line in view.netlist.splitlines() if line.startswith("X")]
-    assert len(lines) == 18 + 6
-    assert sum(line.startswith("Xin_") and " in in vss vss " in line for line in lines) == 6
-    assert sum(line.startswith("Xout1_") and " out1 in vss vss " in line for line in lines) == 6
-    assert sum(line.startswith("Xdummy_") and " vss vss vss vss " in line for line in lines) == 6
-    assert all(line.endswith("sg13_lv_nmos w=60u l=1u ng=6") for line in lines)
+    assert lines == [f"{name} sg13_lv_nmos w=60u l=1u ng=6 m=6" for name in
+                     ("Xin in in vss vss", "Xout1 out1 in vss vss", "Xout2 out2 in vss vss",
+                      "Xdummy vss vss vss vss")]
     assert view.params["rows"] == ["-ABCCBA-", "-BCAACB-", "-CABBAC-"]
     assert not centroid.off_centre(view.params["centres"], view.params["middle"])
     assert {pin.name for pin in view.pins} == {"in", "out1", "out2", "vss"}
@@ -190,7 +188,12 @@ def test_unit_width_changed_fails(build):
 def test_schematic_with_another_ratio_fails(build):
     path = build[0] / "spice" / "mirror_ptat.spice"
     text = path.read_text()
-    path.write_text(text.replace("Xout1_1 out1 in", "Xout1_1 out2 in", 1))
+    # one unit of out1 moved to out2
+    device = "in vdd vdd sg13_lv_pmos w=8u l=2u ng=2"
+    moved = text.replace(f"Xout1 out1 {device} m=2", f"Xout1 out1 {device} m=1")
+    moved = moved.replace(f"Xout2 out2 {device} m=2", f"Xout2 out2 {device} m=3")
+    assert moved.count("m=1") == 1 and moved.count("m=3") == 1
+    path.write_text(moved)
     problems, _ = check(build, "mirror_ptat")
     assert any("out1 is drawn at 1 times" in problem and "the schematic says 0.5" in problem
                for problem in problems), problems

@@ -341,18 +341,22 @@ def _unit_wiring(cell, unit, x0, base, dummy, left_half, tracks, side):
 
 
 def _netlist(name, model, w, l, fingers, rows, letters, rail, sides):
+    """One instance a side and one for the dummies, each unit counted by m.
+
+    The drawn units of a side are in parallel, and one PSP instance with m simulates
+    several times faster than one for each unit.
+    """
     size = f"w={w:g}u l={l:g}u ng={fingers}"
-    lines = [f"* {model} mirror {name}, rows {'/'.join(rows)} bottom first",
-             f".subckt {name} {' '.join(sides)} {rail}"]
     count = {}
     for row in rows:
         for letter in row:
-            if letter == centroid.DUMMY:
-                key, drain, gate = "dummy", rail, rail
-            else:
-                key = drain = letters[letter]
-                gate = "in"
+            key = "dummy" if letter == centroid.DUMMY else letters[letter]
             count[key] = count.get(key, 0) + 1
-            lines.append(f"X{key}_{count[key]} {drain} {gate} {rail} {rail} {model} {size}")
+    lines = [f"* {model} mirror {name}, rows {'/'.join(rows)} bottom first",
+             f".subckt {name} {' '.join(sides)} {rail}"]
+    for side in sides:
+        lines.append(f"X{side} {side} in {rail} {rail} {model} {size} m={count[side]}")
+    if "dummy" in count:
+        lines.append(f"Xdummy {rail} {rail} {rail} {rail} {model} {size} m={count['dummy']}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
