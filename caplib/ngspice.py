@@ -99,10 +99,19 @@ def header(corner, seed=1):
 
 
 def compose(deck, corner, includes=(), params=None, seed=1):
-    """A deck's text with the corner's header, the includes and parameters after its title line."""
+    """A deck's text with the corner's header, the includes and parameters after its title line.
+
+    A parameter given here replaces the deck's own one-name .param line of that name.
+    """
+    params = params or {}
     title, _, body = deck.partition("\n")
+    for name in params:
+        line = re.compile(rf"(?im)^\.param\s+{re.escape(name)}\s*=\s*\S+\s*$\n?")
+        if len(line.findall(body)) > 1:
+            raise NgspiceError(f"the deck sets {name} more than once")
+        body = line.sub("", body)
     extra = "".join(f".include {Path(path).resolve()}\n" for path in includes)
-    extra += "".join(f".param {name}={value}\n" for name, value in (params or {}).items())
+    extra += "".join(f".param {name}={value}\n" for name, value in params.items())
     return f"{title}\n{header(corner, seed)}{extra}{body}"
 
 

@@ -13,8 +13,8 @@ Xdut vcc 0 outp outn vbias tail colpitts_core
 Cloadp outp 0 20f
 Cloadn outn 0 20f
 
-* NOISE: 30 nA rms, a new value every 20 ps; trrandom repeats with the run's seed
-Inoise outn outp dc 0 trrandom(2 20p 0 30n 0)
+* NOISE: 30 nA rms, a new value every 100 ps; trrandom repeats with the run's seed
+Inoise outn outp dc 0 trrandom(2 100p 0 30n 0)
 
 .control
 set num_threads=1
