@@ -3,7 +3,7 @@ PYTHON ?= .venv/bin/python
 KPEX ?= .venv-kpex/bin/kpex
 export KPEX
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SPIRALS := spiral_5t spiral_min
+SPIRALS := spiral_6t spiral_5t spiral_min
 
 .PHONY: all venvs views models pex test pytest layoutcheck signoff sizing study clean
 

@@ -155,8 +155,25 @@ class Spiral:
         return self.turn_capacitance + self.lead_capacitance
 
     def quality_factor(self, frequency, temperature=REFERENCE_C):
+        """omega L / R, the series coil alone."""
         frequency = _size(frequency, "frequency")
         return 2 * math.pi * frequency * self.inductance / self.resistance(temperature)
+
+    def differential_impedance(self, frequency, temperature=REFERENCE_C):
+        """Impedance from LA to LB with LC open and the substrate grounded, as the model draws it.
+
+        The oxide capacitance of each side sits at its port, so the two halves to the
+        substrate are in series across the coil.
+        """
+        omega = 2 * math.pi * _size(frequency, "frequency")
+        coil = self.resistance(temperature) + 1j * omega * self.inductance
+        oxide = 2 / (1j * omega * self.oxide_capacitance / 2)
+        return coil * oxide / (coil + oxide)
+
+    def differential_quality(self, frequency, temperature=REFERENCE_C):
+        """Im Z / Re Z from LA to LB, the Q the oscillator's start-up gain is defined with."""
+        impedance = self.differential_impedance(frequency, temperature)
+        return impedance.imag / impedance.real
 
 
 # SPICE MODEL

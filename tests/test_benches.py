@@ -29,11 +29,11 @@ def run_deck(folder, deck, cells):
 
 
 def test_spiral_ac_against_hand_calculation(tmp_path):
-    # schematic spiral_5t at 27 C: series R + j omega L from the model, and the oxide
+    # schematic spiral_6t at 27 C: series R + j omega L from the model, and the oxide
     # capacitance at LA (half of it) to ground; LB and vss grounded, LC open
     figures = run_deck(tmp_path, BENCHES / "primitives" / "spiral_ac.sp",
-                       spiral_cell("spiral_5t", 5, 6.0, 2.1, 173.0).netlist)
-    model = spiral_model.Spiral(5, 6.0, 2.1, 173.0)
+                       spiral_cell("spiral_6t", 6, 6.0, 2.1, 173.0).netlist)
+    model = spiral_model.Spiral(6, 6.0, 2.1, 173.0)
     omega = 2 * math.pi * 2e9
     series = complex(model.resistance(), omega * model.inductance)
     impedance = 1 / (1 / series + 1j * omega * model.oxide_capacitance / 2)
@@ -46,3 +46,4 @@ def test_spiral_ac_against_hand_calculation(tmp_path):
     assert figures["r_ohm"] == pytest.approx(impedance.real, rel=0.01)
     assert figures["q"] == pytest.approx(impedance.imag / impedance.real, rel=0.01)
     assert figures["q_diff"] == pytest.approx(differential.imag / differential.real, rel=0.01)
+    assert figures["q_diff"] == pytest.approx(model.differential_quality(2e9), rel=0.01)

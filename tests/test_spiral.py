@@ -8,14 +8,15 @@ from caplib.primitives.spiral import PIN_DEPTH, Geometry, centre_line, spiral
 NOMINAL = dict(turns=5, width=6.0, space=2.1, inner_diameter=173.0)
 SMALLEST = dict(turns=2, width=2.0, space=2.0, inner_diameter=44.68)
 ONE_TURN_FEWER = dict(turns=4, width=6.0, space=2.1, inner_diameter=173.0)
+OSCILLATOR = dict(turns=6, width=6.0, space=2.1, inner_diameter=173.0)
 WIDEST = dict(turns=2, width=25.0, space=3.0, inner_diameter=400.0)
 TM2_THICKNESS = tech.TM2_THICKNESS_UM
 
 
 # DECK EXTRACTION
 
-@pytest.mark.parametrize("size", [NOMINAL, SMALLEST, ONE_TURN_FEWER, WIDEST],
-                         ids=["5t", "min", "4t", "widest"])
+@pytest.mark.parametrize("size", [NOMINAL, SMALLEST, ONE_TURN_FEWER, WIDEST, OSCILLATOR],
+                         ids=["5t", "min", "4t", "widest", "6t"])
 def test_deck_reads_the_drawn_geometry(tmp_path, size):
     view = spiral_cell("coil", **size)
     view.write_gds(tmp_path / "coil.gds")
@@ -57,7 +58,7 @@ def test_turns_are_separate_topmetal2_pieces():
     assert len(inside) == NOMINAL["turns"]
 
 
-@pytest.mark.parametrize("size", [NOMINAL, SMALLEST, ONE_TURN_FEWER], ids=["5t", "min", "4t"])
+@pytest.mark.parametrize("size", [NOMINAL, SMALLEST, ONE_TURN_FEWER, OSCILLATOR], ids=["5t", "min", "4t", "6t"])
 def test_centre_line_runs_on_drawn_metal(size):
     view = spiral("coil", **size)
     metal = [p for p in view.cell.polygons
@@ -71,7 +72,7 @@ def test_centre_line_runs_on_drawn_metal(size):
     assert points[0][0] < 0 < points[-1][0]
 
 
-@pytest.mark.parametrize("size", [NOMINAL, SMALLEST, ONE_TURN_FEWER], ids=["5t", "min", "4t"])
+@pytest.mark.parametrize("size", [NOMINAL, SMALLEST, ONE_TURN_FEWER, OSCILLATOR], ids=["5t", "min", "4t", "6t"])
 def test_model_lead_length_is_the_drawn_lead(size):
     points = centre_line(spiral("coil", **size).geometry)
     (x0, y0), (x1, y1) = points[:2]

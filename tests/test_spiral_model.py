@@ -154,3 +154,39 @@ def test_spice_oxide_capacitance(tmp_path, cox, expected):
     admittance = 1 / run_ngspice(tmp_path, "oxide", body)
     capacitance = admittance.imag / (2 * math.pi * FREQUENCY)
     assert capacitance == pytest.approx(expected, rel=0.01, abs=1e-18)
+
+
+# DIFFERENTIAL Q
+
+def test_differential_quality_by_hand():
+    # 5 turns at 27 C: R 7.25 Ohm, L 9.03 nH, C_ox 80.4 fF, so 20.1 fF across the coil at 2 GHz
+    omega = 2 * math.pi * 2e9
+    coil = NOMINAL.resistance(27) + 1j * omega * NOMINAL.inductance
+    across = 1 / (1j * omega * NOMINAL.oxide_capacitance / 4)
+    impedance = coil * across / (coil + across)
+    assert NOMINAL.differential_quality(2e9, 27) == pytest.approx(impedance.imag / impedance.real, rel=1e-9)
+    assert NOMINAL.differential_quality(2e9, 27) == pytest.approx(15.2, abs=0.05)
+    # the oxide lowers Q against omega L / R
+    assert NOMINAL.differential_quality(2e9, 27) < NOMINAL.quality_factor(2e9, 27)
+
+
+@pytest.mark.parametrize("temperature", [-40, 125])
+def test_differential_quality_against_spice(tmp_path, temperature):
+    spiral = Spiral(6, 6, 2.1, 173)
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on PATH")
+    spiral_model.write_subckt(tmp_path / "inductor3.spice")
+    (tmp_path / "diff.cir").write_text(
+        f"differential\n.include inductor3.spice\n.temp {temperature}\n"
+        "X1 la lb lc 0 inductor3 w=6u s=2.1u d=173u nr_r=6\nRtap lc 0 1g\nI1 lb la dc 0 ac 1\n"
+        ".control\nset num_threads=1\nac lin 1 2g 2g\nlet z = v(la) - v(lb)\n"
+        "print real(z) imag(z)\n.endc\n.end\n")
+    result = subprocess.run([ngspice, "-b", "diff.cir"], cwd=tmp_path, capture_output=True,
+                            text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    values = dict(re.findall(r"^(real|imag)\(z\)\s*=\s*(\S+)", result.stdout, re.M))
+    if result.returncode != 0 or len(values) != 2:
+        pytest.fail(f"ngspice failed:\n{result.stdout}\n{result.stderr}")
+    impedance = complex(float(values["real"]), float(values["imag"]))
+    assert spiral.differential_impedance(2e9, temperature) == pytest.approx(impedance, rel=0.005)
+    assert spiral.differential_quality(2e9, temperature) == pytest.approx(impedance.imag / impedance.real, rel=0.005)

@@ -1,12 +1,12 @@
-spiral_5t impedance at 2 GHz, from LA with LB grounded and from LA to LB floating, LC open, substrate grounded
+spiral_6t impedance at 2 GHz, from LA with LB grounded and from LA to LB floating, LC open, substrate grounded
 
 * LA TO GROUND
-Xdut la 0 lc 0 spiral_5t
+Xdut la 0 lc 0 spiral_6t
 Idrive 0 la dc 0 ac 1
 Rdc lc 0 1e9
 
 * LA TO LB
-Xdiff diff_a diff_b diff_c 0 spiral_5t
+Xdiff diff_a diff_b diff_c 0 spiral_6t
 Idiff diff_b diff_a dc 0 ac 1
 Rdiff diff_c 0 1e9
 

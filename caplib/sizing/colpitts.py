@@ -427,14 +427,14 @@ def predict(design, spiral, state, capacitance):
 
     def equation(omega):
         half = half_circuit(design, spiral, state, omega, capacitance)
-        quality = spiral.quality_factor(omega / (2 * math.pi), temperature)
+        quality = spiral.differential_quality(omega / (2 * math.pi), temperature)
         return 2 * math.pi * paper_frequency(half, quality, omega)
 
     omega_paper = iterate(equation, 2 * math.pi * design.frequency)
     omega_root = iterate(lambda omega: natural_frequency(design, spiral, state, capacitance, omega).imag,
                          omega_paper)
     root = natural_frequency(design, spiral, state, capacitance, omega_root)
-    quality = spiral.quality_factor(root.imag / (2 * math.pi), temperature)
+    quality = spiral.differential_quality(root.imag / (2 * math.pi), temperature)
     return {"frequency": omega_paper / (2 * math.pi), "root_frequency": root.imag / (2 * math.pi),
             "sigma": root.real, "quality": quality,
             "gain": start_up_gain(root.real, root.imag, quality)}
@@ -471,7 +471,7 @@ def predict_paper(design, spiral, state, capacitance):
 
     def equation(omega):
         half = half_circuit(design, spiral, state, omega, capacitance)
-        quality = spiral.quality_factor(omega / (2 * math.pi), temperature)
+        quality = spiral.differential_quality(omega / (2 * math.pi), temperature)
         return 2 * math.pi * paper_frequency(half, quality, omega)
 
     return iterate(equation, 2 * math.pi * design.frequency) / (2 * math.pi)
@@ -541,7 +541,7 @@ def size(design, build="build", work="build/sizing", growth=True):
                    margin_low=row["frequency"] - low, margin_high=high - row["frequency"])
         if growth:
             sigma, frequency = simulated_growth(design, corner, build, work)
-            quality = design.spiral.quality_factor(frequency, corner.temp)
+            quality = design.spiral.differential_quality(frequency, corner.temp)
             row.update(sim_frequency=frequency, sim_sigma=sigma,
                        sim_gain=start_up_gain(sigma, 2 * math.pi * frequency, quality),
                        sim_quality=quality)
@@ -584,7 +584,8 @@ def report(result):
         "spiral's L, R, C_ox and Q from our spiral model, and the capacitances and conductances of the "
         "core device, the tail and the cap_cmim unit taken from ngspice small-signal runs of the kit's "
         f"models at the core's operating point, with {design.tail * 1e3:g} mA into the tail mirror. "
-        "Every figure below comes from one run of this script on the committed design file.",
+        "Every figure below comes from one run of this script on the committed design file "
+        "(make sizing), with the osc bench's bias, loads and tail.",
         "",
         "Spiral",
         "------",
@@ -596,14 +597,14 @@ def report(result):
         "     - L (nH)",
         "     - R at 27 C (Ohm)",
         "     - C_ox (fF)",
-        "     - Q at 2 GHz, 27 C",
+        "     - differential Q at 2 GHz, 27 C",
     ]
     for label, coil in ((f"{spiral.turns} turns (design)", spiral), (f"{fewer.turns} turns (fault)", fewer)):
         lines += [f"   * - {label}, w {coil.width:g} um, s {coil.space:g} um, d {coil.inner:g} um",
                   f"     - {coil.inductance * 1e9:.2f}",
                   f"     - {coil.resistance(27) :.2f}",
                   f"     - {coil.oxide_capacitance * 1e15:.1f}",
-                  f"     - {coil.quality_factor(2e9, 27):.1f}"]
+                  f"     - {coil.differential_quality(2e9, 27):.1f}"]
     solution = result.solution
     lines += [
         "",
@@ -623,7 +624,7 @@ def report(result):
         f"circuit with the device admittances at the root's frequency. The simulated gain is "
         f"1 + 2 Q sigma / omega from the envelope's growth in the osc bench after a kick of "
         f"{GROWTH_KICK * 1e18:g} aC, fitted from {GROWTH_LEVELS[0] * 1e6:g} uV to "
-        f"{GROWTH_LEVELS[1] * 1e3:g} mV, with Q the spiral model's at that frequency and temperature. "
+        f"{GROWTH_LEVELS[1] * 1e3:g} mV, with Q the spiral model's differential Q (LA to LB, C_ox included) at that frequency and temperature. "
         f"The window is {low / 1e9:g} to {high / 1e9:g} GHz.",
         "",
         ".. list-table::",
@@ -639,6 +640,7 @@ def report(result):
         "     - gain, simulated",
         "     - hand expression",
         "     - tail (mA)",
+        "     - base, emitter (V)",
         f"     - {fewer.turns} turns (GHz)",
     ]
     for row in result.corners:
@@ -653,6 +655,7 @@ def report(result):
                   f"     - {simulated[1]}",
                   f"     - {row['hand_gain']:.2f}",
                   f"     - {row['tail_current'] * 1e3:.3f}",
+                  f"     - {row['bias']['v_base']:.3f}, {row['bias']['v_emitter']:.3f}",
                   f"     - {row['fewer'] / 1e9:.3f}"]
     lines += ["", "Verdict", "-------", ""]
     if result.refusals:
