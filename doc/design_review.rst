@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-These are the faults found in the plan before any layout was drawn (R1 to R15), the cases raised later by a second reading of it (S1 to S3), the findings on our change to the spiral and its model (C1 to C6), the faults found by planting layout faults in the built spiral (R16), and what building the device primitives showed (D1 to D5). Each row gives the failing case in our words, what we changed, and the test or run that covers it. Where that test does not exist yet, the pending row that holds it is named.
+These are the faults found in the plan before any layout was drawn (R1 to R15), the cases raised later by a second reading of it (S1 to S3), the findings on our change to the spiral and its model (C1 to C6), the faults found by planting layout faults in the built spiral (R16), what building the device primitives showed (D1 to D5), the start-up budget found by simulating the core (R17), and the review of the move to a six-turn spiral (V1 to V10). Each row gives the failing case in our words, what we changed, and the test or run that covers it. Where that test does not exist yet, the pending row that holds it is named.
 
 Status words: *covered* means the named test or sign-off item runs in CI and passes; *not built* means the part does not exist yet and its pending row stands.
 
@@ -21,7 +21,7 @@ First review
      - Bases fed from ``vbias`` through 20 kOhm resistors make the oscillator squeg at tt from about 160 uA a side, because the base RC is far slower than the envelope.
      - high
      - The bases take ``vbias`` through the spiral's centre tap, and ``vbias`` is buffered and decoupled to under 200 Ohm from 1 to 100 MHz.
-     - Not built. The ``settled`` row of the osc bench and the open-loop tail sweep on the extracted block (``unbuilt:colpitts_rows``).
+     - The open-loop tail sweep on the schematic core runs in ``make study`` (report *Colpitts core study*, section Open-loop tail sweep). The ``settled`` row on the block and the sweep on the extracted block are not built (``unbuilt:colpitts_rows``).
    * - R2
      - The kit's deck reads a custom inductor with a substrate terminal, takes the last net of a schematic line as that substrate, and counts one turn per separate TopMetal2 piece, so a two-terminal model or a continuous spiral with an underpass fails LVS.
      - high
@@ -41,7 +41,7 @@ First review
      - An .ic of 80 mV across the tank drives 12.5 mA through the spiral at time zero, and the loop starts from overload.
      - high
      - The osc bench starts from the enabled operating point with a differential kick of about 50 fC, and the start-up bench injects fixed-seed noise.
-     - Not built. The ``settled`` row and the envelope code's test on a run that has not settled (``unbuilt:colpitts_rows``).
+     - The benches are built: ``benches/colpitts/osc.sp`` kicks the tank with a 1 mA pulse of 50 ps from the operating point, and ``benches/colpitts/startup.sp`` injects 30 nA rms of trrandom noise with the run's seed. ``tests/test_envelope.py`` covers an envelope that never settles, one that bursts on and off, and a run with no oscillation. The ``settled`` row on the block is not built (``unbuilt:colpitts_rows``).
    * - R6
      - A ring-closure check that reads the rings from the records of the guard-ring primitive passes when a patch removes the ring together with its record.
      - high
@@ -61,7 +61,7 @@ First review
      - At slow_hot the tail mirror cannot deliver 0.7 mA at the emitter's low point, so the start-up loop gain is 2.3 rather than 2.8.
      - medium
      - Smaller PTAT drop, the clamp at 0.6 mA, and the start-up gain budgeted at slow_hot with the model's Q there.
-     - Not built. The ``startup`` row and the sizing script's margin (``unbuilt:colpitts_rows``). The spiral's differential Q at slow_hot is held at 10 or more by the binding ``spiral_quality`` row (11.07 at 2 GHz on the extracted ``spiral_5t``, port leads included, in the CI run of this release). The tail's current at the emitter's low point is printed by the stretch row ``tail_headroom_current`` (D2).
+     - The sizing script prints the start-up gain at slow_hot with 0.6 mA into the real tail mirror (R17). The ``startup`` row on the block is not built (``unbuilt:colpitts_rows``). The spiral's differential Q at slow_hot is held at 10 or more by the binding ``spiral_quality`` row, now on the six-turn ``spiral_6t`` (V2). The tail's current at the emitter's low point is printed by the stretch row ``tail_headroom_current`` (D2).
    * - R10
      - If klayout-pex fails, Magic sees the spiral as wiring and shorts ``outp`` to ``outn``.
      - medium
@@ -76,7 +76,7 @@ First review
      - Trapezoidal integration at 25 ps reads 2 GHz about 0.8 % low.
      - medium
      - Frequency benches use a maximum step of 5 ps.
-     - Not built. The sizing script against the schematic simulation (``unbuilt:colpitts_rows``).
+     - Covered. The osc bench steps at 5 ps at most, and ``tests/test_sizing.py::test_frequency_against_a_short_osc_run_at_tt`` holds the sizing script's frequency against an osc run of 250 ns at tt within 3 %.
    * - R13
      - The deck measures the kit's own inductor3 PCell wrong from 3 turns up (w 4.738, s 0), so a spiral drawn like it fails LVS.
      - high
@@ -114,7 +114,7 @@ Second review
      - The plan's osc bench judged ``settled`` over the last 100 ns, while the locked row asks for 200 ns, so an amplitude drifting 0.8 % per 100 ns would pass.
      - medium
      - The osc bench measures the drift over the last 200 ns of its 0.5 us run. Its post script gets a case that drifts under 1 % in 100 ns and over 1 % in 200 ns, which must print 0.
-     - Not built. Recorded on ``unbuilt:colpitts_rows``.
+     - The post script is built and tested. ``tests/test_envelope.py`` has an amplitude drifting 0.8 % per 100 ns and one that settles only within the last 100 ns, both printing 0, and cases at 0.99 and 1.01 % on each side. The row on the block is not built (``unbuilt:colpitts_rows``).
    * - S3
      - The reduced characterisation netlist keeps one row and one column, so it cannot store most words, and a logic check on it either fails a correct model or compares 31 of 256 bits.
      - high
@@ -139,12 +139,12 @@ The kit's deck forces all three pins onto one marker edge and orders the termina
      - With the leads counted, the nominal spiral's Q at 2 GHz and 125 C fell from 12.9 to 10.5, so the slow_hot start-up gain gm Q omega (L/2)/4 read 2.60 at 2 GHz and 2.36 at the 1.91 GHz the tank runs at there, against 2.5.
      - high
      - TopMetal2 straps over the leads across the hole, joined to the innermost turn's pads so the deck still counts one piece a turn. The leads drop from 1.47 to 0.83 Ohm at 27 C and from 2.00 to 1.13 Ohm at 125 C, and the model's Q at 125 C is 11.4. By the same hand formula the gain is then 2.83 at 2 GHz and about 2.57 at 1.91 GHz. The sizing script must hold the gain at 2.5 or more at the tank's own slow_hot frequency, with a test case just under it.
-     - The strapped leads: ``tests/test_spiral_model.py::test_nominal_against_hand_calculation`` and the ngspice comparison at 125 C. The gain: not built (``unbuilt:colpitts_rows``, the ``startup`` row).
+     - The strapped leads: ``tests/test_spiral_model.py::test_nominal_against_hand_calculation`` and the ngspice comparison at 125 C. The gain is now the simulated one at the tank's own slow_hot frequency (R17), and the sizing script refuses a design whose predicted gain there is under 2.5 (``tests/test_sizing.py::test_design_just_under_the_gain_bar_is_refused``). The ``startup`` row on the block is not built (``unbuilt:colpitts_rows``).
    * - C2
      - The leads add about 16 fF to LA and LB.
      - holds
      - The tank moves by 0.4 % if it is not resized. The sizing script takes C_ox from the model (80.4 fF for the nominal spiral).
-     - Not built. The sizing script against the schematic simulation (``unbuilt:colpitts_rows``).
+     - Covered. The sizing script takes C_ox from the model, half of it on each tank node, and its frequency is held against the osc bench (R12).
    * - C3
      - The tap's one-sided run couples 15 pH to the LA half and 31 pH to the LB half, which puts about 0.6 % common mode on the tank nodes. The amplitude detector takes the higher side, so the loop may settle up to 2 mV low. Neither the schematic nor the extraction sees it.
      - low
@@ -159,7 +159,7 @@ The kit's deck forces all three pins onto one marker edge and orders the termina
      - The fault with one turn fewer lands only 2.4 % out of the window at slow_hot, and with a 6-turn design its 5-turn fault would stay inside the window there.
      - low
      - If the oscillator moves to 6 turns, the fault must be planned again.
-     - Not built (``unbuilt:fault_spiral_turn``).
+     - The oscillator moved to 6 turns (V3). The 5-turn fault then leaves the window at tt and fast_cold only, and stays inside it at slow_hot, which still fails the ``frequency`` row because the row must hold at every corner. The fault entry is not built (``unbuilt:fault_spiral_turn``).
    * - C6
      - The Greenhouse sum over the drawn spiral is 5.6 % under the current-sheet value, so the real frequency may sit about 3 % above the model's. The model's leads depend on our generator's margin and odd-turn routing, which the deck does not extract.
      - medium
@@ -225,3 +225,88 @@ Found while the four device primitives were built and taken through sign-off.
      - medium
      - The colpitts CI budget is measured on the extracted block before its benches are fixed.
      - Not built (``unbuilt:colpitts_rows``); measured when the block exists.
+
+Start-up gain
+-------------
+
+Found by simulating the core before the core was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R17
+     - The start-up budget was the hand expression gm Q omega (L/2) / 4, at least 2.5 at slow_hot. With the 5-turn spiral and ideal 0.6 mA tails it reads 2.52, while the gain simulated from the envelope's growth, 1 + 2 Q sigma / omega, is 1.71. The expression overstates the gain 1.5 to 1.9 times, so a core that met it would start slowly or not at all once the skin effect lowers Q.
+     - high
+     - The budget is the simulated gain, at least 2.5 at slow_hot with 0.6 mA into the real tail mirror. The sizing script's own model is the linear half circuit of the core (the spiral model, C1 and C2 with their series resistance, the loads, and the admittances of the core device and the tail from ngspice at their bias), whose complex root gives sigma and omega. The spiral moved to 6 turns (V1 to V10).
+     - Covered. ``tests/test_sizing.py::test_gain_against_the_simulated_growth_at_slow_hot`` holds the model against the simulated growth within 20 % and the simulated gain at 2.5 or more. ``test_ideal_transconductor_meets_the_hand_expression`` holds the model to the hand expression where that expression is exact. ``test_design_just_under_the_gain_bar_is_refused`` runs the script on the design with 0.52 mA (predicted 2.49, refused) and 0.53 mA (2.52). The report *Colpitts core sizing* gives 2.72 simulated at slow_hot against 4.20 by the hand expression.
+
+Six-turn spiral
+---------------
+
+The start-up gain moved the oscillator from 5 to 6 turns of 6 um at the same inner diameter (12.69 nH), with the tank resized and the tail mirror's schematic written with one instance a side. Before the core was built on it, the change was given to one reviewer with the specification and the plan, who worked it through the core at every corner with ngspice runs of the primitives' netlists. Their runs used the tank of the change (1.87 pF) and one re-centred by hand (1.76 pF). The tank as sized now is 1.749 pF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V1
+     - Open loop at the 0.6 mA clamp the 6-turn core swings 1.61, 0.99 and 2.05 V differential zero-to-peak at tt, slow_hot and fast_cold, within about 5 ns of the kick, and the bases forward-bias the collector-base junctions by up to 0.95 V. The loop therefore starts every osc run from an overload far larger than the 0.3 V error that R19 budgeted, and the 5-turn tank swung 1.4 to 1.9 times less.
+     - high
+     - For the loop's issue. The loop must recover from this swing within the settling budget: a fast limiting path from the detector to the mirror's input, or a clamp that follows the corner, and a hold node that discharges from 2.05 V at fast_cold.
+     - Not built. The ``settled`` row with the loop at every corner, and a transistor-level loop run from the fast_cold swing (``unbuilt:colpitts_rows``). The open-loop swing at the clamp is in the report *Colpitts core study*.
+   * - V2
+     - The model's resistance for 6 turns rests on its even-turn leads (73.5 um each), which had never been drawn. Drawn like the odd-turn leads, R would rise to 8.88 Ohm and the start-up gain at slow_hot would fall under 2.5.
+     - medium
+     - A 6-turn test cell, ``spiral_6t``, in ``designs/primitives.toml`` and ``signoff/primitives.toml``. The spiral rows now measure it.
+     - Covered. ``tests/test_spiral.py`` reads w, s, d and nr_r 6 exactly from the kit's deck and holds the model's lead length to the drawn lead for 6 turns. signoff's drc, lvs and pex pass it (88.2 fF of wiring), ``make layoutcheck`` traces its winding, and ``spiral_quality`` reads 18.06, 13.16 and 24.22 at tt, slow_hot and fast_cold on the extracted cell (model 18.08, 13.18, 24.25).
+   * - V3
+     - The planned fault, one turn fewer at the same inner diameter, is now 5 turns and 9.03 nH. It leaves the window at tt and fast_cold only: the sizing script predicts 2.374, 2.274 and 2.487 GHz, so the tt catch is 3 % over the limit and slow_hot stays inside. The plan's fault table still gives 9.0 to 6.0 nH and about 2.46 GHz at every corner.
+     - medium
+     - The fault is planned on fast_cold, 8 % out, with tt as the second catch while the tank stays centred at 2.00 GHz. The pending row of the fault gives the 6-turn figures.
+     - Not built (``unbuilt:fault_spiral_turn``). The predicted fault frequencies are in the report *Colpitts core sizing*.
+   * - V4
+     - The start-up gain at slow_hot is thin: 2.57 with the tank of the change and 2.71 re-centred, against 2.5. The tail mirror costs 8.9 % of the gain rather than the plan's 5 %, through its 0.24 pF of drain capacitance and 2.9 kOhm of output resistance at 2 GHz.
+     - low
+     - The sizing script models the tail from its own admittance at the emitter's bias, and takes the spiral's differential Q (V7).
+     - Covered by R17's tests. The report *Colpitts core sizing* gives 2.72 from the model and from the simulation at slow_hot.
+   * - V5
+     - The tank of the change sits low: 1.944 GHz at tt at about 175 mV. A small-signal run at the clamp reads 2.7 % above the regulated frequency, close to the 3 % the sizing check allows.
+     - low
+     - The tank is sized by the sizing script (8 units of 12.02 um), and its check runs the osc bench at 90 uA, near the amplitude the loop regulates to, not at the clamp.
+     - Covered. ``tests/test_sizing.py::test_frequency_against_a_short_osc_run_at_tt``. A 0.5 us osc run at tt with 90 uA read 2.0026 GHz and 176 mV against the predicted 1.9998 GHz.
+   * - V6
+     - With 0.6 mA into the mirror each tail carries 0.589, 0.588 and 0.605 mA at the emitter's bias. For 175 mV the loop must feed 90, 178 and 50 uA into the mirror, and the outputs deliver 9 to 20 % more than that (Early voltage about 1.7 V). At the clamp the core draws 1.364, 1.262 and 1.428 mA, so fast_cold is 4.8 % under the 1.5 mA limit.
+     - low
+     - For the loop's issue: design the loop from these currents, with fast_cold at the highest loop gain.
+     - Not built. The loop-gain run at each corner and the ``core_current`` row (``unbuilt:colpitts_rows``).
+   * - V7
+     - The change quoted the spiral's Q as omega L / R (18.9 at 27 C, 13.8 at 125 C). The gain is defined with the differential Q from LA to LB with the oxide capacitance, which is 18.08 and 13.18.
+     - low
+     - ``caplib.spiral_model`` gives the differential impedance and Q, and the sizing script uses them for the gain and for Q_L in the frequency equation.
+     - Covered. ``tests/test_spiral_model.py::test_differential_quality_by_hand`` (15.2 for 5 turns at 27 C, the plan's figure) and ``::test_differential_quality_against_spice`` (6 turns at -40 and 125 C within 0.5 %).
+   * - V8
+     - The tail mirror's schematic with one instance a side and m gave the same currents and gain as one instance a unit, at a third of the CPU time. The kit draws the length and width offsets once an instance, so the mismatch could differ, and the ``mirror_mismatch`` row's bias was not stated. At the loop's tt current the schematic's sigma is 0.72 to 0.76 % against 1 %.
+     - holds
+     - The merged schematic is kept. The row is measured at 0.6 mA, as its bench says.
+     - signoff's lvs passes both mirrors with the merged schematic (4 devices and 4 ports). The sigma at loop currents is not measured by any row.
+   * - V9
+     - Emitter headroom holds: 0.276, 0.264 and 0.306 V at DC at the clamp, 0.280 V at the low peak at slow_hot with 175 mV. At the open-loop clamp swing the emitter dips to 0.18 V.
+     - holds
+     - None.
+     - The ``amplitude`` row at every corner (``unbuilt:colpitts_rows``).
+   * - V10
+     - The outer diameter grows from 249.8 to 266.0 um, and the spiral's square with its 30 um keep-out from 309.8 to 326 um. On the schematic the CTAT vbias still compensates (1.8 ppm/C open loop, 3.6 with vbias fixed), pushing is 667 ppm/V, and 20 fF on each base moves the frequency by -0.99 % (-1.20 % with 20 fF on each emitter as well).
+     - holds
+     - The wiring budget of under 20 fF a tank node stands.
+     - The ``tempco``, ``supply_pushing`` and ``extracted_shift`` rows (``unbuilt:colpitts_rows``).

@@ -6,7 +6,7 @@ Every cell is judged by ``signoff run`` on its configuration in ``signoff/``, an
 Primitives
 ----------
 
-``signoff/primitives.toml`` judges fourteen test cells, built from ``designs/primitives.toml``. The figures in this section are from ``signoff run signoff/primitives.toml`` on this release, and the per-corner bench figures from ``signoff sim signoff/primitives.toml BENCH --corner CORNER`` on the same build.
+``signoff/primitives.toml`` judges fifteen test cells, built from ``designs/primitives.toml``. The figures in this section are from ``signoff run signoff/primitives.toml`` on this release, and the per-corner bench figures from ``signoff sim signoff/primitives.toml BENCH --corner CORNER`` on the same build.
 
 .. list-table::
    :header-rows: 1
@@ -16,11 +16,16 @@ Primitives
      - drc
      - lvs
      - pex
-   * - ``spiral_5t``
-     - oscillator spiral, 5 turns, w 6 um, s 2.1 um, d 173 um, in a ptap ring on ``vss``
+   * - ``spiral_6t``
+     - oscillator spiral, 6 turns, w 6 um, s 2.1 um, d 173 um, in a ptap ring on ``vss``
      - pass
      - pass, extracted by the kit's deck as inductor3
-     - pass, 82.9 fF of wiring
+     - pass, 88.2 fF of wiring
+   * - ``spiral_5t``
+     - one turn fewer at the same inner diameter, the spiral of the frequency fault
+     - pass
+     - pass
+     - pass, 82.9 fF
    * - ``spiral_min``
      - smallest spiral, 2 turns, w 2 um, s 2 um, d 44.68 um (the least the crossovers and port pads allow at TM2.b), in a ptap ring on ``vss``
      - pass
@@ -54,15 +59,15 @@ Primitives
    * - ``mirror_tail``
      - the oscillator's tail, sg13_lv_nmos, units of w 60 um, l 1 um, 6 fingers, one input and two outputs of 6 units each (W/L 360 a side) in rows ``ABCCBA/BCAACB/CABBAC`` with a dummy at each row end, in a ptap ring on ``vss``
      - pass
-     - pass, 24 devices
+     - pass, 4 devices (one instance a side with m, dummies shorted)
      - pass, ``rc``, 531 fF and 2272 resistors
    * - ``mirror_ptat``
      - the PTAT cell's PMOS mirror, sg13_lv_pmos, units of w 8 um, l 2 um, 2 fingers, 2:2:2 in one row ``-ABCCBA-``, in an ntap ring on ``vdd``
      - pass
-     - pass, 8 devices
+     - pass, 4 devices
      - pass, ``rc``, 64.8 fF and 286 resistors
    * - ``cap_tank``
-     - the oscillator's tank, four groups (``c1p``, ``c1n``, ``c2p``, ``c2n``) of 8 cap_cmim units of 12.43 by 12.43 um, 1.87 pF each for the 6-turn spiral, with a dummy row above and below
+     - four groups (``c1p``, ``c1n``, ``c2p``, ``c2n``) of 8 cap_cmim units of 12.43 by 12.43 um, 1.87 pF each, with a dummy row above and below; the oscillator's own tank is the same array of 12.02 um units
      - pass
      - pass, 5 devices
      - pass, 455.8 fF
@@ -89,7 +94,7 @@ Primitives
 
 signoff's lvs refuses a schematic that holds no device, so the bare rings stay open under a ``tool:`` row. They are DRC-clean, ``caplib.layoutcheck`` rebuilds each from the GDS in every CI run (below), and both ring kinds pass lvs around devices: the ptap ring in the spiral, pair, tail mirror and string cells, the ntap ring in ``mirror_ptat``.
 
-The spiral's binding row is ``spiral_quality``, its differential Q at 2 GHz driven from LA to LB with LC open, at least 10 at every corner. The ``spiral_ac`` bench measures it on the extracted ``spiral_5t`` with the substrate grounded, and prints two stretch figures beside it, L and Q seen from LA with LB grounded. These figures are from ``make test`` on this release.
+The spiral's binding row is ``spiral_quality``, its differential Q at 2 GHz driven from LA to LB with LC open, at least 10 at every corner. The ``spiral_ac`` bench measures it on the extracted ``spiral_6t`` with the substrate grounded, and prints two stretch figures beside it, L and Q seen from LA with LB grounded. These figures are from ``signoff run signoff/primitives.toml`` on this release.
 
 .. list-table::
    :header-rows: 1
@@ -99,19 +104,19 @@ The spiral's binding row is ``spiral_quality``, its differential Q at 2 GHz driv
      - L from LA (nH)
      - Q from LA
    * - tt, 27 C
-     - 15.18
-     - 9.59
-     - 14.7
+     - 18.06
+     - 13.91
+     - 17.2
    * - slow_hot, 125 C
-     - 11.07
-     - 9.59
-     - 10.7
+     - 13.16
+     - 13.91
+     - 12.6
    * - fast_cold, -40 C
-     - 20.35
-     - 9.59
-     - 19.7
+     - 24.22
+     - 13.92
+     - 23.1
 
-The model follows temperature alone. The kit's res and cap corners act on its devices, not on our TopMetal2 model, so L is the same at every corner. The apparent 9.59 nH is the model's 9.03 nH seen through the 41 fF of extracted capacitance at LA. A hand calculation of the model's series L and R (9.03 nH, 6.42 Ohm of turns and 0.83 Ohm of leads) with that shunt capacitance gives 8.2 + j120.5 Ohm, which is the bench's L of 9.59 nH and Q of 14.7 at tt. Driven differentially, the two shunt capacitances are in series across the port, and on the schematic spiral the same calculation gives 7.69 + j116.8 Ohm, a Q of 15.19. ``tests/test_benches.py`` holds all four printed figures against these calculations on the schematic spiral within 1 %.
+The model follows temperature alone. The kit's res and cap corners act on its devices, not on our TopMetal2 model, so L is the same at every corner. The apparent 13.9 nH is the model's 12.69 nH seen through the oxide capacitance at LA. A hand calculation of the model's series L and R (12.69 nH, 8.00 Ohm of turns and 0.44 Ohm of leads) with 42.6 fF at LA gives 10.09 + j174.3 Ohm, an L of 13.87 nH and a Q of 17.3. Driven differentially, the two shunt capacitances are in series across the port, which gives 9.21 + j166.6 Ohm and a Q of 18.08. ``tests/test_benches.py`` holds all four printed figures against these calculations on the schematic spiral within 1 %, and ``caplib.spiral_model`` gives the same differential Q to the sizing script.
 
 Device primitives
 -----------------
@@ -196,7 +201,7 @@ Device checks
 Spiral checks
 -------------
 
-- The kit's deck reads w, s and d of the 5-turn, 4-turn, smallest and widest spirals exactly, nr_r equal to the turns, and the nets in the order LA LB LC ``vss``. The widest is 2 turns of 25 um at 3 um space, where the centre tap's run still fits between the outer turn and the marker; a wider trace is refused. A wider sweep outside CI (6 turns at d 140 um, 7 turns of 4 um, 8 turns of 5 um, 3 turns of 10 um and of 2.5 um) also read exactly and was clean in the kit's DRC without density rules.
+- The kit's deck reads w, s and d of the 6-turn, 5-turn, 4-turn, smallest and widest spirals exactly, nr_r equal to the turns, and the nets in the order LA LB LC ``vss``. The widest is 2 turns of 25 um at 3 um space, where the centre tap's run still fits between the outer turn and the marker; a wider trace is refused. A wider sweep outside CI (6 turns at d 140 um, 7 turns of 4 um, 8 turns of 5 um, 3 turns of 10 um and of 2.5 um) also read exactly and was clean in the kit's DRC without density rules.
 - The model's L, R and oxide capacitance for the nominal spiral agree with a hand calculation within 1 %: 9.03 nH, 6.42 Ohm and 64.6 fF for the turns, and 0.83 Ohm and 15.8 fF for the two port leads. With the leads, Q at 2 GHz is 15.6 at 27 C and 11.4 at 125 C, rather than the 17.7 and 12.9 of the turns alone. An ngspice AC run of the rendered model agrees with the Python expressions within 1 % at 27 C and 125 C, and for odd and even turns.
 - With an odd number of turns the innermost turn opens on the far side, so each lead also crosses the hole (244 um on the nominal spiral, 171 um of it in the hole, against 57 um with 4 turns). Across the hole a TopMetal2 strap runs over the TopMetal1 lead. The model computes both lengths from w, s, d and nr_r as the generator draws them, and a test holds the total equal to the drawn lead.
 - A Greenhouse sum over the drawn centre line, port leads included, gives 8.52 nH for the nominal spiral and 5.67 nH for the 4-turn one, 0.944 and 0.947 of the current-sheet value. Both miss the 5 % we aimed for and stay in ``tests/test_spiral.py`` as listed misses. The same sum over the two halves gives the model's coupling factor of 0.75.
@@ -204,15 +209,72 @@ Spiral checks
 Layout check
 ------------
 
-The kit's deck recognises the spiral from its marker and never traces the winding, and it sees ptap1 as a wire, so ``caplib.layoutcheck`` judges both from the final GDS in ``make test``, before signoff runs. It reads every cell of ``designs/primitives.toml``:
+The kit's deck recognises the spiral from its marker and never traces the winding, and it sees ptap1 as a wire, so ``caplib.layoutcheck`` judges both from the final GDS in ``make test``, before signoff runs. It reads every cell of ``designs/primitives.toml`` and ``designs/colpitts.toml``:
 
 - Each spiral is traced from LA through LC to LB over its TopMetal1 and TopMetal2 pieces and TopVia2 arrays. The design file gives the turns and the trace width. Every array must hold the full square of vias that width allows (3 by 3 at 6 um, one via at 2 um).
 - Each ring listed under ``[[cell.ring]]`` must be closed on Activ, pSD (ptap) or NWell (ntap) and Metal1 around what it encloses (placed cells, patterns of them such as ``nmos_*``, or the IND marker), with every part of its Activ within LU.d1 or LU.d of a contact and its net's label on its Metal1.
 - Each mirror's gates are extracted from the GDS and each drain is followed to its labelled pin. The summed gate width of every output against the input must equal the schematic's ratio, and each side's gate count and gate length must match the schematic (``caplib.mirrorcheck``).
 
-On this release it passes both spirals (5 turns with 12 arrays of 9 vias, 2 turns with 4 single vias), the twelve rings and both mirrors (360:360:360 um of gate width on the tail, 16:16:16 um on the PTAT mirror). A copy of the project with ``tests/faults/spiral_open_crossover.patch`` applied still passed signoff's drc and pex, and lvs on both spirals, while the layout check failed both spirals with the open winding named. signoff's faults check plants that patch, ``tests/faults/spiral_via_short.patch`` and ``tests/faults/mirror_drain_swap.patch`` (the first unit of every mirror row drained into the input's track, which the tail's layout check reads as 0.625 of the input on each output) on every run and holds that ``make layoutcheck`` fails.
+On this release it passes the four spirals (6 turns in both design files and 5 turns, each with 12 arrays of 9 vias, and 2 turns with 4 single vias), the sixteen rings and the three mirrors (360:360:360 um of gate width on the tail, 16:16:16 um on the PTAT mirror). A copy of the project with ``tests/faults/spiral_open_crossover.patch`` applied still passed signoff's drc and pex, and lvs on both spirals, while the layout check failed both spirals with the open winding named. signoff's faults check plants that patch, ``tests/faults/spiral_via_short.patch`` and ``tests/faults/mirror_drain_swap.patch`` (the first unit of every mirror row drained into the input's track, which the tail's layout check reads as 0.625 of the input on each output) on every run and holds that ``make layoutcheck`` fails.
 
 Rebuilds are byte-identical, because every GDS carries a fixed date in place of the clock (``tests/test_build.py``).
+
+Colpitts core
+-------------
+
+The core is built from ``designs/colpitts.toml``. Its four primitive cells are drawn and pass the layout check, and ``caplib.blocks.colpitts`` writes the schematic ``colpitts_core`` from their subcircuits (template ``caplib/templates/colpitts_core.spice.j2``). There is no ``signoff/colpitts.toml`` yet, because the block's bias, loop, enable and layout are not built; the core's figures below are from our own runs of the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - role
+     - contents
+   * - ``colpitts_spiral``
+     - L, bases to ``vbias``
+     - 6 turns, w 6 um, s 2.1 um, d 173 um (12.69 nH), in a ptap ring
+   * - ``colpitts_pair``
+     - core devices, collectors on ``vcc``
+     - two npn13G2 of Nx 2, one dummy at each end
+   * - ``colpitts_tank``
+     - C1 base to emitter, C2 emitter to ``vss``, both sides
+     - four groups of 8 cap_cmim units of 12.02 by 12.02 um, 1.749 pF at tt
+   * - ``colpitts_tail``
+     - tails on the emitters, input on ``tail``
+     - as ``mirror_tail``, 1:1:1
+
+Sizing
+~~~~~~
+
+``make sizing`` runs ``caplib.sizing.colpitts`` and writes the report *Colpitts core sizing*. At each corner it takes the core's operating point from the osc bench's circuit with 0.6 mA into the tail, and the admittances of one core device (base and emitter, collector grounded), one tail and one capacitor unit from ngspice AC runs at that bias. The tank is solved with the frequency equation of the duty-cycled Colpitts reference paper (Section IV-C), with Cs the series C1 and C2 plus the device capacitances and the base node's oxide, load and device capacitances, and Q_C from the units' own series resistance. The gain model is the complex root of the linear half circuit, and the simulated gain comes from the osc bench's envelope after a kick of 0.2 aC. Q is the spiral model's differential Q at the root's frequency and temperature (V7).
+
+The script refuses a tank that is not its solution and a predicted gain under 2.5 at slow_hot. On this release the drawn tank is its solution, and the simulated gain at slow_hot is 2.72 with the real tails. The predicted frequency lies at least 205 MHz inside the window at every corner (the report's Corners table).
+
+The equation leaves out the pull of the transconductance on the frequency, so the small-signal root at the clamp sits 1.4 to 5.2 % above it. The simulated growth agrees with the root within 0.05 %, and at tt the oscillation settled near 175 mV agrees with the equation within 0.2 % (below).
+
+Benches
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - run
+     - prints (post script)
+   * - ``benches/colpitts/osc.sp``
+     - 0.5 us at 5 ps from the operating point, ``vbias`` at vdd less 0.10 V at 27 C rising 0.3 mV/K, ``itail`` into the tail mirror (0.6 mA unless given), 20 fF on each output, a 50 fC differential kick at 1 ns
+     - ``freq_ghz``, ``amp_mv``, ``icore_ma``, ``settled`` (``caplib.osc``)
+   * - ``benches/colpitts/startup.sp``
+     - 4 us at 20 ps, the tail current switched on at 20 ns with a 1 ns ramp, 30 nA rms of trrandom noise across the tank, a new value every 100 ps
+     - ``startup_us`` from 20.5 ns (``caplib.startup --on 20.5e-9``), 100 when the envelope never settles
+
+The benches supply ``vbias`` and the tail current, which the block will take over. The noise steps at 100 ps because a 20 ps step made the run four times slower for the same start.
+
+Own checks
+~~~~~~~~~~
+
+- ``tests/test_envelope.py`` holds the post scripts on synthetic raw files on an uneven time grid: a known sine (frequency and amplitude within 0.05 %), drifts of 0.8 % per 100 ns, 0.99 % and 1.01 %, an amplitude settling only in the last 100 ns, each side drifting alone in both orders, start-up envelopes that settle, never settle or never start, growth rates of both signs, and missing, garbled, truncated and incomplete raw files, which fail.
+- ``tests/test_sizing.py`` holds the half-circuit model to hand calculations (a plain tank's root, the decay of a series loss, the hand expression for an ideal transconductor, the paper's Q terms, the device capacitances from an admittance), the unit count in both orders, the refusals (a gain of 2.499 and a tank one grid step off), and runs the kit's models twice: the sizing script's frequency against a 250 ns osc run at tt with 90 uA (within 3 %), and its gain against the simulated growth at slow_hot (within 20 %, and at least 2.5). A 0.5 us osc run at tt with 90 uA read 2.0026 GHz and 176 mV against the predicted 1.9998 GHz.
 
 CI budget
 ---------

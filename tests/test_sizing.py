@@ -201,12 +201,14 @@ def test_frequency_against_a_short_osc_run_at_tt(colpitts_build, tmp_path):
     each, _, _ = sizing.unit_capacitance(state, design.frequency, design)
     predicted = sizing.predict(design, design.spiral, state, each * design.tank.units)["frequency"]
 
-    # the osc bench cut to 250 ns, read by the bench's own post script
+    # The osc bench cut to 250 ns, read by the bench's own post script. 90 uA into the tail
+    # holds about the 175 mV the loop will regulate to, where the large-signal shift is small.
     deck = sizing.OSC.read_text().replace("tran 5p 500n 0 5p", "tran 5p 250n 0 5p")
     assert "250n" in deck
-    text = ngspice.compose(deck, state.corner, sizing._includes(colpitts_build))
+    text = ngspice.compose(deck, state.corner, sizing._includes(colpitts_build), {"itail": "90u"})
     ngspice.run(text, tmp_path / "osc")
     figures, _ = osc.measure(tmp_path / "osc" / "osc.raw")
+    assert 100 < figures["amp_mv"] < 250 and figures["settled"] == 1
     assert figures["freq_ghz"] * 1e9 == pytest.approx(predicted, rel=0.03)
 
 

@@ -15,6 +15,18 @@ This release holds the primitives the oscillator is built from:
 
 The device cores are the kit's own PCells (npn13G2, nmos, pmos, cmim, rppd), drawn by KLayout through `caplib.kit` and cached by parameter set. Everything around them is drawn by caplib.
 
+The oscillator's core is in `designs/colpitts.toml`: a 6-turn spiral, the npn13G2 pair, the tank array and the tail mirror, and the schematic `colpitts_core` built from their subcircuits. Its bias, amplitude loop, enable and layout are not built yet.
+
+| pin | use |
+| --- | --- |
+| `vcc` | collector supply, 1.2 V |
+| `vss` | ground and substrate |
+| `outp`, `outn` | tank nodes, the bases of the pair |
+| `vbias` | base bias through the spiral's centre tap |
+| `tail` | input of the tail mirror (1:1 with each tail), diode-connected |
+
+The tank is sized by `make sizing` (`caplib.sizing.colpitts`), which solves C1 and C2 for 2.00 GHz at tt with the frequency equation of the duty-cycled Colpitts reference paper (Section IV-C) and predicts the frequency and the start-up gain at every corner. `make study` runs the core's benches at every corner and its open-loop tail sweep. Both write their reports into `doc/`, and neither is part of `make test`.
+
 ## Use
 
 On a fresh machine, from the repository's root:
@@ -31,7 +43,7 @@ Either command first creates the two venvs it needs: `.venv` with Python 3.11 an
 | tool | use |
 | --- | --- |
 | KLayout (`klayout`, and the `klayout` module in `$PYTHON_EXE`) | the kit's DRC and LVS decks, and the kit's device PCells, which `caplib.kit` runs under `klayout -zz` and caches in `build/kit/` |
-| ngspice 45 | the benches and the model tests |
+| ngspice 45 | the benches, the model tests and the sizing script, always with the kit's own OSDI models (the runs set `PDK` themselves) |
 | klayout-pex 0.6.12 | extraction of the cells that hold the spiral, in its own Python 3.12 venv |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 
