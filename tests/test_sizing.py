@@ -104,6 +104,16 @@ def test_ideal_transconductor_meets_the_hand_expression():
     assert gain2 > 1.8 * gain
 
 
+def test_nearest_root_in_both_orders():
+    roots = [-1e9 + 0j, 1e7 + 2e9j, 1e7 - 2e9j, -5e7 + 5e9j]
+    assert sizing.nearest_root(roots, 2.4e9) == 1e7 + 2e9j
+    assert sizing.nearest_root(roots[::-1], 2.4e9) == 1e7 + 2e9j
+    assert sizing.nearest_root(roots, 4e9) == -5e7 + 5e9j
+    assert sizing.nearest_root(roots[::-1], 4e9) == -5e7 + 5e9j
+    with pytest.raises(sizing.SizingError, match="no oscillating root"):
+        sizing.nearest_root([-1e9, complex("inf"), 1e7 - 2e9j], 2e9)
+
+
 def test_paper_frequency_with_its_quality_terms():
     half = lossless_half(r1=1.0, r2=2.0)
     omega = 2 * math.pi * 2e9

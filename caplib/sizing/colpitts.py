@@ -347,11 +347,16 @@ class HalfCircuit:
         conductance[4, 0] += 1
         conductance[4, 4] -= self.resistance
         capacitance[4, 4] -= self.inductance
-        roots = scipy.linalg.eigvals(conductance, -capacitance)
-        roots = roots[np.isfinite(roots) & (roots.imag > 0)]
-        if not len(roots):
-            raise SizingError("the half circuit has no oscillating root")
-        return complex(roots[np.argmin(abs(roots.imag - omega))])
+        return nearest_root(scipy.linalg.eigvals(conductance, -capacitance), omega)
+
+
+def nearest_root(roots, omega):
+    """The root with a positive imaginary part nearest omega."""
+    roots = np.asarray(roots, dtype=complex)
+    roots = roots[np.isfinite(roots) & (roots.imag > 0)]
+    if not len(roots):
+        raise SizingError("the half circuit has no oscillating root")
+    return complex(roots[np.argmin(abs(roots.imag - omega))])
 
 
 def paper_frequency(half, quality, omega):
