@@ -11,7 +11,11 @@ from caplib import envelope as env
 
 WINDOW = 200e-9  # final value and drift
 BAND = 0.10
-DRIFT_LIMIT = 0.01
+
+# The final value only means something if the envelope holds well inside the band over the
+# last window. The osc bench's 1 % is too tight here, because at the startup bench's 20 ps
+# step the peaks of a clipped 2 V swing read about 1 % apart from cycle to cycle.
+DRIFT_LIMIT = BAND / 2
 NOT_SETTLED_US = 100.0  # above any start-up limit, so the row fails
 VECTORS = {"outp": "v(outp)", "outn": "v(outn)"}
 

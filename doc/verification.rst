@@ -270,6 +270,15 @@ Benches
 
 The benches supply ``vbias`` and the tail current, which the block will take over. The noise steps at 100 ps because a 20 ps step made the run four times slower for the same start.
 
+Study
+~~~~~
+
+``make study`` runs ``caplib.sizing.study``: the osc and startup benches at the three corners with 0.6 mA into the tail, and the open-loop sweep of the tail current at tt and slow_hot, each run in its own folder through a process pool. It writes the report *Colpitts core study*, and writes none if any run gives no figures.
+
+- Open loop at the clamp the core settles at 1.62, 0.99 and 2.05 V differential zero-to-peak at tt, slow_hot and fast_cold, far above the 150 to 200 mV of the ``amplitude`` row, which needs the loop (V1). The core current is 1.365, 1.263 and 1.426 mA, under the 1.5 mA of ``core_current`` at the clamp.
+- The amplitude rises with the tail current at every step from 0.2 to 0.6 mA at tt and slow_hot, and every step settles to under 1 % over the last 200 ns (R1 on the schematic).
+- The core starts within 16, 35 and 11 ns of the tail's turn-on. Without the startup bench's damping the fast_cold run stops in ngspice (timestep too small) at about 385 ns, and the tt run read 12.4 ns.
+
 Own checks
 ~~~~~~~~~~
 

@@ -255,6 +255,23 @@ def silent(time):
     return np.zeros_like(time)
 
 
+def late_drift(total):
+    """A settled start whose envelope rises by the fraction total across the last 200 ns."""
+    def amplitude(time):
+        rise = np.clip((time - (STARTUP_STOP - 200e-9)) / 200e-9, 0, 1)
+        return logistic(1.5e-6)(time) * (1 + total * rise)
+    return amplitude
+
+
+@pytest.mark.parametrize("total,settles", [(0.048, True), (0.052, False)])
+def test_startup_drift_limit(tmp_path, total, settles):
+    # half the 10 % band: just inside gives a time, just past gives the never-settled figure
+    result = post("startup", "--on", ON, startup_raw(tmp_path, late_drift(total)))
+    assert (startup_us(result) < 100) == settles, result.stderr
+    if not settles:
+        assert "drift" in result.stderr
+
+
 @pytest.mark.parametrize("upper,reason", [(growing, "drift"), (squegging, "drift"), (silent, "oscillate")])
 def test_startup_not_settled(tmp_path, upper, reason):
     result = post("startup", "--on", ON, startup_raw(tmp_path, upper))

@@ -16,6 +16,11 @@ Cloadn outn 0 20f
 * NOISE: 30 nA rms, a new value every 100 ps; trrandom repeats with the run's seed
 Inoise outn outp dc 0 trrandom(2 100p 0 30n 0)
 
+* Trapezoidal integration rings on the collector-base conduction of the open-loop swing at
+* fast_cold and stops the run (timestep too small), so it is damped a little. The damping
+* slows the growth, which lengthens the start-up time it reads.
+.option xmu=0.3
+
 .control
 set num_threads=1
 set filetype=binary

@@ -1,11 +1,10 @@
 """Tank and start-up sizing of the Colpitts core: python -m caplib.sizing.colpitts DESIGN."""
 
 import argparse
-import cmath
 import math
 import sys
 import tomllib
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -429,13 +428,7 @@ def iterate(function, omega, rounds=6):
 def predict(design, spiral, state, capacitance):
     """Paper frequency, natural root and model gain of one corner."""
     temperature = state.corner.temp
-
-    def equation(omega):
-        half = half_circuit(design, spiral, state, omega, capacitance)
-        quality = spiral.differential_quality(omega / (2 * math.pi), temperature)
-        return 2 * math.pi * paper_frequency(half, quality, omega)
-
-    omega_paper = iterate(equation, 2 * math.pi * design.frequency)
+    omega_paper = 2 * math.pi * predict_paper(design, spiral, state, capacitance)
     omega_root = iterate(lambda omega: natural_frequency(design, spiral, state, capacitance, omega).imag,
                          omega_paper)
     root = natural_frequency(design, spiral, state, capacitance, omega_root)
