@@ -8,6 +8,7 @@ import pytest
 from caplib import envelope, ngspice, osc, spiral_model
 from caplib.blocks import colpitts as block
 from caplib.build import views
+from caplib.deck import value as spice_value
 from caplib.sizing import colpitts as sizing
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,6 +23,16 @@ def test_design_reads():
     assert design.tank.units == 8 and design.tail == pytest.approx(0.6e-3)
     assert design.load == pytest.approx(20e-15) and design.gain_min == 2.5
     assert sizing.window(design.limits) == (pytest.approx(1.7e9), pytest.approx(2.3e9))
+
+
+@pytest.mark.parametrize("bench", ["osc", "startup"])
+def test_design_load_is_the_benches_load(bench):
+    # the sizing script counts the loads from the design file, the benches draw them
+    design = sizing.read_design(DESIGN)
+    text = (ROOT / "benches" / "colpitts" / f"{bench}.sp").read_text()
+    for line in ("Cloadp outp 0", "Cloadn outn 0"):
+        found = [row.split()[-1] for row in text.splitlines() if row.startswith(line)]
+        assert len(found) == 1 and spice_value(found[0]) == pytest.approx(design.load)
 
 
 @pytest.mark.parametrize("text,wanted", [
