@@ -299,16 +299,16 @@ CI must end within 60 minutes on two cores, so the whole run is held to 100 CPU-
      - what ran
    * - installs, build of every view, pytest, layout check
      - 10
-     - 3.5
-     - two venvs (about 0.1, and 70 s of wall time, mostly downloads), ``make all`` with the kit's device cores drawn by KLayout and both spiral extractions (1.0), 413 pytest cases (2.3), ``caplib.layoutcheck`` on sixteen cells with its rebuild of the views (0.1)
+     - 7.4
+     - two venvs with an empty pip cache (1.5), ``make all`` with the kit's device cores drawn by KLayout, both design files, the core's schematic and three spiral extractions (1.3), 530 pytest cases (4.4, of which the core's ngspice runs in ``tests/test_sizing.py`` take about 0.9), ``caplib.layoutcheck`` on 23 items of both design files (0.2)
    * - ``primitives``
      - 5
-     - 2.1
-     - DRC, LVS and pex of fourteen cells (two mirrors with ``rc``), ``spiral_ac``, ``cap_ac``, ``mirror_dc`` and ``mirror_headroom`` at three corners, ``res_dc`` at tt, 20 mismatch samples of ``mirror_dc``, three faults each rebuilding the views
+     - 2.8
+     - DRC, LVS and pex of fifteen cells (two mirrors with ``rc``), ``spiral_ac``, ``cap_ac``, ``mirror_dc`` and ``mirror_headroom`` at three corners, ``res_dc`` at tt, 20 mismatch samples of ``mirror_dc``, three faults each rebuilding the views
    * - ``colpitts``
      - 35
      - not built
-     -
+     - no configuration yet. On the core's schematic one osc run of 0.5 us took 35 to 43 CPU-s and one startup run of 4 us 80 to 100 CPU-s, in single runs at tt and fast_cold at the clamp current
    * - ``regfile``
      - 30
      - not built
