@@ -5,11 +5,10 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from caplib import tech
+from caplib import tech, tomlfile
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
 
@@ -39,13 +38,7 @@ class Corner:
 
 def corners(limits):
     """The [[corner]] tables of a limits file, in their order."""
-    try:
-        with open(limits, "rb") as handle:
-            data = tomllib.load(handle)
-    except OSError as error:
-        raise NgspiceError(f"{limits}: cannot be read ({error.strerror or error})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise NgspiceError(f"{limits}: not valid TOML ({error})") from None
+    data = tomlfile.read(limits, NgspiceError)
     found = []
     for entry in data.get("corner", []):
         try:

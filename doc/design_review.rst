@@ -249,7 +249,7 @@ Found by simulating the core before the core was built.
 Six-turn spiral
 ---------------
 
-The start-up gain moved the oscillator from 5 to 6 turns of 6 um at the same inner diameter (12.69 nH), with the tank resized and the tail mirror's schematic written with one instance a side. Before the core was built on it, the change was given to one reviewer with the specification and the plan, who worked it through the core at every corner with ngspice runs of the primitives' netlists. Their runs used the tank of the change (1.87 pF) and one re-centred by hand (1.76 pF). The tank as sized now is 1.749 pF.
+The start-up gain moved the oscillator from 5 to 6 turns of 6 um at the same inner diameter (12.69 nH), with the tank resized and the tail mirror's schematic written with one instance a side. Before the core was built on it, the change was reviewed once from the specification and the plan alone, by working it through the core at every corner with ngspice runs of the primitives' netlists. Those runs used the tank of the change (1.87 pF) and one re-centred for 2.00 GHz at tt (1.76 pF). The tank as sized now is 1.749 pF.
 
 .. list-table::
    :header-rows: 1

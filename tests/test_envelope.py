@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from caplib import envelope as env
+from rawfile import write_raw
 
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases" / "osc"
@@ -25,20 +26,6 @@ ON = 0.5e-6
 
 
 # SYNTHETIC RUNS
-def write_raw(path, time, vectors):
-    """An ngspice binary raw file of one transient plot, every value a little-endian double."""
-    names = ["time", *vectors]
-    kinds = ["time"] + ["current" if "#branch" in name or name.startswith("i(") else "voltage"
-                        for name in vectors]
-    header = ("Title: caplib synthetic run\nPlotname: Transient Analysis\nFlags: real\n"
-              f"No. Variables: {len(names)}\nNo. Points: {len(time)}\nVariables:\n"
-              + "".join(f"\t{index}\t{name}\t{kind}\n" for index, (name, kind) in enumerate(zip(names, kinds)))
-              + "Binary:\n")
-    data = np.column_stack([time, *vectors.values()]).astype("<f8")
-    Path(path).write_bytes(header.encode("ascii") + data.tobytes())
-    return path
-
-
 def grid(stop, shortest=2e-12, longest=8e-12, seed=1):
     """A time grid whose every step is drawn at random, as ngspice's step control leaves it."""
     steps = np.random.default_rng(seed).uniform(shortest, longest, int(stop / shortest) + 10)

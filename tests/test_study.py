@@ -10,6 +10,7 @@ import pytest
 
 from caplib.sizing import colpitts, study
 from caplib.sizing.study import Job, Outcome
+from rawfile import write_raw
 
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases" / "study"
@@ -22,19 +23,6 @@ STOP = 0.5e-6
 
 
 # SYNTHETIC RUNS
-def write_raw(path, time, vectors):
-    """An ngspice binary raw file of one transient plot."""
-    names = ["time", *vectors]
-    kinds = ["time"] + ["current" if name.startswith("i(") else "voltage" for name in vectors]
-    header = ("Title: colpitts stand-in\nPlotname: Transient Analysis\nFlags: real\n"
-              f"No. Variables: {len(names)}\nNo. Points: {len(time)}\nVariables:\n"
-              + "".join(f"\t{index}\t{name}\t{kind}\n" for index, (name, kind) in enumerate(zip(names, kinds)))
-              + "Binary:\n")
-    data = np.column_stack([time, *vectors.values()]).astype("<f8")
-    Path(path).write_bytes(header.encode("ascii") + data.tobytes())
-    return path
-
-
 def oscillation_raw(path, amplitude):
     """outp and outn swinging from 30 ns on, after the startup bench's turn-on at 20.5 ns."""
     time = np.linspace(0, STOP, 50001)

@@ -2,10 +2,11 @@
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 import jinja2
+
+from caplib import tomlfile
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 CORE = "colpitts_core"
@@ -27,13 +28,7 @@ class BlockError(ValueError):
 
 def roles(design):
     """The [core] table of a design file: the cell name of each role."""
-    try:
-        with open(design, "rb") as handle:
-            data = tomllib.load(handle)
-    except OSError as error:
-        raise BlockError(f"{design}: cannot be read ({error.strerror or error})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BlockError(f"{design}: not valid TOML ({error})") from None
+    data = tomlfile.read(design, BlockError)
     core = data.get("core")
     if not isinstance(core, dict):
         raise BlockError(f"{design}: no [core] table naming the cells of {', '.join(ROLES)}")
@@ -73,6 +68,9 @@ def netlist(design, build):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     core = environment.get_template(f"{CORE}.spice.j2").render(**cells)
+    if subckt_ports(core, CORE) != PORTS:
+        raise BlockError(f"the template's {CORE} has ports {' '.join(subckt_ports(core, CORE))}, "
+                         f"not {' '.join(PORTS)}")
     return "\n".join(parts) + "\n" + core
 
 

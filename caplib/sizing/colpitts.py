@@ -3,14 +3,13 @@
 import argparse
 import math
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 import scipy.linalg
 
-from caplib import envelope, ngspice, tech
+from caplib import envelope, ngspice, tech, tomlfile
 from caplib.spiral_model import Spiral
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -81,13 +80,7 @@ def _number(where, value, low=None):
 
 def read_design(path):
     path = Path(path)
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except OSError as error:
-        raise SizingError(f"{path}: cannot be read ({error.strerror or error})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: not valid TOML ({error})") from None
+    data = tomlfile.read(path, SizingError)
 
     sizing, core = data.get("sizing"), data.get("core")
     if not isinstance(sizing, dict) or not isinstance(core, dict):
@@ -136,11 +129,7 @@ def read_design(path):
 
 def window(limits):
     """min and max of the frequency row, in Hz."""
-    try:
-        with open(limits, "rb") as handle:
-            data = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"{limits}: cannot be read ({error})") from None
+    data = tomlfile.read(limits, SizingError)
     rows = [row for row in data.get("spec", []) if row.get("name") == "frequency"]
     if len(rows) != 1 or "min" not in rows[0] or "max" not in rows[0]:
         raise SizingError(f"{limits}: no frequency row with min and max")
