@@ -213,7 +213,7 @@ def colpitts_build(tmp_path_factory, kit_cache):
 def corner_state(design, name, build, work):
     corner = ngspice.corner_named(design.limits, name)
     bias = sizing.operating_point(design, corner, build, work)
-    return sizing.Corner(corner, sizing.devices(design, corner, bias, build, work), bias)
+    return sizing.CornerState(corner, sizing.devices(design, corner, bias, build, work), bias)
 
 
 def test_frequency_against_a_short_osc_run_at_tt(colpitts_build, tmp_path):

@@ -369,7 +369,7 @@ def start_up_gain(sigma, omega, quality):
 
 
 @dataclass
-class Corner:
+class CornerState:
     corner: ngspice.Corner
     devices: Devices
     bias: dict
@@ -504,7 +504,7 @@ def size(design, build="build", work="build/sizing", growth=True):
     states = {}
     for corner in corners:
         bias = operating_point(design, corner, build, work)
-        states[corner.name] = Corner(corner, devices(design, corner, bias, build, work), bias)
+        states[corner.name] = CornerState(corner, devices(design, corner, bias, build, work), bias)
 
     sizing = states[design.sizing_corner]
     capacitance = solve_capacitance(design, sizing)
