@@ -318,4 +318,4 @@ CI must end within 60 minutes on two cores, so the whole run is held to 100 CPU-
      - not built
      -
 
-The whole ``.ci/run`` took 4 min 14 s of wall time and 5.6 CPU-minutes on an 8-core machine with an empty HOME, and 4 min 41 s and 6.0 CPU-minutes in the last clean clone, of the commit that added the headroom bench's tests (415 pytest cases). The stages were run one by one in the first clone (``make all``, ``make pytest``, ``make layoutcheck``, ``make signoff``) for the figures above. The device primitives raised the ``primitives`` stage from 0.8 to 2.1 CPU-minutes, inside its 5.
+The whole ``.ci/run`` took 6 min 42 s of wall time and 9.9 CPU-minutes on an 8-core machine with an empty HOME, in a clean clone of the commit that named the sizing script's corner state (540 pytest cases and 3 listed misses, layout check 18 of 18 and 5 of 5, ``primitives`` open on the two ring ``tool:`` rows only). The stages were run one by one in an earlier clean clone (``make venvs``, ``make all``, ``make pytest``, ``make layoutcheck``, ``make signoff``) for the figures above, with 530 pytest cases. The core raised the first stage from 3.5 to 7.4 CPU-minutes, inside its 10, mostly through pip's empty cache and the core's ngspice runs in pytest, and ``spiral_6t`` raised ``primitives`` from 2.1 to 2.8, inside its 5.
