@@ -249,7 +249,7 @@ Found by simulating the core before the core was built.
 Six-turn spiral
 ---------------
 
-The start-up gain moved the oscillator from 5 to 6 turns of 6 um at the same inner diameter (12.69 nH), with the tank resized and the tail mirror's schematic written with one instance a side. Before the core was built on it, the change was reviewed once from the specification and the plan alone, by working it through the core at every corner with ngspice runs of the primitives' netlists. Those runs used the tank of the change (1.87 pF) and one re-centred for 2.00 GHz at tt (1.76 pF). The tank as sized now is 1.749 pF.
+The start-up gain moved the oscillator from 5 to 6 turns of 6 um at the same inner diameter (12.69 nH), with the tank resized and the tail mirror's schematic written with one instance a side. Before the core was built on it, the change was worked through the core at every corner from the specification and the plan alone, with ngspice runs of the primitives' netlists. Those runs used the tank of the change (1.87 pF) and one re-centred for 2.00 GHz at tt (1.76 pF). The tank as sized now is 1.749 pF.
 
 .. list-table::
    :header-rows: 1
@@ -310,3 +310,5 @@ The start-up gain moved the oscillator from 5 to 6 turns of 6 um at the same inn
      - holds
      - The wiring budget of under 20 fF a tank node stands.
      - The ``tempco``, ``supply_pushing`` and ``extracted_shift`` rows (``unbuilt:colpitts_rows``).
+
+That work did not cover the amplitude loop, the detector, the PTAT cell or the ``vbias`` buffer, the 20-sample rows of the core, the startup bench with its noise, the layout of the core, the skin effect, leakage with ``en`` low, common-mode stability with a real ``vbias`` source impedance, or the stress on the core devices during the open-loop overshoot.
