@@ -3,11 +3,12 @@
 import argparse
 import json
 import math
-import os
 import re
 import sys
 from itertools import combinations
 from pathlib import Path
+
+from caplib import runfolder
 
 FIGURE = re.compile(r"^\s*c_(\w+)_ff\s*=\s*(\S+)\s*$")
 
@@ -76,13 +77,10 @@ def main(argv=None):
     parser.add_argument("log", nargs="?", help="the run's output (default: $SIGNOFF_DIR/run.log)")
     args = parser.parse_args(argv)
 
-    log = args.log
+    log = runfolder.path(args.log, "run.log")
     if log is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("cap_symmetry: no log given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 1
-        log = Path(folder) / "run.log"
+        print("cap_symmetry: no log given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
     try:
         groups = read_groups(args.pins)
         text = Path(log).read_text()

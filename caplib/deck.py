@@ -39,7 +39,7 @@ def device_netlist(gds, cell, run_dir):
     python, script = runner()
     command = [python, str(script), f"--layout={gds}", f"--topcell={cell}",
                f"--run_dir={run_dir}", "--net_only", "--run_mode=deep"]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=1800)
+    result = subprocess.run(command, capture_output=True, text=True)
     (run_dir / "run_lvs.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise DeckError(f"the kit's LVS deck failed on {gds} (exit {result.returncode}), "

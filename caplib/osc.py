@@ -2,13 +2,12 @@
 
 import argparse
 import logging
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from caplib import envelope as env
+from caplib import runfolder
 
 WINDOW = 200e-9  # frequency, current and drift
 AMPLITUDE_WINDOW = 20e-9
@@ -66,13 +65,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     logging.getLogger("spicelib").addHandler(logging.NullHandler())
 
-    raw = args.raw
+    raw = runfolder.path(args.raw, "osc.raw")
     if raw is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("osc: no raw file given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 1
-        raw = Path(folder) / "osc.raw"
+        print("osc: no raw file given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
     try:
         figures, drift = measure(raw)
     except (OscError, env.WaveformError) as error:

@@ -3,10 +3,11 @@
 import argparse
 import json
 import math
-import os
 import re
 import sys
 from pathlib import Path
+
+from caplib import runfolder
 
 FIGURE = re.compile(r"^r_ohm\s*=\s*(\S+)\s*$", re.M)
 
@@ -62,13 +63,10 @@ def main(argv=None):
     parser.add_argument("log", nargs="?", help="the deck's output; default run.log in $SIGNOFF_DIR")
     args = parser.parse_args(argv)
 
-    log = args.log
+    log = runfolder.path(args.log, "run.log")
     if log is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("res_dc: no log given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        log = Path(folder) / "run.log"
+        print("res_dc: no log given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
     try:
         design = generator_value(args.pins)
         measured = measured_value(log)

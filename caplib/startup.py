@@ -3,11 +3,10 @@
 import argparse
 import logging
 import math
-import os
 import sys
-from pathlib import Path
 
 from caplib import envelope as env
+from caplib import runfolder
 
 WINDOW = 200e-9  # final value and drift
 BAND = 0.10
@@ -80,13 +79,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     logging.getLogger("spicelib").addHandler(logging.NullHandler())
 
-    raw = args.raw
+    raw = runfolder.path(args.raw, "startup.raw")
     if raw is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("startup: no raw file given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 1
-        raw = Path(folder) / "startup.raw"
+        print("startup: no raw file given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
     try:
         seconds, reason = measure(raw, turn_on_time(args.on))
     except (StartupError, env.WaveformError) as error:

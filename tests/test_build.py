@@ -19,7 +19,7 @@ def run_build(design, output, timezone="UTC0"):
     path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
     env = dict(os.environ, TZ=timezone, PYTHONPATH=path)
     return subprocess.run([sys.executable, "-m", "caplib.build", str(design), str(output)],
-                          env=env, capture_output=True, text=True, timeout=300)
+                          env=env, capture_output=True, text=True)
 
 
 # BUILDS

@@ -1,12 +1,11 @@
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from caplib import cap_symmetry, centroid
+from caplib import cap_symmetry, centroid, ngspice
 from caplib.primitives import cap_array as array
 
 ROOT = Path(__file__).parents[1]
@@ -149,20 +148,15 @@ def kit_constants():
 
 
 def test_bench_against_area_and_perimeter(tmp_path):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on PATH")
     area, perimeter = kit_constants()
     unit = array.unit_capacitance(12.43, 12.43, area, perimeter)
     text, _ = array.netlist("cap_tank", 12.43, 12.43, array.read_groups("test", TANK))
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    title, body = (ROOT / "benches" / "primitives" / "cap_ac.sp").read_text().split("\n", 1)
-    (tmp_path / "run.sp").write_text(f"{title}\n.lib {models / 'cornerCAP.lib'} cap_typ\n{text}{body}")
-    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
-    if result.returncode != 0 or "rror" in result.stdout + result.stderr:
-        pytest.fail(f"ngspice failed:\n{result.stdout}\n{result.stderr}")
-    figures = {name: float(value) for name, value in re.findall(r"^c_(\w+)_ff = (\S+)$", result.stdout, re.M)}
+    (tmp_path / "cells.spice").write_text(text)
+    corner = ngspice.corner_named(ROOT / "signoff" / "primitives.limits.toml", "tt")
+    deck = (ROOT / "benches" / "primitives" / "cap_ac.sp").read_text()
+    output = ngspice.run(ngspice.compose(deck, corner, [tmp_path / "cells.spice"]), tmp_path)
+    figures = {name[2:-3]: values[-1] for name, values in ngspice.figures(output).items()
+               if name.startswith("c_") and name.endswith("_ff")}
     assert set(figures) == {"c1p", "c1n", "c2p", "c2n"}
     for value in figures.values():
         assert value == pytest.approx(8 * unit * 1e15, rel=0.02)

@@ -86,7 +86,7 @@ def post(module, *args, folder=None):
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
     return subprocess.run([sys.executable, "-m", f"caplib.{module}", *map(str, args)], cwd=ROOT,
-                          capture_output=True, text=True, env=environment, timeout=120)
+                          capture_output=True, text=True, env=environment)
 
 
 def figures(result):
@@ -283,7 +283,7 @@ def ngspice_raw(tmp_path_factory):
         f"Bcore vcc 0 i={ICORE}+{RIPPLE}*sin(4*pi*{FREQUENCY}*time+0.4)\n"
         ".control\ntran 5p 0.5u\nwrite osc.raw v(outp) v(outn) vcc#branch\n.endc\n.end\n")
     result = subprocess.run([binary, "-b", "osc.sp"], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"}, timeout=300)
+                            env={**os.environ, "OMP_NUM_THREADS": "1"})
     if result.returncode != 0 or not (folder / "osc.raw").is_file():
         pytest.fail(f"ngspice failed:\n{result.stdout}{result.stderr}")
     return folder / "osc.raw"

@@ -1,13 +1,10 @@
-import os
-import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from caplib import centroid, mirrorcheck, tech
+from caplib import centroid, mirrorcheck, ngspice, tech
 from caplib.primitives import mirror as mirror_module
 from caplib.primitives.mirror import interdigitated, mirror
 
@@ -240,29 +237,10 @@ def test_main_exit_codes(build, capsys):
 
 def run_bench(folder, cells, deck="mirror_dc"):
     """Run a mirror deck at tt with the kit's models, as signoff would."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on PATH")
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set")
-    kit_root = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    osdi = sorted((kit_root / "osdi").glob("*.osdi"))
-    if not osdi:
-        pytest.fail(f"no OSDI models under {kit_root}")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
-                                       + "".join(f"osdi {path}\n" for path in osdi))
-    title, body = (BENCHES / "primitives" / f"{deck}.sp").read_text().split("\n", 1)
-    header = (f".lib {kit_root / 'models' / 'cornerMOSlv.lib'} mos_tt\n.temp 27\n.param vdd=1.2\n")
-    (folder / "run.sp").write_text(f"{title}\n{header}{cells}{body}")
-    environment = {**os.environ, "PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
-    if result.returncode != 0 or re.search(r"(?im)^\s*error", result.stdout + result.stderr):
-        pytest.fail(f"ngspice failed on {deck}:\n{result.stdout}\n{result.stderr}")
-    found = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M):
-        found.setdefault(name, []).append(float(value))
-    return found
+    (folder / "cells.spice").write_text(cells)
+    corner = ngspice.corner_named(BENCHES.parent / "signoff" / "primitives.limits.toml", "tt")
+    text = ngspice.compose((BENCHES / "primitives" / f"{deck}.sp").read_text(), corner, [folder / "cells.spice"])
+    return ngspice.figures(ngspice.run(text, folder))
 
 
 def renamed(view):

@@ -1,7 +1,6 @@
 import json
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -11,6 +10,7 @@ import klayout.db as db
 import pytest
 
 from caplib import build, tech
+from caplib import ngspice as spice
 from caplib.primitives import res_string as rs
 
 ROOT = Path(__file__).parents[1]
@@ -40,22 +40,10 @@ def test_params_carry_the_value(tmp_path):
 
 # SCHEMATIC SIMULATION
 def ngspice(folder, deck):
-    binary = shutil.which("ngspice")
-    root = os.environ.get("PDK_ROOT")
-    if binary is None or not root:
-        pytest.fail("ngspice and PDK_ROOT are needed for the kit's rppd model")
-    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    (folder / ".spiceinit").write_text(f"osdi '{models / 'osdi' / 'r3_cmc.osdi'}'\n")
-    header = f".lib {models / 'models' / 'cornerRES.lib'} res_typ\n.temp 27\n.include cells.spice\n"
-    title, body = deck.split("\n", 1)
-    (folder / "run.sp").write_text(f"{title}\n{header}{body}")
-    result = subprocess.run([binary, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}, timeout=120)
-    output = result.stdout + result.stderr
-    if result.returncode != 0 or "rror" in output:
-        pytest.fail(f"ngspice failed:\n{output}")
-    (folder / "run.log").write_text(result.stdout)
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+    """The deck at tt with the kit's models and the cells in folder/cells.spice; run.log holds its output."""
+    corner = spice.corner_named(ROOT / "signoff" / "primitives.limits.toml", "tt")
+    output = spice.run(spice.compose(deck, corner, [folder / "cells.spice"]), folder)
+    return {name: values[-1] for name, values in spice.figures(output).items()}
 
 
 def test_res_dc_schematic_against_hand_calculation(tmp_path):

@@ -145,6 +145,13 @@ def test_device_capacitances_from_the_admittance():
     assert (base, across, emitter) == (pytest.approx(3e-15), pytest.approx(10e-15), pytest.approx(204e-15))
 
 
+def test_iteration_settles_or_fails():
+    # omega = 1 + omega / 2 settles at 2; a map that flips between two values never does
+    assert sizing.iterate(lambda omega: 1 + omega / 2, 1.0, rounds=40) == pytest.approx(2.0, rel=1e-6)
+    with pytest.raises(sizing.SizingError, match="did not settle in 20 rounds"):
+        sizing.iterate(lambda omega: 3.0 if omega < 2.5 else 2.0, 2.0)
+
+
 def test_start_up_gain():
     assert sizing.start_up_gain(6e8, 2 * math.pi * 1.9e9, 13.4) == pytest.approx(1 + 2 * 13.4 * 6e8 / (2 * math.pi * 1.9e9))
 

@@ -404,14 +404,14 @@ def unit_capacitance(state, frequency, design):
     return big, area, perimeter
 
 
-def iterate(function, omega, rounds=6):
-    """Fixed point of omega = function(omega)."""
+def iterate(function, omega, rounds=20):
+    """Fixed point of omega = function(omega), or a SizingError when it does not settle."""
     for _ in range(rounds):
         new = function(omega)
         if abs(new - omega) < 1e-7 * omega:
             return new
         omega = new
-    return omega
+    raise SizingError(f"the frequency did not settle in {rounds} rounds (last {omega / (2 * math.pi) / 1e9:.4f} GHz)")
 
 
 def predict(design, spiral, state, capacitance):
