@@ -277,7 +277,7 @@ Study
 
 - Open loop at the clamp the core settles at 1.62, 0.99 and 2.05 V differential zero-to-peak at tt, slow_hot and fast_cold, far above the 150 to 200 mV of the ``amplitude`` row, which needs the loop (V1). The core current is 1.365, 1.263 and 1.426 mA, under the 1.5 mA of ``core_current`` at the clamp.
 - The amplitude rises with the tail current at every step from 0.2 to 0.6 mA at tt and slow_hot, and every step settles to under 1 % over the last 200 ns (R1 on the schematic).
-- The core starts within 16, 35 and 11 ns of the tail's turn-on. Without the startup bench's damping the fast_cold run stops in ngspice (timestep too small) at about 385 ns, and the tt run read 12.4 ns.
+- The core starts within 16, 35 and 11 ns of the tail's turn-on. In single runs of the startup bench before its damping option was added, the fast_cold run stopped in ngspice (timestep too small) at about 385 ns, and the tt run read 12.4 ns.
 
 Own checks
 ~~~~~~~~~~
@@ -318,4 +318,4 @@ CI must end within 60 minutes on two cores, so the whole run is held to 100 CPU-
      - not built
      -
 
-The whole ``.ci/run`` took 6 min 42 s of wall time and 9.9 CPU-minutes on an 8-core machine with an empty HOME, in a clean clone of the commit that named the sizing script's corner state (540 pytest cases and 3 listed misses, layout check 18 of 18 and 5 of 5, ``primitives`` open on the two ring ``tool:`` rows only). The stages were run one by one in an earlier clean clone (``make venvs``, ``make all``, ``make pytest``, ``make layoutcheck``, ``make signoff``) for the figures above, with 530 pytest cases. The core raised the first stage from 3.5 to 7.4 CPU-minutes, inside its 10, mostly through pip's empty cache and the core's ngspice runs in pytest, and ``spiral_6t`` raised ``primitives`` from 2.1 to 2.8, inside its 5.
+The whole ``.ci/run`` took 6 min 48 s of wall time and 9.3 CPU-minutes on an 8-core machine with an empty HOME, in a clean clone of the commit that mended the change after its last reading (544 pytest cases and 3 listed misses, layout check 18 of 18 and 5 of 5, ``primitives`` open on the two ring ``tool:`` rows only). The stages were run one by one in an earlier clean clone (``make venvs``, ``make all``, ``make pytest``, ``make layoutcheck``, ``make signoff``) for the figures above, with 530 pytest cases. The core raised the first stage from 3.5 to 7.4 CPU-minutes, inside its 10, mostly through pip's empty cache and the core's ngspice runs in pytest, and ``spiral_6t`` raised ``primitives`` from 2.1 to 2.8, inside its 5.
