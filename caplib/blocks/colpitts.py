@@ -1,4 +1,4 @@
-"""Schematic of the oscillator's core from its primitives: python -m caplib.blocks.colpitts DESIGN BUILD."""
+"""Schematics of the oscillator's core and block from their primitives: python -m caplib.blocks.colpitts DESIGN BUILD."""
 
 import argparse
 import sys
@@ -11,6 +11,16 @@ from caplib import tomlfile
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 CORE = "colpitts_core"
 PORTS = ["vcc", "vss", "outp", "outn", "vbias", "tail"]
+BLOCK = "colpitts"
+BLOCK_PORTS = ["vdd", "vcc", "vss", "en", "outp", "outn"]
+
+# Subcircuits around the core, each rendered from colpitts_NAME.spice.j2 with the design's [NAME] table
+LINES = ["pptat", "pctat", "nptat", "nctat"]
+PARTS = {
+    "bias": ["vdd", "vss", "en", "enb", "vbias", *LINES],
+    "detector": ["vdd", "vss", "en", "enb", "outp", "outn", "vbias", "det", "ref", *LINES],
+    "amp": ["vdd", "vss", "en", "enb", "det", "ref", "tail", *LINES],
+}
 
 # Ports each role's subcircuit must have, in this order
 ROLES = {
@@ -50,28 +60,67 @@ def subckt_ports(text, name):
     return [word for word in heads[0][2:] if "=" not in word]
 
 
+def cell_netlist(build, name):
+    path = Path(build) / "spice" / f"{name}.spice"
+    try:
+        return path.read_text().rstrip("\n") + "\n"
+    except OSError as error:
+        raise BlockError(f"{path}: cannot be read ({error.strerror or error}); build the design first") from None
+
+
+def render(template, ports, **values):
+    """One subcircuit from its template, refused unless it has exactly the given ports."""
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
+                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    try:
+        text = environment.get_template(f"{template}.spice.j2").render(**values)
+    except jinja2.TemplateNotFound:
+        raise BlockError(f"no template {template}.spice.j2 in {TEMPLATES}") from None
+    except jinja2.UndefinedError as error:
+        raise BlockError(f"{template}: the design file lacks {error.message}") from None
+    if subckt_ports(text, template) != ports:
+        raise BlockError(f"the template's {template} has ports {' '.join(subckt_ports(text, template))}, "
+                         f"not {' '.join(ports)}")
+    return text
+
+
 def netlist(design, build):
     """The core's subcircuit after those of its primitives."""
     cells = roles(design)
     parts = []
     for role, name in cells.items():
-        path = Path(build) / "spice" / f"{name}.spice"
-        try:
-            text = path.read_text()
-        except OSError as error:
-            raise BlockError(f"{path}: cannot be read ({error.strerror or error}); build the design first") from None
+        text = cell_netlist(build, name)
         ports = subckt_ports(text, name)
         if ports != ROLES[role]:
             raise BlockError(f"{name} has ports {' '.join(ports)}, the core's {role} needs {' '.join(ROLES[role])}")
-        parts.append(text.rstrip("\n") + "\n")
+        parts.append(text)
+    return "\n".join(parts) + "\n" + render(CORE, PORTS, **cells)
 
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    core = environment.get_template(f"{CORE}.spice.j2").render(**cells)
-    if subckt_ports(core, CORE) != PORTS:
-        raise BlockError(f"the template's {CORE} has ports {' '.join(subckt_ports(core, CORE))}, "
-                         f"not {' '.join(PORTS)}")
-    return "\n".join(parts) + "\n" + core
+
+def block_netlist(design, build):
+    """The block's subcircuit after the core, every other cell of the design file and the parts."""
+    data = tomlfile.read(design, BlockError)
+    texts = [netlist(design, build)]
+    core_cells = set(roles(design).values())
+    for cell in data.get("cell", []):
+        name = cell.get("name") if isinstance(cell, dict) else None
+        if name in core_cells:
+            continue
+        text = cell_netlist(build, name)
+        subckt_ports(text, name)
+        texts.append(text)
+
+    for part, ports in PARTS.items():
+        table = data.get(part)
+        if not isinstance(table, dict) or not table:
+            raise BlockError(f"{design}: no [{part}] table for colpitts_{part}")
+        texts.append(render(f"colpitts_{part}", ports, **{part: table}))
+
+    enable = data.get("enable")
+    if not isinstance(enable, dict):
+        raise BlockError(f"{design}: no [enable] table for {BLOCK}")
+    texts.append(render(BLOCK, BLOCK_PORTS, enable=enable))
+    return "\n".join(texts)
 
 
 def main(argv=None):
@@ -80,14 +129,15 @@ def main(argv=None):
     parser.add_argument("build", nargs="?", default="build")
     args = parser.parse_args(argv)
     try:
-        text = netlist(args.design, args.build)
+        texts = {CORE: netlist(args.design, args.build), BLOCK: block_netlist(args.design, args.build)}
     except BlockError as error:
         print(f"colpitts: {error}", file=sys.stderr)
         return 1
-    path = Path(args.build) / "spice" / f"{CORE}.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    print(f"built {CORE}")
+    for name, text in texts.items():
+        path = Path(args.build) / "spice" / f"{name}.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"built {name}")
     return 0
 
 

@@ -13,7 +13,7 @@ from caplib import envelope, ngspice, tech, tomlfile
 from caplib.spiral_model import Spiral
 
 ROOT = Path(__file__).resolve().parents[2]
-OSC = ROOT / "benches" / "colpitts" / "osc.sp"
+OSC = ROOT / "benches" / "colpitts" / "core_osc.sp"
 REPORT = "doc/colpitts_sizing.rst"
 
 # AC grid of the device runs, wide enough for the window and the one-turn-fewer fault

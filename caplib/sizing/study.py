@@ -15,7 +15,7 @@ ROOT = colpitts.ROOT
 BENCHES = ROOT / "benches" / "colpitts"
 REPORT = "doc/colpitts_study.rst"
 
-STARTUP_ON = 20.5e-9        # s, 50 % point of the tail current's ramp in startup.sp
+STARTUP_ON = 20.5e-9        # s, 50 % point of the tail current's ramp in core_startup.sp
 SWEEP_MA = (0.2, 0.3, 0.4, 0.5, 0.6)
 SWEEP_CORNERS = ("tt", "slow_hot")
 
@@ -122,7 +122,7 @@ def execute(job, corner, includes, work):
     # A raw file left by an earlier study must never stand in for this run's.
     raw.unlink(missing_ok=True)
     try:
-        deck = (BENCHES / f"{job.bench}.sp").read_text()
+        deck = (BENCHES / f"core_{job.bench}.sp").read_text()
         text = ngspice.compose(deck, corner, includes, {"itail": f"{job.itail_ma * 1e-3:.6g}"})
         ngspice.run(text, folder, job.bench)
         measure = osc_figures if job.bench == "osc" else startup_figures
