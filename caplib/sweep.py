@@ -39,20 +39,20 @@ class Case:
 # SETUP
 def bench(deck=DECK):
     """The header, cells and folder that signoff hands a command, and the osc deck's text."""
-    found = {}
+    paths = {}
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         value = os.environ.get(key)
         if not value:
             raise SweepError(f"{key} is not set; the command runs under signoff")
-        found[key] = Path(value)
-    texts = {}
-    for key, path in [("SIGNOFF_HEADER", found["SIGNOFF_HEADER"]), ("SIGNOFF_NETLIST", found["SIGNOFF_NETLIST"]),
-                      ("deck", Path(deck))]:
-        try:
-            texts[key] = path.read_text()
-        except OSError as error:
-            raise SweepError(f"{path}: cannot be read ({error.strerror or error})") from None
-    return Bench(texts["SIGNOFF_HEADER"], texts["SIGNOFF_NETLIST"], texts["deck"], found["SIGNOFF_DIR"])
+        paths[key] = Path(value)
+    return Bench(read(paths["SIGNOFF_HEADER"]), read(paths["SIGNOFF_NETLIST"]), read(deck), paths["SIGNOFF_DIR"])
+
+
+def read(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise SweepError(f"{path}: cannot be read ({error.strerror or error})") from None
 
 
 # DECKS

@@ -227,7 +227,11 @@ def test_pushing_command_fails_on_a_deck_that_does_not_simulate(tmp_path):
     assert not printed
 
 
-def test_command_fails_outside_signoff(tmp_path):
-    result, printed = command("tempco", tmp_path, SIGNOFF_HEADER="")
-    assert result.returncode != 0 and "SIGNOFF_HEADER is not set" in result.stderr
+@pytest.mark.parametrize("given,wanted", [
+    ({"SIGNOFF_HEADER": ""}, "SIGNOFF_HEADER is not set"),
+    ({"SIGNOFF_NETLIST": str(CASES / "none.spice")}, "none.spice: cannot be read"),
+])
+def test_command_fails_without_its_inputs(tmp_path, given, wanted):
+    result, printed = command("tempco", tmp_path, **given)
+    assert result.returncode != 0 and wanted in result.stderr
     assert not printed
