@@ -5,7 +5,7 @@ export KPEX
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SPIRALS := spiral_6t spiral_5t spiral_min
 
-.PHONY: all venvs views models pex test pytest layoutcheck signoff sizing study clean
+.PHONY: all venvs views models pex test pytest layoutcheck signoff sizing study leakage clean
 
 all: views models pex
 
@@ -58,6 +58,9 @@ sizing: views models
 
 study: views models
 	$(PYTHON) -m caplib.sizing.study designs/colpitts.toml --build $(BUILD)
+
+leakage: views models
+	$(PYTHON) -m caplib.leakage designs/colpitts.toml --build $(BUILD)
 
 signoff:
 	@for config in $(CONFIGS); do \
