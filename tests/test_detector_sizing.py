@@ -136,6 +136,8 @@ def test_select_lands_every_corner_on_the_target():
     pick = detector.select(states, 0.175, 3, 12, 40)
     assert pick.segments * 50.0 * (pick.ptat + pick.ctat) * 5e-6 == pytest.approx(0.042)
     assert detector.error_of(detector.predicted(states, pick), 0.175) < 1e-9
+    # of the exact ones, the fewest units and then the fewest segments
+    assert pick == detector.Reference(0, 6, 28)
 
 
 def test_select_follows_the_corner_currents():
@@ -166,6 +168,17 @@ def test_off_grid_reference_is_not_picked():
     assert detector.predicted(states, detector.Reference(1, 6, 40))["a"] is None
     with pytest.raises(detector.SizingError, match="no reference on the grid"):
         detector.select(states, 0.175, 0, 1, 2)
+
+
+def test_another_reference_current_moves_the_replica():
+    # More current into ref leaves less to the replica's followers, so their output rises, here
+    # 2.5 mV for 5 uA, and det minus it falls
+    state = made_up("a", 27, 0.042)
+    state.replica_shift = 500.0
+    assert state.settles_at(detector.Reference(1, 6, 24)) == pytest.approx(0.175)
+    more = detector.Reference(1, 7, 24)
+    plain = detector.settling(state.amplitude, state.level, state.voltage(more))
+    assert state.settles_at(more) == pytest.approx(plain + 2.5e-3 / 0.45)
 
 
 def verdict(states, reference, mismatch=None):
@@ -203,6 +216,18 @@ def test_mismatch_budget(sigma_mv, refused):
     states = [made_up("a", 27, 0.042)]
     refusals = verdict(states, detector.Reference(1, 6, 24), {"amplitude": sigma_mv * 1e-3})
     assert any("mismatch sigma" in refusal for refusal in refusals) == refused
+
+
+def test_report_proposes_the_solution():
+    states = [made_up("a", 27, 0.042)]
+    design = detector.read_design(DESIGN)
+    solution = detector.Reference(2, 5, 24)
+    result = detector.Result(design, (0.150, 0.200), "stand-in", solution, states,
+                             detector.predicted(states, solution), {}, 1)
+    result.refusals = detector.judge(result)
+    text = detector.report(result)
+    assert "bias: stand-in" in text
+    assert "proposal: [detector] reference_ptat = 2, reference_ctat = 5; detector_reference segments = 24" in text
 
 
 # UNREADABLE RUNS
@@ -278,3 +303,10 @@ def test_disabled_detector_draws_nothing(detector_build, tmp_path):
     deck += ".control\nop\necho \"leak = $&i(vdd)\"\n.endc\n.end\n"
     output = ngspice.run(ngspice.compose(deck, corner), tmp_path)
     assert abs(ngspice.figure(output, "leak")) < 10e-9
+
+
+@pytest.mark.parametrize("bias,wanted", [("block", r"the \[bias\] table is empty"), ("nokit", "unknown bias 'nokit'")])
+def test_bias_without_a_design_fails(detector_build, bias, wanted):
+    design = detector.read_design(DESIGN)
+    with pytest.raises(detector.SizingError, match=wanted):
+        detector.testbench(design, detector_build, [detector.Copy("target", 0.175)], design.reference, bias)

@@ -5,7 +5,7 @@ import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import jinja2
@@ -13,7 +13,7 @@ import numpy as np
 import scipy.special
 
 from caplib import ngspice, tomlfile
-from caplib.primitives.res_string import res_string
+from caplib.primitives.res_string import res_string, string_resistance
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATES = ROOT / "caplib" / "templates"
@@ -36,7 +36,7 @@ EARLY = (20e-9, 25e-9)
 SETTLED_MV = 0.2
 PROBE_CURRENT = 1e-6        # A into det and ref for their output resistance
 
-UNIT_CURRENT = 5e-6         # one PTAT or CTAT unit at 27 C
+MIM_AREA = 1.5e-15          # F/um2, cap_carea of cap_typ
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
@@ -473,7 +473,7 @@ def monte_carlo(design, build, work, reference, bias, corner, slope, jobs=2):
     with ThreadPoolExecutor(jobs) as pool:
         offsets = np.array(list(pool.map(one, seeds)))
     front = float(np.std(offsets, ddof=1))
-    return {"seeds": seeds, "offsets": offsets, "front_end": front,
+    return {"corner": corner.name, "seeds": seeds, "offsets": offsets, "front_end": front,
             "amplitude_front_end": front / slope,
             "amplitude": math.hypot(front, design.amplifier_sigma) / slope}
 
@@ -556,7 +556,7 @@ def psp_count(table):
     return int(table["reference_ptat"] > 0) + int(table["reference_ctat"] > 0)
 
 
-def report(result, build):
+def report(result):
     design, solution = result.design, result.solution
     table = design.table
     lines = [f"Detector sizing of {design.path.name}, bias: {result.bias}", ""]
@@ -577,7 +577,7 @@ def report(result, build):
                   f"{design.reference.ctat}); {result.rounds} round(s)", ""]
     lines.append("  corner      T (C)  ref-rep (mV)  settles at (mV)  det (V)  ref (V)  r_det (Ohm)  "
                  "r_ref (Ohm)  tau (ns)  base (fF)  base (kOhm)")
-    hold = 1.5e-15 * table["hold_w"] * table["hold_l"]
+    hold = MIM_AREA * table["hold_w"] * table["hold_l"]
     for state in result.characteristics:
         amplitude = result.amplitudes[state.corner.name]
         shown = "off grid" if amplitude is None else f"{amplitude * 1e3:.1f}"
@@ -588,11 +588,14 @@ def report(result, build):
                      f"{state.base_resistance / 1e3:11.1f}")
     if result.mismatch:
         mismatch = result.mismatch
-        lines += ["", f"Mismatch at {first.corner.name if first.corner.process == 'tt' else 'tt'}, "
-                      f"{len(mismatch['seeds'])} seeds: det minus ref sigma {mismatch['front_end'] * 1e3:.2f} mV, "
+        lines += ["", f"Mismatch at {mismatch['corner']}, seeds 1 to {len(mismatch['seeds'])}: det minus ref sigma {mismatch['front_end'] * 1e3:.2f} mV, "
                       f"{mismatch['amplitude_front_end'] * 1e3:.2f} mV of amplitude; with the error amplifier's "
                       f"{design.amplifier_sigma * 1e3:g} mV, {mismatch['amplitude'] * 1e3:.2f} mV "
                       f"(budget {design.budget * 1e3:g} mV)"]
+    sink = design.cells["detector_sink"]
+    sink = string_resistance(sink["width"], sink["length"], sink["segments"], "series")
+    lines += ["", f"Hold capacitor {hold * 1e12:.2f} pF: tau is r_det times it; with the followers off "
+                  f"it droops through the sink's {sink / 1e3:.1f} kOhm with {sink * hold * 1e9:.1f} ns."]
     npn = 2 * table["followers"] + table["replica_followers"]
     rppd = sum(design.cells[name]["segments"] + 2 * design.cells[name].get("dummies", 1) for name in CELLS)
     lines += ["", f"Devices: {psp_count(table)} PSP, {npn} npn13G2, {rppd} rppd, 1 cap_cmim "
@@ -625,7 +628,7 @@ def main(argv=None):
     except (SizingError, ngspice.NgspiceError) as error:
         print(f"detector: {error}", file=sys.stderr)
         return 1
-    print(report(result, args.build))
+    print(report(result))
     for refusal in result.refusals:
         print(f"detector: refused: {refusal}", file=sys.stderr)
     return 1 if result.refusals else 0
