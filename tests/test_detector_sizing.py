@@ -269,7 +269,7 @@ def detector_build(tmp_path_factory, kit_cache):
 
 
 def test_stale_build_fails(detector_build, tmp_path):
-    path = edited(tmp_path, "length = 8.15\nsegments = 4", "length = 8.15\nsegments = 5")
+    path = edited(tmp_path, "length = 9.2\nsegments = 4", "length = 9.2\nsegments = 5")
     design = detector.read_design(path)
     with pytest.raises(detector.SizingError, match="not the 5-segment string"):
         detector.testbench(design, detector_build, [detector.Copy("target", 0.175)], design.reference)

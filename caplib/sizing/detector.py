@@ -198,6 +198,8 @@ def reference_netlist(design, segments):
 
 
 STAND_IN = """* STAND-IN BIAS
+* Ideal PTAT and CTAT currents into one unit device a line. The units carry no mismatch, which
+* belongs to the bias cell.
 Bvbias vbias 0 V = vdd - 0.10 - 0.3m*(temper - 27)
 Bpptat pptat 0 I = 5u*(temper + 273.15)/300.15
 Bpctat pctat 0 I = 5u*(1 - 0.0025*(temper - 27))
@@ -560,6 +562,9 @@ def report(result):
     design, solution = result.design, result.solution
     table = design.table
     lines = [f"Detector sizing of {design.path.name}, bias: {result.bias}", ""]
+    if result.bias == "stand-in":
+        lines += ["The bias lines come from ideal 5 uA PTAT and CTAT sources into unit devices without "
+                  "mismatch, and vbias from a source at vdd - 0.10 V - 0.3 mV/K.", ""]
     lines += ["Characteristic, det minus the replica's output (mV), reference in place:", ""]
     header = "  A (mV)  " + "".join(f"{state.corner.name:>11}" for state in result.characteristics)
     lines.append(header)
