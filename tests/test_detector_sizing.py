@@ -291,6 +291,18 @@ def test_bessel_law_against_the_transistor_level_run(detector_build, tmp_path, m
     assert level == pytest.approx(detector.bessel_level(design.target, corner.temp), abs=2e-3)
 
 
+def test_mismatch_samples_differ(detector_build, tmp_path, monkeypatch):
+    monkeypatch.setattr(detector, "STOP", 20e-9)
+    monkeypatch.setattr(detector, "EARLY", (10e-9, 15e-9))
+    monkeypatch.setattr(detector, "LATE", (15e-9, 20e-9))
+    design = detector.read_design(DESIGN)
+    design = replace(design, samples=2)
+    corner = ngspice.corner_named(design.limits, "tt")
+    found = detector.monte_carlo(design, detector_build, tmp_path, design.reference, "stand-in", corner, 0.4)
+    assert found["seeds"] == [1, 2] and found["offsets"][0] != found["offsets"][1]
+    assert found["amplitude"] > design.amplifier_sigma / 0.4
+
+
 def test_disabled_detector_draws_nothing(detector_build, tmp_path):
     # en low: the bias takes vbias and the tank to vss and pptat and pctat to vdd
     design = detector.read_design(DESIGN)

@@ -475,7 +475,7 @@ def monte_carlo(design, build, work, reference, bias, corner, slope, jobs=2):
     with ThreadPoolExecutor(jobs) as pool:
         offsets = np.array(list(pool.map(one, seeds)))
     front = float(np.std(offsets, ddof=1))
-    return {"corner": corner.name, "seeds": seeds, "offsets": offsets, "front_end": front,
+    return {"corner": corner.name, "seeds": seeds, "offsets": offsets, "front_end": front, "slope": slope,
             "amplitude_front_end": front / slope,
             "amplitude": math.hypot(front, design.amplifier_sigma) / slope}
 
@@ -594,7 +594,7 @@ def report(result):
     if result.mismatch:
         mismatch = result.mismatch
         lines += ["", f"Mismatch at {mismatch['corner']}, seeds 1 to {len(mismatch['seeds'])}: det minus ref sigma {mismatch['front_end'] * 1e3:.2f} mV, "
-                      f"{mismatch['amplitude_front_end'] * 1e3:.2f} mV of amplitude; with the error amplifier's "
+                      f"{mismatch['amplitude_front_end'] * 1e3:.2f} mV of amplitude at {mismatch['slope']:.3f} mV/mV; with the error amplifier's "
                       f"{design.amplifier_sigma * 1e3:g} mV, {mismatch['amplitude'] * 1e3:.2f} mV "
                       f"(budget {design.budget * 1e3:g} mV)"]
     sink = design.cells["detector_sink"]
