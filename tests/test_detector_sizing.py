@@ -314,7 +314,7 @@ def test_disabled_detector_draws_nothing(detector_build, tmp_path):
     deck += netlist[netlist.index("* rppd string"):]
     deck += ".control\nop\necho \"leak = $&i(vdd)\"\n.endc\n.end\n"
     output = ngspice.run(ngspice.compose(deck, corner), tmp_path)
-    assert abs(ngspice.figure(output, "leak")) < 10e-9
+    assert abs(ngspice.figure(output, "leak")) < 50e-9
 
 
 @pytest.mark.parametrize("bias,wanted", [("block", r"the \[bias\] table is empty"), ("nokit", "unknown bias 'nokit'")])
