@@ -1,0 +1,65 @@
+{%- set unit = "w=%gu l=%gu ng=1" % (bias.unit_w, bias.unit_l) -%}
+{%- set switch = "w=%gu l=%gu ng=1" % (bias.switch_w, bias.switch_l) -%}
+{%- set npn = "le=0.9u we=0.07u" -%}
+.subckt colpitts_bias vdd vss en enb vbias pptat pctat nptat nctat
+
+* ENABLE INVERTER
+* The pulldown is an npn13G2 so that a disabled block leaks through a bipolar with its base at vss.
+XMI enb en vdd vdd sg13_lv_pmos {{ switch }}
+XQI enb inverter_base vss vss npn13G2 Nx=1 {{ npn }}
+XRI en inverter_base vss bias_enable
+
+* PTAT CORE
+XMP1 pptat pptat vdd vdd sg13_lv_pmos {{ unit }} m={{ bias.ptat_mirror_m }}
+XMP2 nptat pptat vdd vdd sg13_lv_pmos {{ unit }} m={{ bias.ptat_mirror_m }}
+{%- for index in range(1, bias.ptat_instances + 1) %}
+XQS{{ index }} nptat nptat vss vss npn13G2 Nx={{ bias.ptat_small_nx }} {{ npn }}
+{%- endfor %}
+{%- for index in range(1, bias.ptat_instances + 1) %}
+XQL{{ index }} pptat nptat emitter vss npn13G2 Nx={{ bias.ptat_large_nx }} {{ npn }}
+{%- endfor %}
+XRE emitter vss vss bias_emitter
+
+* CTAT CORE
+* QA holds Vbe(nctat) across bias_ctat at the current of its PMOS unit, QB closes the loop through the diode.
+XMC1 pctat pctat vdd vdd sg13_lv_pmos {{ unit }} m={{ bias.ctat_mirror_m }}
+XMC2 ctat_collector pctat vdd vdd sg13_lv_pmos {{ unit }} m={{ bias.ctat_mirror_m }}
+XMC3 nctat pctat vdd vdd sg13_lv_pmos {{ unit }} m={{ bias.ctat_mirror_m }}
+XQA ctat_collector nctat vss vss npn13G2 Nx=1 {{ npn }}
+XQB pctat ctat_collector vss vss npn13G2 Nx=1 {{ npn }}
+XRC nctat vss vss bias_ctat
+XCC ctat_collector vss cap_cmim w={{ bias.loop_cap_w }}u l={{ bias.loop_cap_l }}u m={{ bias.loop_cap_m }}
+
+* START-UP
+* The kick stays on until both cells run, so neither can hold the other in its zero-current state.
+XRS en start vss bias_enable
+XQKP pptat start vss vss npn13G2 Nx=1 {{ npn }}
+XQKC pctat start vss vss npn13G2 Nx=1 {{ npn }}
+XMKP start nptat sense vss sg13_lv_nmos w={{ bias.sense_nmos_w }}u l={{ bias.sense_nmos_l }}u ng=1
+XMKC sense nctat vss vss sg13_lv_nmos w={{ bias.sense_nmos_w }}u l={{ bias.sense_nmos_l }}u ng=1
+
+* VBIAS REFERENCE
+XMS string_top enb vdd vdd sg13_lv_pmos w={{ bias.string_switch_w }}u l={{ bias.string_switch_l }}u ng=1
+XRD string_top reference vss bias_drop
+XMR shift shift reference vdd sg13_lv_pmos w={{ bias.follower_w }}u l={{ bias.follower_l }}u ng=1
+XQR shift nptat vss vss npn13G2 Nx=1 {{ npn }}
+
+* VBIAS FOLLOWER
+XMF pass_gate shift vbias vdd sg13_lv_pmos w={{ bias.follower_w }}u l={{ bias.follower_l }}u ng=1 m={{ bias.follower_m }}
+{%- for index in range(1, bias.follower_m + 1) %}
+XQF{{ index }} pass_gate nptat vss vss npn13G2 Nx=1 {{ npn }}
+{%- endfor %}
+XMP vbias pass_gate vdd vdd sg13_lv_pmos w={{ bias.pass_w }}u l={{ bias.pass_l }}u ng=1
+XRZ pass_gate compensation vss bias_compensation
+XCZ compensation vdd cap_cmim w={{ bias.node_cap_w }}u l={{ bias.node_cap_l }}u m={{ bias.node_cap_m }}
+XCO vbias vss cap_cmim w={{ bias.output_cap_w }}u l={{ bias.output_cap_l }}u m={{ bias.output_cap_m }}
+
+* DISABLE
+XMEP pptat en vdd vdd sg13_lv_pmos {{ switch }}
+XMEC pctat en vdd vdd sg13_lv_pmos {{ switch }}
+XMEG pass_gate en vdd vdd sg13_lv_pmos {{ switch }}
+XMES shift en vdd vdd sg13_lv_pmos {{ switch }}
+XMDN nptat enb vss vss sg13_lv_nmos {{ switch }}
+XMDC ctat_collector enb vss vss sg13_lv_nmos {{ switch }}
+XMDV vbias enb vss vss sg13_lv_nmos {{ switch }}
+.ends colpitts_bias
