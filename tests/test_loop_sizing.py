@@ -139,3 +139,19 @@ def test_a_missing_or_garbled_run_fails(tmp_path, content):
         loop.measure_settle("tt", raw)
     with pytest.raises(loop.LoopError):
         loop.envelope_transfer(raw, 90e-6)
+
+
+# NETLISTS
+def test_the_stand_ins_have_the_block_ports():
+    loop.check_ports("colpitts_bias", loop.STANDIN_BIAS)
+    loop.check_ports("colpitts_detector", loop.STANDIN_DETECTOR)
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt colpitts_bias vdd vss en vbias pptat pctat nptat nctat\n.ends\n",     # enb missing
+    ".subckt colpitts_bias vdd vss en enb vbias pptat pctat nctat nptat\n.ends\n",  # swapped
+    "* no subcircuit\n",
+])
+def test_a_neighbour_with_other_ports_fails(text):
+    with pytest.raises(loop.LoopError):
+        loop.check_ports("colpitts_bias", text)

@@ -5,13 +5,14 @@ import logging
 import math
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import jinja2
 import numpy as np
 
-from caplib import envelope, ngspice, tomlfile
+from caplib import envelope, ngspice, osc, tomlfile
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATES = ROOT / "caplib" / "templates"
@@ -31,8 +32,8 @@ STEADY_WINDOW = 100e-9      # tail current and detector levels carried into the 
 MIN_CYCLES = 10
 
 # LOOP GAIN
-# Seven tones on a 2 MHz grid share one run a corner. Each moves the tail by 1.5 %, so the
-# envelope stays linear and no sum or difference of two tones lands on a third.
+# Seven tones on a 2 MHz grid share one run a corner. Each moves the tail by only 1.5 %, since
+# products of two tones can land on a third and must stay far under it.
 TONE_BASE = 2e6             # Hz
 TONE_INDICES = (1, 2, 3, 5, 7, 10, 15)
 TONE_DEPTH = 0.015
@@ -46,6 +47,8 @@ COST_STEPS = (20e-12, 5e-12)
 
 MISMATCH_SEEDS = 20
 SERVO_GAIN = 1e3            # V/A
+SERVO_ROUNDS = 6
+SERVO_TOLERANCE = 0.01
 
 
 class LoopError(ValueError):
@@ -60,7 +63,6 @@ class Design:
     amp: dict
     cells: list
     clamp: float                # A into the tail at the clamp
-    amplitude: float            # V, the differential zero-to-peak target
     load: float                 # F on each output
 
 
@@ -82,16 +84,7 @@ def read_design(path):
         limits = ROOT / limits
     cells = [cell["name"] for cell in data.get("cell", [])
              if isinstance(cell, dict) and str(cell.get("name", "")).startswith("amp_")]
-    return Design(path, limits, amp, cells, clamp, target_amplitude(limits), load)
-
-
-def target_amplitude(limits):
-    """Middle of the amplitude row's window, in V."""
-    data = tomlfile.read(limits, LoopError)
-    rows = [row for row in data.get("spec", []) if row.get("name") == "amplitude"]
-    if len(rows) != 1 or "min" not in rows[0] or "max" not in rows[0]:
-        raise LoopError(f"{limits}: no amplitude row with min and max")
-    return (rows[0]["min"] + rows[0]["max"]) / 2 * 1e-3
+    return Design(path, limits, amp, cells, clamp, load)
 
 
 # NETLISTS
@@ -150,6 +143,17 @@ def neighbours(build):
     return chosen
 
 
+def check_ports(name, text):
+    """The subcircuit name in text must have the block's port list for it."""
+    heads = [line.split() for line in text.replace("\n+", " ").splitlines()
+             if line.split()[:2] == [".subckt", name]]
+    if len(heads) != 1:
+        raise LoopError(f"the netlist holds {len(heads)} subcircuits named {name}, one expected")
+    ports = " ".join(word for word in heads[0][2:] if "=" not in word)
+    if ports != PORTS[name]:
+        raise LoopError(f"{name} has ports {ports}, the block needs {PORTS[name]}")
+
+
 @dataclass
 class Netlists:
     folder: Path
@@ -166,9 +170,12 @@ def write_netlists(design, build, work):
     for path in includes:
         if not path.is_file():
             raise LoopError(f"{path}: missing; run make views models")
-    (folder / "colpitts_amp.spice").write_text(amp_netlist(design, build))
+    amp = amp_netlist(design, build)
+    check_ports("colpitts_amp", amp)
+    (folder / "colpitts_amp.spice").write_text(amp)
     sources = {}
     for name, (text, source) in neighbours(build).items():
+        check_ports(name, text)
         (folder / f"{name}.spice").write_text(text)
         sources[name] = source
     names = ("colpitts_bias", "colpitts_detector", "colpitts_amp")
@@ -228,7 +235,7 @@ def amp_deck(tail, ref, analysis, offset=0.0):
     """The amplifier alone, det held by a servo that sets the tail current; the servo is open above DC.
 
     The servo's gain is kept low so that the operating point converges, and offset, the amplifier's
-    own from a first run, leaves it a small error to correct.
+    own from an earlier round, leaves it a small error to correct.
     """
     return ("colpitts error amplifier at its operating point\n" + SUPPLIES
             + f"Vref ref 0 {ref:.6g}\n"
@@ -380,7 +387,7 @@ def cpu_seconds():
 
 
 def run_closed_loop(design, netlists, corner, work, step=SETTLE_STEP, stop=SETTLE_STOP, name="settle"):
-    save = ["v(outp)", "v(outn)", "v(det)", "v(ref)", "v(xa.integ)", "v(xa.mirror)", "i(vsense)"]
+    save = ["v(outp)", "v(outn)", "v(det)", "v(ref)", "v(xa.integ)", "i(vsense)", "i(vcc)"]
     deck = closed_loop_deck(design, step, stop, save)
     folder = Path(work) / f"{name}_{corner.name}"
     before = cpu_seconds()
@@ -407,6 +414,8 @@ class Settle:
     tail: float                 # A, steady
     ref: float                  # V, steady
     det: float
+    drift: float = math.nan     # over the osc bench's last 200 ns
+    frequency: float = math.nan
 
 
 def measure_settle(corner, raw):
@@ -421,7 +430,12 @@ def measure_settle(corner, raw):
         steady = [envelope.average(time, waves[key], end - STEADY_WINDOW, end) for key in ("tail", "ref", "det")]
     except envelope.WaveformError as error:
         raise LoopError(f"{raw}: {error}") from None
-    return Settle(corner, final, settled, float(amplitude.max()), float(waves["tail"][0]), *steady)
+    try:
+        figures, drift = osc.measure(raw)
+    except (osc.OscError, envelope.WaveformError) as error:
+        raise LoopError(str(error)) from None
+    return Settle(corner, final, settled, float(amplitude.max()), float(waves["tail"][0]), *steady,
+                  drift=drift, frequency=figures["freq_ghz"] * 1e9)
 
 
 def run_tones(design, netlists, corner, settle, work):
@@ -460,27 +474,32 @@ def amp_transfer(netlists, corner, settle, frequencies, work):
                              for index in range(len(frequencies))])
     except (KeyError, IndexError):
         raise LoopError(f"the amplifier run at {corner.name} printed no transfer") from None
-    tail = ngspice.figure(output, "tail_dc")
-    if abs(tail / settle.tail - 1) > 0.02:
-        raise LoopError(f"the servo set {tail * 1e6:.4g} uA at {corner.name}, not {settle.tail * 1e6:.4g} uA")
     return transfer, ngspice.figure(output, "offset") - settle.ref, ngspice.figure(output, "integ")
 
 
 def servo_run(netlists, corner, settle, analysis, folder, seed=1, mismatch=False):
-    """Two runs of the amplifier deck, the second with the first one's offset in the servo."""
-    offset = 0.0
-    for name in ("first", "second"):
-        deck = amp_deck(settle.tail, settle.ref, analysis if name == "second" else "op\necho \"offset = $&v(det)\"\n",
-                        offset)
-        text = ngspice.compose(deck, corner, netlists.includes, seed=seed)
+    """The analysis on the amplifier deck once the servo holds the tail within SERVO_TOLERANCE.
+
+    Each round puts the offset of the round before into the servo.
+    """
+    def text(offset, control):
+        composed = ngspice.compose(amp_deck(settle.tail, settle.ref, control, offset), corner,
+                                   netlists.includes, seed=seed)
         if mismatch:
             library = f" mos_{corner.process}\n"
-            if library not in text:
+            if library not in composed:
                 raise LoopError(f"the header names no mos_{corner.process} library")
-            text = text.replace(library, f" mos_{corner.process}_mismatch\n", 1)
-        output = ngspice.run(text, Path(folder) / name)
+            composed = composed.replace(library, f" mos_{corner.process}_mismatch\n", 1)
+        return composed
+
+    offset = 0.0
+    probe = "op\necho \"offset = $&v(det)\"\necho \"tail_dc = $&i(vsense)\"\n"
+    for attempt in range(SERVO_ROUNDS):
+        output = ngspice.run(text(offset, probe), Path(folder) / f"round{attempt}")
+        if abs(ngspice.figure(output, "tail_dc") / settle.tail - 1) < SERVO_TOLERANCE:
+            return ngspice.run(text(offset, analysis), Path(folder) / "analysis")
         offset = ngspice.figure(output, "offset") - settle.ref
-    return output
+    raise LoopError(f"the servo did not set {settle.tail * 1e6:.4g} uA at {corner.name} in {SERVO_ROUNDS} rounds")
 
 
 def mismatch_offsets(netlists, corner, settle, work, seeds=MISMATCH_SEEDS):
@@ -496,15 +515,36 @@ def mismatch_offsets(netlists, corner, settle, work, seeds=MISMATCH_SEEDS):
 
 
 # REPORT
+def device_counts(text):
+    """Instances of PSP MOS, npn13G2 and cap_cmim in the amplifier's subcircuit."""
+    body = text[text.index(".subckt colpitts_amp"):]
+    counts = {"PSP": 0, "npn13G2": 0, "cap_cmim": 0}
+    for line in body.splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        if any(word in ("sg13_lv_nmos", "sg13_lv_pmos") for word in words):
+            counts["PSP"] += 1
+        elif "npn13G2" in words:
+            counts["npn13G2"] += 1
+        elif "cap_cmim" in words:
+            counts["cap_cmim"] += 1
+    return counts
+
+
 def report(design, netlists, settles, gains, amps, highest, refusals, offsets=None, costs=None):
     lines = ["Colpitts amplitude loop", ""]
     lines += [f"{name}: {source}" for name, source in netlists.sources.items()]
-    lines += ["", f"{'corner':10} {'clamp uA':>9} {'steady uA':>10} {'final mV':>9} {'peak mV':>8} "
-              f"{'settle ns':>10} {'UGF MHz':>8} {'margin':>7} {'gain':>6}"]
+    counts = device_counts((netlists.folder / "colpitts_amp.spice").read_text())
+    lines.append("colpitts_amp: " + ", ".join(f"{count} {kind}" for kind, count in counts.items()))
+    lines += ["", f"{'corner':10} {'clamp uA':>15} {'steady uA':>10} {'final mV':>9} {'peak mV':>8} "
+              f"{'settle ns':>10} {'drift %':>8} {'GHz':>6} {'UGF MHz':>8} {'margin':>7} {'gain':>6}"]
     for gain in gains:
         settle = settles[gain.corner]
-        lines.append(f"{gain.corner:10} {settle.clamp * 1e6:9.1f} {settle.tail * 1e6:10.1f} "
-                     f"{2 * settle.final * 1e3 / 2:9.2f} {settle.peak * 1e3:8.0f} {settle.time * 1e9:10.1f} "
+        lines.append(f"{gain.corner:10} {settle.clamp * 1e6:7.1f} ({(settle.clamp / design.clamp - 1) * 100:+4.1f} %) "
+                     f"{settle.tail * 1e6:10.1f} "
+                     f"{settle.final * 1e3:9.2f} {settle.peak * 1e3:8.0f} {settle.time * 1e9:10.1f} "
+                     f"{settle.drift * 100:8.3f} {settle.frequency / 1e9:6.3f} "
                      f"{gain.unity / 1e6:8.2f} {gain.margin:7.1f} {gain.gain:6.2f}")
     lines += ["", "loop gain (magnitude, phase in degrees) at each tone"]
     for gain in gains:
@@ -525,7 +565,6 @@ def report(design, netlists, settles, gains, amps, highest, refusals, offsets=No
 
 def parallel(function, items, workers=2):
     """function over items, at most workers ngspice runs at once."""
-    from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(function, items))
 
