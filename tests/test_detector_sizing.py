@@ -53,6 +53,9 @@ def test_bad_design_files_fail(tmp_path, text, wanted):
     ("target_mv = 175.0", "target_mv = nan", "target_mv must be a finite number"),
     ("reference_ptat = 1 ", "reference_ptat = -1 ", "reference_ptat must be a whole number"),
     ('name = "detector_reference"', 'name = "detector_other"', "needs a res_string"),
+    ("slow_hot = -0.3, ", "", "one offset for each corner"),
+    ("slow_hot = -0.3, ", "slow_hot = -0.3, hot = 1.0, ", "one offset for each corner"),
+    ("slow_hot = -0.3, ", 'slow_hot = "-0.3", ', "amplifier_offset_mv slow_hot must be a finite number"),
 ])
 def test_garbled_design_keys_fail(tmp_path, old, new, wanted):
     with pytest.raises(detector.SizingError, match=wanted):
@@ -179,6 +182,26 @@ def test_another_reference_current_moves_the_replica():
     more = detector.Reference(1, 7, 24)
     plain = detector.settling(state.amplitude, state.level, state.voltage(more))
     assert state.settles_at(more) == pytest.approx(plain + 2.5e-3 / 0.45)
+
+
+@pytest.mark.parametrize("offset_mv", [2.0, -2.0])
+def test_the_amplifier_offset_moves_the_settling_point_by_its_sign(offset_mv):
+    # det must stand the offset above ref, so a positive offset needs more swing: 0.45 mV a millivolt
+    state = made_up("a", 27, 0.042)
+    reference = detector.Reference(1, 6, 24)
+    moved = detector.predicted([state], reference, {"a": offset_mv * 1e-3})["a"]
+    assert moved == pytest.approx(0.175 + offset_mv * 1e-3 / 0.45)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_select_takes_the_offsets_of_unequal_corners_in_either_order(order):
+    # two corners with equal detectors but offsets 4 mV apart: the pick splits the difference
+    states = [made_up("a", 27, 0.042), made_up("b", 27, 0.042)][::order]
+    offsets = {"a": 0.0, "b": 4e-3}
+    pick = detector.select(states, 0.175, 0, 12, 40, offsets)
+    amplitudes = detector.predicted(states, pick, offsets)
+    assert amplitudes["b"] - amplitudes["a"] == pytest.approx(4e-3 / 0.45)
+    assert max(amplitudes.values()) - 0.175 == pytest.approx(0.175 - min(amplitudes.values()), abs=0.5e-3)
 
 
 def verdict(states, reference, mismatch=None):

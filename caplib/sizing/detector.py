@@ -40,8 +40,8 @@ MIM_AREA = 1.5e-15          # F/um2, cap_carea of cap_typ
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
-SIZING_KEYS = ("limits", "target_mv", "amplifier_sigma_mv", "budget_mv", "samples", "ptat_max",
-               "ctat_max", "segments_max")
+SIZING_KEYS = ("limits", "target_mv", "amplifier_sigma_mv", "amplifier_offset_mv", "budget_mv", "samples",
+               "ptat_max", "ctat_max", "segments_max")
 TABLE_KEYS = ("followers", "replica_followers", "follower_nx", "hold_w", "hold_l", "reference_ptat",
               "reference_ctat", "sizing")
 CELLS = ("detector_sink", "detector_replica_sink", "detector_reference")
@@ -67,6 +67,7 @@ class Design:
     cells: dict
     target: float               # V, differential zero-to-peak
     amplifier_sigma: float      # V
+    amplifier_offset: dict      # V by corner, det minus ref where the error amplifier balances
     budget: float               # V of differential amplitude
     samples: int
     ptat_max: int
@@ -124,10 +125,17 @@ def read_design(path):
     limits = Path(sizing["limits"])
     if not limits.is_absolute():
         limits = ROOT / limits
+    offsets = sizing["amplifier_offset_mv"]
+    names = {corner.name for corner in ngspice.corners(limits)}
+    if not isinstance(offsets, dict) or set(offsets) != names:
+        raise SizingError(f"{path}: amplifier_offset_mv must give one offset for each corner "
+                          f"({', '.join(sorted(names))})")
     return Design(
         path=path, limits=limits, table=table, cells={name: cells[name] for name in CELLS},
         target=_number("target_mv", sizing["target_mv"], 0.0) * 1e-3,
         amplifier_sigma=_number("amplifier_sigma_mv", sizing["amplifier_sigma_mv"], -1e-12) * 1e-3,
+        amplifier_offset={name: _number(f"amplifier_offset_mv {name}", value) * 1e-3
+                          for name, value in offsets.items()},
         budget=_number("budget_mv", sizing["budget_mv"], 0.0) * 1e-3,
         samples=_count("samples", sizing["samples"], 2),
         ptat_max=_count("ptat_max", sizing["ptat_max"], 0),
@@ -348,14 +356,14 @@ class Characteristic:
         """ref minus the replica's output for another reference, from this run's unit currents and segment."""
         return reference.segments * self.segment * self.current(reference)
 
-    def settles_at(self, reference):
-        """The amplitude at which det meets ref for another reference, or None off the grid.
+    def settles_at(self, reference, offset=0.0):
+        """The amplitude at which det stands offset above ref for another reference, or None off the grid.
 
         The other reference's current moves the replica's output, so its level is shifted by the
         replica's slope measured in this run.
         """
         shift = -self.replica_shift * (self.current(reference) - self.current(self.reference))
-        return settling(self.amplitude, self.level + shift, self.voltage(reference))
+        return settling(self.amplitude, self.level + shift, self.voltage(reference) + offset)
 
     def slope(self, amplitude):
         """d(det - replica)/dA at a differential amplitude."""
@@ -428,9 +436,15 @@ def bessel_level(amplitude, temperature):
 
 
 # SELECTION
-def predicted(characteristics, reference):
-    """Amplitude each corner settles at with a perfect error amplifier, None where it is off the grid."""
-    return {state.corner.name: state.settles_at(reference) for state in characteristics}
+def predicted(characteristics, reference, offsets=None):
+    """Amplitude each corner settles at, None where it is off the grid.
+
+    offsets gives the error amplifier's systematic offset (det minus ref at balance) by corner;
+    without it the amplifier is perfect.
+    """
+    offsets = offsets or {}
+    return {state.corner.name: state.settles_at(reference, offsets.get(state.corner.name, 0.0))
+            for state in characteristics}
 
 
 def error_of(amplitudes, target):
@@ -439,7 +453,7 @@ def error_of(amplitudes, target):
     return max(abs(value - target) for value in amplitudes.values())
 
 
-def select(characteristics, target, ptat_max, ctat_max, segments_max):
+def select(characteristics, target, ptat_max, ctat_max, segments_max, offsets=None):
     """The reference whose worst corner lands nearest the target; fewer units, then fewer segments, on a tie."""
     best, best_key = None, None
     for ptat in range(ptat_max + 1):
@@ -448,7 +462,7 @@ def select(characteristics, target, ptat_max, ctat_max, segments_max):
                 continue
             for segments in range(1, segments_max + 1):
                 reference = Reference(ptat, ctat, segments)
-                error = error_of(predicted(characteristics, reference), target)
+                error = error_of(predicted(characteristics, reference, offsets), target)
                 if not math.isfinite(error):
                     continue
                 key = (round(error, 7), ptat + ctat, segments)
@@ -510,18 +524,19 @@ def size(design, build="build", work="build/sizing/detector", bias="stand-in", r
     for round_number in range(1, rounds + 1):
         states = characteristics_for(design, corners, build, Path(work) / f"round_{round_number}", reference, bias)
         runs[reference] = states
-        pick = select(states, design.target, design.ptat_max, design.ctat_max, design.segments_max)
+        pick = select(states, design.target, design.ptat_max, design.ctat_max, design.segments_max,
+                      design.amplifier_offset)
         print(f"round {round_number}: {describe(reference)} picks {describe(pick)}", file=sys.stderr)
         if pick in runs:
             break
         reference = pick
     else:
         raise SizingError(f"the reference did not settle in {rounds} rounds (last {describe(reference)})")
-    solution = min(runs, key=lambda run: (error_of(predicted(runs[run], run), design.target),
-                                          run.ptat + run.ctat, run.segments))
+    solution = min(runs, key=lambda run: (error_of(predicted(runs[run], run, design.amplifier_offset),
+                                                   design.target), run.ptat + run.ctat, run.segments))
     states = runs[solution]
 
-    amplitudes = predicted(states, solution)
+    amplitudes = predicted(states, solution, design.amplifier_offset)
     typical = next((state for state in states if state.corner.process == "tt"), states[0])
     result = Result(design, (low, high), bias, solution, states, amplitudes, {}, round_number)
     if mismatch:
@@ -580,14 +595,16 @@ def report(result):
                   f"{solution.ptat} PTAT and {solution.ctat} CTAT units "
                   f"(the design draws {design.reference.segments}, {design.reference.ptat} and "
                   f"{design.reference.ctat}); {result.rounds} round(s)", ""]
-    lines.append("  corner      T (C)  ref-rep (mV)  settles at (mV)  det (V)  ref (V)  r_det (Ohm)  "
+    lines.append("The loop settles where det stands the error amplifier's systematic offset above ref.")
+    lines.append("  corner      T (C)  ref-rep (mV)  offset (mV)  settles at (mV)  det (V)  ref (V)  r_det (Ohm)  "
                  "r_ref (Ohm)  tau (ns)  base (fF)  base (kOhm)")
     hold = MIM_AREA * table["hold_w"] * table["hold_l"]
     for state in result.characteristics:
         amplitude = result.amplitudes[state.corner.name]
         shown = "off grid" if amplitude is None else f"{amplitude * 1e3:.1f}"
+        offset = design.amplifier_offset.get(state.corner.name, 0.0)
         lines.append(f"  {state.corner.name:<10} {state.corner.temp:6g}  {state.voltage(solution) * 1e3:12.2f}  "
-                     f"{shown:>15}  {state.det:7.3f}  {state.replica + state.voltage(solution):7.3f}  "
+                     f"{offset * 1e3:11.2f}  {shown:>15}  {state.det:7.3f}  {state.replica + state.voltage(solution):7.3f}  "
                      f"{state.det_resistance:11.0f}  {state.ref_resistance:11.0f}  "
                      f"{state.det_resistance * hold * 1e9:8.2f}  {state.base_capacitance * 1e15:9.1f}  "
                      f"{state.base_resistance / 1e3:11.1f}")

@@ -15,17 +15,17 @@ This release holds the primitives the oscillator is built from:
 
 The device cores are the kit's own PCells (npn13G2, nmos, pmos, cmim, rppd), drawn by KLayout through `caplib.kit` and cached by parameter set. Everything around them is drawn by caplib.
 
-The oscillator's core is in `designs/colpitts.toml`: a 6-turn spiral, the npn13G2 pair, the tank array and the tail mirror, and the schematic `colpitts_core` built from their subcircuits. Its bias, amplitude loop, enable and layout are not built yet.
+The oscillator is in `designs/colpitts.toml`. Its core is a 6-turn spiral, the npn13G2 pair, the tank array and the tail mirror (schematic `colpitts_core`). Around it the block `colpitts` adds a PTAT and a CTAT bias cell with the `vbias` buffer, the amplitude loop (detector, replica and reference, error amplifier and the 0.6 mA tail clamp) and the enable. `caplib.blocks.colpitts` writes both schematics from the primitives' subcircuits and the Jinja2 templates in `caplib/templates/`. The block is judged on its schematic until it is laid out.
 
 | pin | use |
 | --- | --- |
-| `vcc` | collector supply, 1.2 V |
+| `vdd` | 1.2 V for the bias, the loop and the enable |
+| `vcc` | 1.2 V collector supply of the core, its own pin so that the core current can be measured |
 | `vss` | ground and substrate |
-| `outp`, `outn` | tank nodes, the bases of the pair |
-| `vbias` | base bias through the spiral's centre tap |
-| `tail` | input of the tail mirror (1:1 with each tail), diode-connected |
+| `en` | enable, active high, 1.2 V CMOS; it draws about 0.4 uA while high |
+| `outp`, `outn` | tank nodes; the benches load each with 20 fF |
 
-The tank is sized by `make sizing` (`caplib.sizing.colpitts`), which solves C1 and C2 for 2.00 GHz at tt with the frequency equation of the duty-cycled Colpitts reference paper (Section IV-C) and predicts the frequency and the start-up gain at every corner. `make study` runs the core's benches at every corner and its open-loop tail sweep. Both write their reports into `doc/`, and neither is part of `make test`.
+The tank is sized by `make sizing` (`caplib.sizing.colpitts`), which solves C1 and C2 for 2.00 GHz at tt with the frequency equation of the duty-cycled Colpitts reference paper (Section IV-C) and predicts the frequency and the start-up gain at every corner. `make study` runs the core alone in its benches (`benches/colpitts/core_*.sp`) and sweeps its tail current open loop. The loop's reference is sized by `python -m caplib.sizing.detector designs/colpitts.toml`, its gain and settling are shown by `python -m caplib.sizing.loop designs/colpitts.toml`, and `make leakage` lists the disabled block's leakage part by part. These write their reports into `doc/`, and none is part of `make test`.
 
 ## Use
 
