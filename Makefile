@@ -5,7 +5,7 @@ export KPEX
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SPIRALS := spiral_6t spiral_5t spiral_min
 
-.PHONY: all venvs views models pex test pytest layoutcheck signoff sizing study leakage clean
+.PHONY: all venvs views models pex test pytest layoutcheck signoff sizing study detector loop leakage clean
 
 all: views models pex
 
@@ -58,6 +58,15 @@ sizing: views models
 
 study: views models
 	$(PYTHON) -m caplib.sizing.study designs/colpitts.toml --build $(BUILD)
+
+# The reports are written only when the run succeeds.
+detector: views models
+	$(PYTHON) -m caplib.sizing.detector designs/colpitts.toml --build $(BUILD) --bias block > $(BUILD)/detector.txt
+	mv $(BUILD)/detector.txt doc/colpitts_detector.txt
+
+loop: views models
+	$(PYTHON) -m caplib.sizing.loop designs/colpitts.toml --build $(BUILD) --mismatch > $(BUILD)/loop.txt
+	mv $(BUILD)/loop.txt doc/colpitts_loop.txt
 
 leakage: views models
 	$(PYTHON) -m caplib.leakage designs/colpitts.toml --build $(BUILD)
