@@ -2,6 +2,7 @@
 
 import argparse
 import logging
+import math
 import sys
 
 import numpy as np
@@ -17,6 +18,24 @@ VECTORS = {"outp": "v(outp)", "outn": "v(outn)", "icc": ("i(vcc)", "vcc#branch")
 
 class OscError(ValueError):
     """An osc run that gives no figure."""
+
+
+def trapezoid_frequency(time, start, stop, frequency):
+    """The frequency a run at infinitely fine steps would read, from one read at the run's own steps.
+
+    The trapezoidal rule turns a tank's frequency f into atan(pi f h) / (pi h) at a step h, so a
+    20 ps step reads 2 GHz about 0.5 % low. The reading is pulled back with the steps of the window,
+    whose effective h is sqrt(sum h^3 / sum h), as the phase lost in each step goes with h^3.
+    """
+    inside = time[(time >= start) & (time <= stop)]
+    steps = np.diff(inside)
+    if len(steps) < 2 or np.any(steps <= 0):
+        raise OscError(f"the window from {start:.6g} to {stop:.6g} s holds no run of time steps")
+    step = math.sqrt(np.sum(steps ** 3) / np.sum(steps))
+    angle = math.pi * frequency * step
+    if not 0 < angle < math.pi / 4:
+        raise OscError(f"a step of {step * 1e12:.3g} ps is too coarse for {frequency / 1e9:.4g} GHz")
+    return math.tan(angle) / (math.pi * step)
 
 
 def side_drifts(tail, final):
@@ -47,8 +66,10 @@ def measure(raw):
     except env.WaveformError as error:
         raise OscError(f"{raw}: {error}") from None
 
+    read = periods / (last - first)
     figures = {
-        "freq_ghz": periods / (last - first) / 1e9,
+        "freq_ghz": trapezoid_frequency(time, first, last, read) / 1e9,
+        "freq_read_ghz": read / 1e9,
         "amp_mv": final.amplitude.mean() * 1e3,
         "icore_ma": icore * 1e3,
     }

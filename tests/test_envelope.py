@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from caplib import envelope as env
+from caplib import osc
 from rawfile import write_raw
 
 ROOT = Path(__file__).parents[1]
@@ -170,7 +171,8 @@ def test_osc_reads_the_signoff_folder(tmp_path):
     osc_raw(tmp_path, steady)
     result = post("osc", folder=tmp_path)
     assert result.returncode == 0, result.stderr
-    assert re.fullmatch(r"freq_ghz = \S+\namp_mv = \S+\nicore_ma = \S+\nsettled = 1\n", result.stdout)
+    assert re.fullmatch(r"freq_ghz = \S+\nfreq_read_ghz = \S+\namp_mv = \S+\nicore_ma = \S+\nsettled = 1\n",
+                        result.stdout)
 
 
 def test_osc_accepts_the_branch_name(tmp_path):
@@ -178,6 +180,68 @@ def test_osc_accepts_the_branch_name(tmp_path):
     outp, outn = oscillation(time, steady(time))
     write_raw(tmp_path / "osc.raw", time, {"V(OUTP)": outp, "v(outn)": outn, "Vcc#branch": core_current(time)})
     assert figures(post("osc", tmp_path / "osc.raw"))["icore_ma"] == pytest.approx(ICORE * 1e3, rel=5e-4)
+
+
+# TRAPEZOID CORRECTION
+def test_the_correction_of_a_uniform_step_inverts_the_trapezoid_rule():
+    time = np.arange(0, 100e-9, 20e-12)
+    true = 2.0e9
+    read = math.atan(math.pi * true * 20e-12) / (math.pi * 20e-12)
+    assert read / true == pytest.approx(1 - (2 * math.pi * true * 20e-12) ** 2 / 12, rel=1e-4)
+    assert osc.trapezoid_frequency(time, 10e-9, 90e-9, read) == pytest.approx(true, rel=1e-9)
+
+
+def test_the_correction_weights_each_step_by_its_cube():
+    # 10 and 30 ps in turn: sum h^3 / sum h = (1000 + 27000) / 40 = 700 ps^2
+    time = np.cumsum(np.tile([10e-12, 30e-12], 2000))
+    step = math.sqrt(700) * 1e-12
+    expected = math.tan(math.pi * 2e9 * step) / (math.pi * step)
+    assert osc.trapezoid_frequency(time, 1e-9, 70e-9, 2e9) == pytest.approx(expected, rel=1e-5)
+
+
+@pytest.mark.parametrize("time,match", [
+    (np.array([0.0, 1e-9]), "no run of time steps"),
+    (np.array([0.0, 1e-9, 1e-9, 2e-9]), "no run of time steps"),
+    (np.arange(0, 100e-9, 150e-12), "too coarse"),
+])
+def test_the_correction_refuses_a_window_it_cannot_use(time, match):
+    with pytest.raises(osc.OscError, match=match):
+        osc.trapezoid_frequency(time, 0, 1, 2e9)
+
+
+@pytest.fixture(scope="module")
+def lc_runs(tmp_path_factory):
+    """An ideal LC tank rung from an initial voltage, run by ngspice at 5 and at 40 ps."""
+    binary = shutil.which("ngspice")
+    if binary is None:
+        pytest.fail("ngspice is needed for the tank runs")
+    runs = {}
+    for step in ("5p", "40p"):
+        folder = tmp_path_factory.mktemp(f"lc{step}")
+        (folder / "lc.sp").write_text(
+            "ideal LC tank\nL1 a 0 12.69n\nC1 a 0 0.5p\n.ic v(a)=0.1\n"
+            f".control\ntran {step} 60n 0 {step} uic\nwrite lc.raw v(a)\n.endc\n.end\n")
+        result = subprocess.run([binary, "-b", "lc.sp"], cwd=folder, capture_output=True, text=True,
+                                env={**os.environ, "OMP_NUM_THREADS": "1"})
+        if result.returncode != 0:
+            pytest.fail(f"ngspice failed:\n{result.stdout}{result.stderr}")
+        time, waves = env.read_raw(folder / "lc.raw", {"a": "v(a)"})
+        crossings = env.rising_crossings(time, waves["a"])
+        first, last, periods = env.whole_periods(crossings, 10e-9)
+        read = periods / (last - first)
+        runs[step] = (read, osc.trapezoid_frequency(time, first, last, read))
+    return runs
+
+
+def test_the_correction_against_the_tank_and_a_fine_step(lc_runs):
+    # second simulation: 40 ps corrected must land on 5 ps corrected and on 1 / (2 pi sqrt(LC))
+    tank = 1 / (2 * math.pi * math.sqrt(12.69e-9 * 0.5e-12))
+    coarse_read, coarse = lc_runs["40p"]
+    fine_read, fine = lc_runs["5p"]
+    assert coarse_read / tank == pytest.approx(1 - (2 * math.pi * tank * 40e-12) ** 2 / 12, abs=1e-3)
+    assert coarse == pytest.approx(tank, rel=2e-4)
+    assert fine == pytest.approx(tank, rel=2e-4)
+    assert fine_read < fine and coarse_read < fine_read
 
 
 def drifting_per_100ns(fraction):

@@ -145,7 +145,8 @@ def raw(folder, amplitude, name="osc.raw"):
 
 def test_figures_of_a_settled_case(tmp_path):
     found = sweep.figures(raw(tmp_path, lambda time: np.full_like(time, 0.17)))
-    assert found["freq_ghz"] == pytest.approx(2.0, rel=1e-6)
+    assert found["freq_read_ghz"] == pytest.approx(2.0, rel=1e-6)
+    assert found["freq_ghz"] == pytest.approx(2.0, rel=2e-4)
     assert found["settled"] == 1
 
 
@@ -181,8 +182,14 @@ def command(module, folder, deck=CASES / "standin.sp", **given):
 
 
 def standin_ghz(temp=27.0, vdd=1.2):
+    """The stand-in's sine as caplib.osc reads it: its exact frequency, pulled up as a trapezoid
+    run at the deck's 5 ps step would be."""
     offset = temp - 27
-    return 2.0 * (1 + 40e-6 * offset - 0.4e-6 * offset * offset + 2e-3 * (vdd - 1.2))
+    exact = 2.0e9 * (1 + 40e-6 * offset - 0.4e-6 * offset * offset + 2e-3 * (vdd - 1.2))
+    return math.tan(math.pi * exact * STANDIN_STEP) / (math.pi * STANDIN_STEP) / 1e9
+
+
+STANDIN_STEP = 5e-12
 
 
 def test_tempco_command_on_the_standin(tmp_path):
@@ -193,8 +200,11 @@ def test_tempco_command_on_the_standin(tmp_path):
     for temp in tempco.TEMPERATURES:
         assert printed[f"freq_{tempco.name(temp)}_ghz"] == pytest.approx(standin_ghz(temp), rel=1e-6)
 
-    # max at 85 C, min at -40 C: (2.0019488 - 1.9910488) / 2 / 165 = 33.0303 ppm/C
-    assert printed["tc_ppm_per_c"] == pytest.approx(33.0303, rel=1e-4)
+    # max at 85 C, min at -40 C: (2.0019488 - 1.9910488) / 2 / 165 = 33.0303 ppm/C on the exact sines,
+    # and the same from the frequencies as read
+    assert printed["tc_ppm_per_c"] == pytest.approx(33.0303, rel=2e-3)
+    read = (standin_ghz(85) - standin_ghz(-40)) / standin_ghz(27) / 165 * 1e6
+    assert printed["tc_ppm_per_c"] == pytest.approx(read, rel=1e-5)
     assert sorted(path.name for path in tmp_path.iterdir()) == ["temp_0", "temp_125", "temp_27", "temp_85",
                                                                 "temp_m40"]
 
@@ -205,8 +215,10 @@ def test_pushing_command_on_the_standin(tmp_path):
     assert list(printed) == ["freq_1v14_ghz", "freq_1v26_ghz", "push_ppm_per_v"]
     assert printed["freq_1v14_ghz"] == pytest.approx(standin_ghz(vdd=1.14), rel=1e-6)
 
-    # 2 GHz x 2e-3 / V x 0.12 V / 2 GHz / 0.12 V = 2000 ppm/V
-    assert printed["push_ppm_per_v"] == pytest.approx(2000, rel=1e-4)
+    # 2 GHz x 2e-3 / V x 0.12 V / 2 GHz / 0.12 V = 2000 ppm/V on the exact sines
+    assert printed["push_ppm_per_v"] == pytest.approx(2000, rel=2e-3)
+    low, high = standin_ghz(vdd=1.14), standin_ghz(vdd=1.26)
+    assert printed["push_ppm_per_v"] == pytest.approx((high - low) / ((high + low) / 2) / 0.12 * 1e6, rel=1e-5)
 
 
 def test_tempco_command_fails_on_a_case_that_stops(tmp_path):
