@@ -3,12 +3,6 @@
 {%- set npn = "le=0.9u we=0.07u" -%}
 .subckt colpitts_bias vdd vss en enb vbias pptat pctat nptat nctat
 
-* ENABLE INVERTER
-* The pulldown is an npn13G2 so that a disabled block leaks through a bipolar with its base at vss.
-XMI enb en vdd vdd sg13_lv_pmos {{ switch }}
-XQI enb inverter_base vss vss npn13G2 Nx=1 {{ npn }}
-XRI en inverter_base vss bias_enable
-
 * PTAT CORE
 XMP1 pptat pptat vdd vdd sg13_lv_pmos {{ unit }} m={{ bias.ptat_mirror_m }}
 XMP2 nptat pptat vdd vdd sg13_lv_pmos {{ unit }} m={{ bias.ptat_mirror_m }}
@@ -20,29 +14,37 @@ XQL{{ index }} pptat nptat emitter vss npn13G2 Nx={{ bias.ptat_large_nx }} {{ np
 {%- endfor %}
 XRE emitter vss vss bias_emitter
 
-* CTAT CORE
-* QA holds Vbe(nctat) across bias_ctat at the current of its PMOS unit, QB closes the loop through the diode.
-XMC1 pctat pctat vdd vdd sg13_lv_pmos {{ unit }} m={{ bias.ctat_mirror_m }}
-XMC2 ctat_collector pctat vdd vdd sg13_lv_pmos {{ unit }} m={{ bias.ctat_mirror_m }}
-XMC3 nctat pctat vdd vdd sg13_lv_pmos {{ unit }} m={{ bias.ctat_mirror_m }}
-XQA ctat_collector nctat vss vss npn13G2 Nx=1 {{ npn }}
-XQB pctat ctat_collector vss vss npn13G2 Nx=1 {{ npn }}
-XRC nctat vss vss bias_ctat
-XCC ctat_collector vss cap_cmim w={{ bias.loop_cap_w }}u l={{ bias.loop_cap_l }}u m={{ bias.loop_cap_m }}
-
 * START-UP
-* The kick stays on until both cells run, so neither can hold the other in its zero-current state.
-XRS en start vss bias_enable
-XQKP pptat start vss vss npn13G2 Nx=1 {{ npn }}
-XQKC pctat start vss vss npn13G2 Nx=1 {{ npn }}
-XMKP start nptat sense vss sg13_lv_nmos w={{ bias.sense_nmos_w }}u l={{ bias.sense_nmos_l }}u ng=1
-XMKC sense nctat vss vss sg13_lv_nmos w={{ bias.sense_nmos_w }}u l={{ bias.sense_nmos_l }}u ng=1
+* The kicker feeds nptat until the sense device, a double PTAT unit, lifts kick against bias_start.
+XMK nptat kick vdd vdd sg13_lv_pmos w={{ bias.kicker_w }}u l={{ bias.kicker_l }}u ng=1
+XMKS kick pptat vdd vdd sg13_lv_pmos {{ unit }} m={{ bias.sense_m }}
+XRK kick enb vss bias_start
+
+* CTAT CORE
+* QA's collector is fed from a PTAT unit, so the only loop through QB is the negative one.
+* QA then runs at the PTAT current, and nctat gets its own diode on a CTAT unit.
+XMC1 pctat pctat vdd vdd sg13_lv_pmos {{ unit }} m={{ bias.ctat_diode_m }}
+XMC2 ctat_collector pptat vdd vdd sg13_lv_pmos {{ unit }}
+XMC3 ctat_base pctat vdd vdd sg13_lv_pmos {{ unit }} m={{ bias.ctat_mirror_m }}
+XQA ctat_collector ctat_base vss vss npn13G2 Nx=1 {{ npn }}
+XQB pctat ctat_collector vss vss npn13G2 Nx=1 {{ npn }}
+XRC ctat_base vss vss bias_ctat
+XCC ctat_collector ctat_base cap_cmim w={{ bias.loop_cap_w }}u l={{ bias.loop_cap_l }}u m={{ bias.loop_cap_m }}
+
+* CTAT LINE
+XMC4 nctat pctat vdd vdd sg13_lv_pmos {{ unit }}
+XQN nctat nctat vss vss npn13G2 Nx=1 {{ npn }}
 
 * VBIAS REFERENCE
 XMS string_top enb vdd vdd sg13_lv_pmos w={{ bias.string_switch_w }}u l={{ bias.string_switch_l }}u ng=1
 XRD string_top reference vss bias_drop
-XMR shift shift reference vdd sg13_lv_pmos w={{ bias.follower_w }}u l={{ bias.follower_l }}u ng=1
-XQR shift nptat vss vss npn13G2 Nx=1 {{ npn }}
+XMR shift shift reference vdd sg13_lv_pmos w={{ bias.follower_w }}u l={{ bias.follower_l }}u ng=1 m={{ bias.replica_m }}
+{%- for index in range(1, bias.replica_m + 1) %}
+XQR{{ index }} shift nptat vss vss npn13G2 Nx=1 {{ npn }}
+{%- endfor %}
+{%- if bias.shift_cap_m %}
+XCS shift vdd cap_cmim w={{ bias.shift_cap_w }}u l={{ bias.shift_cap_l }}u m={{ bias.shift_cap_m }}
+{%- endif %}
 
 * VBIAS FOLLOWER
 XMF pass_gate shift vbias vdd sg13_lv_pmos w={{ bias.follower_w }}u l={{ bias.follower_l }}u ng=1 m={{ bias.follower_m }}
@@ -61,5 +63,6 @@ XMEG pass_gate en vdd vdd sg13_lv_pmos {{ switch }}
 XMES shift en vdd vdd sg13_lv_pmos {{ switch }}
 XMDN nptat enb vss vss sg13_lv_nmos {{ switch }}
 XMDC ctat_collector enb vss vss sg13_lv_nmos {{ switch }}
+XMDK nctat enb vss vss sg13_lv_nmos {{ switch }}
 XMDV vbias enb vss vss sg13_lv_nmos {{ switch }}
 .ends colpitts_bias
