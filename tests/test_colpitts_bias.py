@@ -15,18 +15,15 @@ LIMITS = ROOT / "signoff" / "colpitts.limits.toml"
 DROP_WINDOW = (0.097, 0.103)    # V at tt
 RAIL_VOLT = 0.02                # disabled nodes, from vss or vdd
 IMPEDANCE_OHM = 200.0
+UNIT_AMP = (3.0e-6, 8.0e-6)     # every line at every corner
+CORNERS = ("tt", "slow_hot", "fast_cold")
 
 NODE = re.compile(r"(?m)^([a-z_][\w.]*) = (\S+)$")
-
-# The enabled operating point is started near its running state because a cold start of
-# Newton's method on the cells can end in NaN at low temperature.
-NODESET = (".nodeset v(pptat)=0.65 v(nptat)=0.75 v(pctat)=0.65 v(nctat)=0.75 "
-           "v(xb.ctat_collector)=0.75 v(xb.start)=0.02 v(xb.pass_gate)=0.6 v(xb.shift)=0.6 "
-           "v(vbias)={vdd-0.1} v(xb.reference)={vdd-0.1} v(enb)=0\n")
 
 BENCH = """colpitts_bias bench
 Vdd vdd 0 {vdd}
 Ven en 0 {en}
+Venb enb 0 {vdd-en}
 Xb vdd 0 en enb vbias pptat pctat nptat nctat colpitts_bias
 XLP lp pptat vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 VLP lp 0 0.6
@@ -36,7 +33,7 @@ XLN ln nptat 0 0 npn13G2 Nx=1 le=0.9u we=0.07u
 VLN vdd ln 0
 XLK lk nctat 0 0 npn13G2 Nx=1 le=0.9u we=0.07u
 VLK vdd lk 0
-Rload vbias 0 110k
+Rload vbias 0 {(vdd-0.1)/10u}
 .param en=1.2
 """
 
@@ -68,7 +65,7 @@ def strings(tmp_path_factory):
 def simulate(strings, folder, netlist, control, corner="tt", enabled=True):
     corner = ngspice.corner_named(LIMITS, corner)
     (folder / "colpitts_bias.spice").write_text(netlist)
-    deck = BENCH + (NODESET if enabled else "") + control
+    deck = BENCH + control
     params = {"en": corner.vdd if enabled else 0}
     text = ngspice.compose(deck, corner, [*strings, folder / "colpitts_bias.spice"], params)
     return ngspice.run(text, folder)
@@ -79,6 +76,28 @@ def drop(strings, folder, netlist):
     output = simulate(strings, folder, netlist,
                       ".control\nop\nlet drop = v(vdd) - v(vbias)\nprint drop\n.endc\n.end\n")
     return ngspice.figure(output, "drop")
+
+
+def unit_currents(strings, folder, netlist, corner):
+    control = """.control
+op
+let pptat_unit = -i(vlp)
+let pctat_unit = -i(vlc)
+let nptat_unit = i(vln)
+let nctat_unit = i(vlk)
+print pptat_unit pctat_unit nptat_unit nctat_unit
+.endc
+.end
+"""
+    output = simulate(strings, folder, netlist, control, corner)
+    return {line: ngspice.figure(output, f"{line}_unit") for line in ("pptat", "pctat", "nptat", "nctat")}
+
+
+def check_units(currents):
+    low, high = UNIT_AMP
+    off = {line: value for line, value in currents.items() if not low <= abs(value) <= high}
+    if off:
+        raise AssertionError(f"unit currents outside {low * 1e6:g} to {high * 1e6:g} uA: {off}")
 
 
 def check_drop(value):
@@ -158,6 +177,32 @@ def test_drop_through_a_weak_switch_fails(strings, tmp_path):
 def test_drop_just_outside_fails(value):
     with pytest.raises(AssertionError):
         check_drop(value)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_enabled_units_at_every_corner(strings, tmp_path, corner):
+    check_units(unit_currents(strings, tmp_path, render(bias_table()), corner))
+
+
+def test_a_missing_ctat_feed_fails(strings, tmp_path):
+    netlist = "\n".join(line for line in render(bias_table()).splitlines() if not line.startswith("XMC2 "))
+    with pytest.raises(AssertionError, match="pctat"):
+        check_units(unit_currents(strings, tmp_path, netlist, "tt"))
+
+
+def test_a_garbled_netlist_fails(strings, tmp_path):
+    netlist = render(bias_table()).replace("XMP1 pptat pptat vdd vdd", "XMP1 pptat pptat vdd")
+    with pytest.raises(ngspice.NgspiceError):
+        unit_currents(strings, tmp_path, netlist, "tt")
+
+
+@pytest.mark.parametrize("currents", [
+    {"pptat": 5e-6, "pctat": 5e-6, "nptat": 2.9e-6, "nctat": 5e-6},
+    {"pptat": 5e-6, "pctat": 8.1e-6, "nptat": 5e-6, "nctat": 5e-6},
+])
+def test_units_just_outside_fail(currents):
+    with pytest.raises(AssertionError, match="unit currents"):
+        check_units(currents)
 
 
 def test_disabled_nodes_at_their_rails(strings, tmp_path):
