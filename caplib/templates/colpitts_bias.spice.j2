@@ -1,7 +1,9 @@
 {%- set unit = "w=%gu l=%gu ng=1" % (bias.unit_w, bias.unit_l) -%}
 {%- set switch = "w=%gu l=%gu ng=1" % (bias.switch_w, bias.switch_l) -%}
-{%- set npn = "le=0.9u we=0.07u" -%}
+{%- set npn = "le=0.9u we=0.07u selft=0" -%}
 .subckt colpitts_bias vdd vss en enb vbias pptat pctat nptat nctat
+* Self-heating is switched off on every npn13G2 here. They carry microamperes, so it is well under
+* 0.1 K, but its thermal node turns a cold start of the operating point into NaN in some seeds.
 
 * PTAT CORE
 XMP1 pptat pptat vdd vdd sg13_lv_pmos {{ unit }} m={{ bias.ptat_mirror_m }}
@@ -35,22 +37,23 @@ XCC ctat_collector ctat_base cap_cmim w={{ bias.loop_cap_w }}u l={{ bias.loop_ca
 XMC4 nctat pctat vdd vdd sg13_lv_pmos {{ unit }}
 XQN nctat nctat vss vss npn13G2 Nx=1 {{ npn }}
 
+* VBIAS SINKS
+* The replica and follower sinks are NMOS mirrors from PTAT units, because every npn13G2 carries its
+* own 10 % area mismatch whatever its size.
+{%- set sink = "w=%gu l=%gu ng=1" % (bias.sink_w, bias.sink_l) %}
+XMPS sink pptat vdd vdd sg13_lv_pmos {{ unit }} m={{ bias.sink_units }}
+XMND sink sink vss vss sg13_lv_nmos {{ sink }} m={{ bias.sink_units }}
+
 * VBIAS REFERENCE
 XMS string_top enb vdd vdd sg13_lv_pmos w={{ bias.string_switch_w }}u l={{ bias.string_switch_l }}u ng=1
 XRD string_top reference vss bias_drop
 XMR shift shift reference vdd sg13_lv_pmos w={{ bias.follower_w }}u l={{ bias.follower_l }}u ng=1 m={{ bias.replica_m }}
-{%- for index in range(1, bias.replica_m + 1) %}
-XQR{{ index }} shift nptat vss vss npn13G2 Nx=1 {{ npn }}
-{%- endfor %}
-{%- if bias.shift_cap_m %}
+XMNR shift sink vss vss sg13_lv_nmos {{ sink }} m={{ bias.replica_m }}
 XCS shift vdd cap_cmim w={{ bias.shift_cap_w }}u l={{ bias.shift_cap_l }}u m={{ bias.shift_cap_m }}
-{%- endif %}
 
 * VBIAS FOLLOWER
 XMF pass_gate shift vbias vdd sg13_lv_pmos w={{ bias.follower_w }}u l={{ bias.follower_l }}u ng=1 m={{ bias.follower_m }}
-{%- for index in range(1, bias.follower_m + 1) %}
-XQF{{ index }} pass_gate nptat vss vss npn13G2 Nx=1 {{ npn }}
-{%- endfor %}
+XMNF pass_gate sink vss vss sg13_lv_nmos {{ sink }} m={{ bias.follower_m }}
 XMP vbias pass_gate vdd vdd sg13_lv_pmos w={{ bias.pass_w }}u l={{ bias.pass_l }}u ng=1
 XRZ pass_gate compensation vss bias_compensation
 XCZ compensation vdd cap_cmim w={{ bias.node_cap_w }}u l={{ bias.node_cap_l }}u m={{ bias.node_cap_m }}
@@ -65,4 +68,5 @@ XMDN nptat enb vss vss sg13_lv_nmos {{ switch }}
 XMDC ctat_collector enb vss vss sg13_lv_nmos {{ switch }}
 XMDK nctat enb vss vss sg13_lv_nmos {{ switch }}
 XMDV vbias enb vss vss sg13_lv_nmos {{ switch }}
+XMDS sink enb vss vss sg13_lv_nmos {{ switch }}
 .ends colpitts_bias
