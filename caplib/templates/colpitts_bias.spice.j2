@@ -39,21 +39,24 @@ XQN nctat nctat vss vss npn13G2 Nx=1 {{ npn }}
 
 * VBIAS SINKS
 * The replica and follower sinks are NMOS mirrors from PTAT units, because every npn13G2 carries its
-* own 10 % area mismatch whatever its size.
+* own 10 % area mismatch whatever its size. Their sources share a foot switched by an npn, so with
+* en low the foot rises until the NMOS leakage stops.
 {%- set sink = "w=%gu l=%gu ng=1" % (bias.sink_w, bias.sink_l) %}
 XMPS sink pptat vdd vdd sg13_lv_pmos {{ unit }} m={{ bias.sink_units }}
-XMND sink sink vss vss sg13_lv_nmos {{ sink }} m={{ bias.sink_units }}
+XMND sink sink foot vss {{ bias.sink_model }} {{ sink }} m={{ bias.sink_units }}
+XMPT foot_base pptat vdd vdd sg13_lv_pmos {{ unit }}
+XQT foot foot_base vss vss npn13G2 Nx={{ bias.foot_nx }} {{ npn }}
 
 * VBIAS REFERENCE
 XMS string_top enb vdd vdd sg13_lv_pmos w={{ bias.string_switch_w }}u l={{ bias.string_switch_l }}u ng=1
 XRD string_top reference vss bias_drop
 XMR shift shift reference vdd sg13_lv_pmos w={{ bias.follower_w }}u l={{ bias.follower_l }}u ng=1 m={{ bias.replica_m }}
-XMNR shift sink vss vss sg13_lv_nmos {{ sink }} m={{ bias.replica_m }}
+XMNR shift sink foot vss {{ bias.sink_model }} {{ sink }} m={{ bias.replica_m }}
 XCS shift vdd cap_cmim w={{ bias.shift_cap_w }}u l={{ bias.shift_cap_l }}u m={{ bias.shift_cap_m }}
 
 * VBIAS FOLLOWER
 XMF pass_gate shift vbias vdd sg13_lv_pmos w={{ bias.follower_w }}u l={{ bias.follower_l }}u ng=1 m={{ bias.follower_m }}
-XMNF pass_gate sink vss vss sg13_lv_nmos {{ sink }} m={{ bias.follower_m }}
+XMNF pass_gate sink foot vss {{ bias.sink_model }} {{ sink }} m={{ bias.follower_m }}
 XMP vbias pass_gate vdd vdd sg13_lv_pmos w={{ bias.pass_w }}u l={{ bias.pass_l }}u ng=1
 XRZ pass_gate compensation vss bias_compensation
 XCZ compensation vdd cap_cmim w={{ bias.node_cap_w }}u l={{ bias.node_cap_l }}u m={{ bias.node_cap_m }}
@@ -68,5 +71,5 @@ XMDN nptat enb vss vss sg13_lv_nmos {{ switch }}
 XMDC ctat_collector enb vss vss sg13_lv_nmos {{ switch }}
 XMDK nctat enb vss vss sg13_lv_nmos {{ switch }}
 XMDV vbias enb vss vss sg13_lv_nmos {{ switch }}
-XMDS sink enb vss vss sg13_lv_nmos {{ switch }}
+XMDT foot_base enb vss vss sg13_lv_nmos {{ switch }}
 .ends colpitts_bias
