@@ -24,12 +24,14 @@ XRK kick enb vss bias_start
 
 * CTAT CORE
 * QA's collector is fed from a PTAT unit, so the only loop through QB is the negative one.
-* QA then runs at the PTAT current, and nctat gets its own diode on a CTAT unit.
+* QA then runs at the PTAT current, and nctat gets its own diode on a CTAT unit. QB is degenerated
+* so that it cannot collapse pctat and start a relaxation oscillation at -40 C.
 XMC1 pctat pctat vdd vdd sg13_lv_pmos {{ unit }} m={{ bias.ctat_diode_m }}
 XMC2 ctat_collector pptat vdd vdd sg13_lv_pmos {{ unit }}
 XMC3 ctat_base pctat vdd vdd sg13_lv_pmos {{ unit }} m={{ bias.ctat_mirror_m }}
 XQA ctat_collector ctat_base vss vss npn13G2 Nx=1 {{ npn }}
-XQB pctat ctat_collector vss vss npn13G2 Nx=1 {{ npn }}
+XQB pctat ctat_collector degeneration vss npn13G2 Nx=1 {{ npn }}
+XRB degeneration vss vss bias_emitter
 XRC ctat_base vss vss bias_ctat
 XCC ctat_collector ctat_base cap_cmim w={{ bias.loop_cap_w }}u l={{ bias.loop_cap_l }}u m={{ bias.loop_cap_m }}
 
