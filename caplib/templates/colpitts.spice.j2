@@ -3,7 +3,7 @@
 * vdd through the inverter holds an npn with its base at vss.
 .subckt colpitts_enable vdd vss en enb
 XM enb en vdd vdd sg13_lv_pmos w={{ enable.pull_up_w }}u l={{ enable.pull_up_l }}u ng=1
-XQ enb base vss vss npn13G2 Nx=1 le=0.9u we=0.07u
+XQ enb base vss vss npn13G2 Nx=1 le=0.9u we=0.07u selft=0
 XR en base vss enable_base
 .ends colpitts_enable
 

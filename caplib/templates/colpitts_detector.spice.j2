@@ -5,15 +5,15 @@
 
 * DETECTOR
 {%- for index in range(1, detector.followers + 1) %}
-XQP{{ index }} vdd outp det vss npn13G2 Nx={{ detector.follower_nx }} le=0.9u we=0.07u
-XQN{{ index }} vdd outn det vss npn13G2 Nx={{ detector.follower_nx }} le=0.9u we=0.07u
+XQP{{ index }} vdd outp det vss npn13G2 Nx={{ detector.follower_nx }} le=0.9u we=0.07u selft=0
+XQN{{ index }} vdd outn det vss npn13G2 Nx={{ detector.follower_nx }} le=0.9u we=0.07u selft=0
 {%- endfor %}
 XRD det vss vss detector_sink
 XCH det vss cap_cmim w={{ detector.hold_w }}u l={{ detector.hold_l }}u m=1
 
 * REPLICA
 {%- for index in range(1, detector.replica_followers + 1) %}
-XQR{{ index }} vdd vbias replica vss npn13G2 Nx={{ detector.follower_nx }} le=0.9u we=0.07u
+XQR{{ index }} vdd vbias replica vss npn13G2 Nx={{ detector.follower_nx }} le=0.9u we=0.07u selft=0
 {%- endfor %}
 XRR replica vss vss detector_replica_sink
 
