@@ -119,6 +119,14 @@ def test_netlist_dummies_on_vss(pair):
         assert line[5:] == size
 
 
+def test_netlist_without_self_heating_switches_it_off_on_every_device():
+    view = hbt_pair("pair_cool", emitters=2, dummies=1, self_heating=False)
+    devices = [line.split() for line in view.netlist.splitlines() if line.startswith("X")]
+    assert len(devices) == 4
+    assert all(line[-1] == "selft=0" for line in devices)
+    assert "selft" not in hbt_pair("pair_warm", emitters=2, dummies=1).netlist
+
+
 def test_netlist_counts_every_dummy():
     view = hbt_pair("pair_none", emitters=1, dummies=0)
     assert "XD" not in view.netlist
@@ -196,6 +204,8 @@ def test_accepted_just_inside_each_limit(arguments):
     ({"dummies": None}, "whole number"),
     ({"name": "hbt pair"}, "plain identifier"),
     ({"kit": "nokit"}, "nokit"),
+    ({"self_heating": "false"}, "true or false"),
+    ({"self_heating": 0}, "true or false"),
 ])
 def test_garbled_parameters(arguments, match):
     call = {"name": "pair", "emitters": 1, **arguments}

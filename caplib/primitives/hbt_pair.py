@@ -178,8 +178,10 @@ def _even(box):
     return x0, y0, x1 - (x1 - x0) % 2, y1 - (y1 - y0) % 2
 
 
-def _netlist(name, emitters, dummies):
+def _netlist(name, emitters, dummies, self_heating=True):
     device = f"npn13G2 Nx={emitters} le={EMITTER_LENGTH}u we={EMITTER_WIDTH}u"
+    if not self_heating:
+        device += " selft=0"
     lines = [f"* npn13G2 pair {name}, {dummies} dummy a side with collector, base and emitter on vss",
              f".subckt {name} {' '.join(PORTS)}",
              f"XQ1 c1 b1 e1 vss {device}",
@@ -191,9 +193,11 @@ def _netlist(name, emitters, dummies):
 
 
 def hbt_pair(name, emitters=2, emitter_length=EMITTER_LENGTH, spacing=tech.RULES["Act.b"], dummies=1,
-             ring_width=None, kit=tech.KIT):
+             ring_width=None, self_heating=True, kit=tech.KIT):
     """Two npn13G2 that mirror about the row's centre, end dummies on vss, all in a ptap ring on vss."""
     tech.require_kit(kit)
+    if not isinstance(self_heating, bool):
+        raise ValueError(f"hbt_pair self_heating must be true or false, not {self_heating!r}")
     if not isinstance(name, str) or not NAME_PATTERN.match(name):
         raise ValueError(f"hbt_pair name must be a plain identifier, not {name!r}")
     emitters = _check_emitters(emitters)
@@ -285,5 +289,5 @@ def hbt_pair(name, emitters=2, emitter_length=EMITTER_LENGTH, spacing=tech.RULES
 
     params = {"emitters": emitters, "emitter_length": emitter_length, "spacing": _um(gap), "dummies": dummies,
               "centre_x": _um(box[0] + box[2]) / 2, "devices": placements, "ring": ring.rings[0].record()}
-    return View(name, cell, _netlist(name, emitters, dummies), list(PORTS), pins=pins, rings=ring.rings,
+    return View(name, cell, _netlist(name, emitters, dummies, self_heating), list(PORTS), pins=pins, rings=ring.rings,
                 params=params, kit=kit)
