@@ -11,10 +11,11 @@ from caplib import runfolder
 WINDOW = 200e-9  # final value and drift
 BAND = 0.10
 
-# The final value only means something if the envelope holds well inside the band over the
-# last window. The osc bench's 1 % is too tight here, because at the startup bench's 20 ps
-# step the peaks of a clipped 2 V swing read about 1 % apart from cycle to cycle.
-DRIFT_LIMIT = BAND / 2
+# The final value only means something if the envelope holds inside 1 % over the last window.
+DRIFT_LIMIT = 0.01
+# A relaxation slower than the run would look settled in its last window, so the run must go on
+# well past en.
+SPAN_AFTER_ON = 3.5e-6
 NOT_SETTLED_US = 100.0  # above any start-up limit, so the row fails
 VECTORS = {"outp": "v(outp)", "outn": "v(outn)"}
 
@@ -43,6 +44,9 @@ def measure(raw, on):
     if not time[0] <= on < end - WINDOW:
         raise StartupError(f"{raw}: --on {on:.6g} s is not inside the run before its last "
                            f"{WINDOW * 1e9:.0f} ns ({time[0]:.6g} s to {end:.6g} s)")
+    if end - on < SPAN_AFTER_ON * (1 - 1e-9):
+        raise StartupError(f"{raw}: the run ends {(end - on) * 1e6:.4g} us after --on, under the "
+                           f"{SPAN_AFTER_ON * 1e6:g} us a slow relaxation needs to show")
 
     cycles = env.envelope(time, waves["outp"] - waves["outn"])
     tail = cycles.window(end - WINDOW)

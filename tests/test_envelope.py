@@ -53,8 +53,8 @@ def osc_raw(folder, upper, lower=None, name="osc.raw", drop=()):
     return write_raw(Path(folder) / name, time, {key: value for key, value in vectors.items() if key not in drop})
 
 
-def startup_raw(folder, upper, lower=None, name="startup.raw"):
-    time = grid(STARTUP_STOP, 5e-12, 15e-12)
+def startup_raw(folder, upper, lower=None, name="startup.raw", stop=STARTUP_STOP):
+    time = grid(stop, 5e-12, 15e-12)
     outp, outn = oscillation(time, upper(time), None if lower is None else lower(time))
     return write_raw(Path(folder) / name, time, {"v(outp)": outp, "v(outn)": outn})
 
@@ -314,9 +314,9 @@ def late_drift(total):
     return amplitude
 
 
-@pytest.mark.parametrize("total,settles", [(0.048, True), (0.052, False)])
+@pytest.mark.parametrize("total,settles", [(0.0098, True), (0.0102, False)])
 def test_startup_drift_limit(tmp_path, total, settles):
-    # half the 10 % band: just inside gives a time, just past gives the never-settled figure
+    # the 1 % drift limit: just inside gives a time, just past gives the never-settled figure
     result = post("startup", "--on", ON, startup_raw(tmp_path, late_drift(total)))
     assert (startup_us(result) < 100) == settles, result.stderr
     if not settles:
@@ -430,4 +430,14 @@ def test_startup_refuses_a_bad_raw(tmp_path, case):
 
 
 def test_startup_refuses_a_run_already_settled_before_turn_on(tmp_path):
-    refused(post("startup", "--on", 2e-6, startup_raw(tmp_path, logistic(1.0e-6))), "before --on")
+    refused(post("startup", "--on", 2e-6, startup_raw(tmp_path, logistic(1.0e-6), stop=6e-6)), "before --on")
+
+
+@pytest.mark.parametrize("on,accepted", [(0.5e-6, True), (0.51e-6, False)])
+def test_startup_needs_three_and_a_half_us_after_turn_on(tmp_path, on, accepted):
+    # the synthetic run ends at 4 us
+    result = post("startup", "--on", on, startup_raw(tmp_path, logistic(1.5e-6)))
+    if accepted:
+        assert result.returncode == 0, result.stderr
+    else:
+        refused(result, "after --on")

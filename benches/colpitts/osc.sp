@@ -18,7 +18,7 @@ Ikick outn outp pulse(0 {kick/50p} 1n 10p 10p 40p 1)
 set num_threads=1
 set filetype=binary
 save v(outp) v(outn) i(vcc)
-tran 20p 500n 0 20p
+tran 40p 500n 0 40p
 write osc.raw v(outp) v(outn) i(vcc)
 .endc
 

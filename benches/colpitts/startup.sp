@@ -1,4 +1,4 @@
-colpitts startup: 1 us from en rising, with a fixed-seed noise current across the tank
+colpitts startup: 4 us from en rising, with a fixed-seed noise current across the tank
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -17,7 +17,7 @@ Inoise outn outp dc 0 trrandom(2 100p 0 30n 0)
 set num_threads=1
 set filetype=binary
 save v(outp) v(outn)
-tran 20p 1u 0 20p
+tran 40p 4u 0 40p
 write startup.raw v(outp) v(outn)
 .endc
 

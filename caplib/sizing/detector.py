@@ -244,7 +244,7 @@ def testbench(design, build, copies, reference, bias="stand-in", title="detector
             raise SizingError(f"{design.path}: the [bias] table is empty, so the block's bias cannot be used")
         cells.append(render(BIAS, BIAS, BIAS_PORTS, "bias", data["bias"]))
         cells += built_cells(design, "bias", build)
-        parts.append("XB vdd 0 en enb vbias pptat pctat nptat nctat colpitts_bias")
+        parts += ["Venb enb 0 0", "XB vdd 0 en enb vbias pptat pctat nptat nctat colpitts_bias"]
     else:
         raise SizingError(f"unknown bias {bias!r}, expected stand-in or block")
 

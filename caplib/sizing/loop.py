@@ -134,12 +134,37 @@ def amp_netlist(design, build):
     return "\n".join(parts) + "\n" + text
 
 
+def subcircuits(text):
+    """Each subcircuit of a netlist by name, from its .subckt line to its .ends line."""
+    found, name, lines = {}, None, []
+    for line in text.splitlines(keepends=True):
+        words = line.split()
+        if words[:1] == [".subckt"] and len(words) > 1:
+            name, lines = words[1], [line]
+        elif name is not None:
+            lines.append(line)
+            if words[:1] == [".ends"]:
+                found[name] = "".join(lines)
+                name = None
+    return found
+
+
 def neighbours(build):
-    """Netlists of the bias and the detector: the built ones where they exist, else the stand-ins."""
+    """Netlists of the bias and the detector: from the built block where it exists, else the stand-ins.
+
+    Each part comes with the resistor cells named after its table (bias_*, detector_*).
+    """
+    path = Path(build) / "spice" / "colpitts.spice"
+    if not path.is_file():
+        return {"colpitts_bias": (STANDIN_BIAS, "stand-in"), "colpitts_detector": (STANDIN_DETECTOR, "stand-in")}
+    blocks = subcircuits(path.read_text())
     chosen = {}
-    for name, standin in (("colpitts_bias", STANDIN_BIAS), ("colpitts_detector", STANDIN_DETECTOR)):
-        path = Path(build) / "spice" / f"{name}.spice"
-        chosen[name] = (path.read_text(), "built") if path.is_file() else (standin, "stand-in")
+    for name in ("colpitts_bias", "colpitts_detector"):
+        if name not in blocks:
+            raise LoopError(f"{path} holds no {name}")
+        prefix = name.split("_", 1)[1] + "_"
+        cells = [text for key, text in blocks.items() if key.startswith(prefix)]
+        chosen[name] = ("".join(cells) + blocks[name], "built")
     return chosen
 
 
