@@ -1,24 +1,26 @@
-colpitts osc: 0.5 us from the enabled operating point after a differential kick of 50 fC
+colpitts osc: 0.7 us from en rising, with the tank unbalanced by 1 uA so that it starts at once
 
 * SUPPLIES
-.param kick=50f
+* The run starts from the disabled operating point, because Newton's method finds no enabled one at
+* fast_cold (the kit's rppd and npn13G2 models return NaN on the way).
 Vdd vdd 0 {vdd}
 Vcc vcc 0 {vdd}
-Ven en 0 {vdd}
+Ven en 0 pulse(0 {vdd} 1n 1n 1n 10u 20u)
 Xdut vdd vcc 0 en outp outn colpitts
 
 * LOADS: the prescaler's input on each output
 Cloadp outp 0 20f
 Cloadn outn 0 20f
 
-* KICK: a 50 ps pulse into outp and out of outn; an .ic across the tank would drive amperes through the spiral
-Ikick outn outp pulse(0 {kick/50p} 1n 10p 10p 40p 1)
+* START: 1 uA across the tank, against milliamperes of tank current, tips the symmetric core as soon
+* as it has gain; a pulse would be lost while the bias is still coming up.
+Ikick outn outp dc 1u
 
 .control
 set num_threads=1
 set filetype=binary
 save v(outp) v(outn) i(vcc)
-tran 40p 500n 0 40p
+tran 40p 700n 0 40p
 write osc.raw v(outp) v(outn) i(vcc)
 .endc
 

@@ -210,6 +210,7 @@ def write_netlists(design, build, work):
 SUPPLIES = """Vdd vdd 0 {vdd}
 Vcc vcc 0 {vdd}
 Ven en 0 {vdd}
+Venb enb 0 0
 XB vdd 0 en enb vbias pptat pctat nptat nctat colpitts_bias
 """
 
