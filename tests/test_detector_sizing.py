@@ -51,11 +51,11 @@ def test_bad_design_files_fail(tmp_path, text, wanted):
     ("followers = 4 ", 'followers = "4" ', "followers must be a whole number"),
     ("followers = 4 ", "followers = 0 ", "followers must be a whole number of at least 1"),
     ("target_mv = 175.0", "target_mv = nan", "target_mv must be a finite number"),
-    ("reference_ptat = 1 ", "reference_ptat = -1 ", "reference_ptat must be a whole number"),
+    ("reference_ptat = 3 ", "reference_ptat = -1 ", "reference_ptat must be a whole number"),
     ('name = "detector_reference"', 'name = "detector_other"', "needs a res_string"),
-    ("slow_hot = -0.3, ", "", "one offset for each corner"),
-    ("slow_hot = -0.3, ", "slow_hot = -0.3, hot = 1.0, ", "one offset for each corner"),
-    ("slow_hot = -0.3, ", 'slow_hot = "-0.3", ', "amplifier_offset_mv slow_hot must be a finite number"),
+    ("slow_hot = -0.31, ", "", "one offset for each corner"),
+    ("slow_hot = -0.31, ", "slow_hot = -0.31, hot = 1.0, ", "one offset for each corner"),
+    ("slow_hot = -0.31, ", 'slow_hot = "-0.31", ', "amplifier_offset_mv slow_hot must be a finite number"),
 ])
 def test_garbled_design_keys_fail(tmp_path, old, new, wanted):
     with pytest.raises(detector.SizingError, match=wanted):
@@ -63,7 +63,7 @@ def test_garbled_design_keys_fail(tmp_path, old, new, wanted):
 
 
 def test_a_reference_without_units_fails(tmp_path):
-    path = edited(tmp_path, "reference_ptat = 1 ", "reference_ptat = 0 ")
+    path = edited(tmp_path, "reference_ptat = 3 ", "reference_ptat = 0 ")
     text = path.read_text()
     ctat = next(line for line in text.splitlines() if line.startswith("reference_ctat ="))
     path.write_text(text.replace(ctat, "reference_ctat = 0"))
@@ -292,7 +292,7 @@ def detector_build(tmp_path_factory, kit_cache):
 
 
 def test_stale_build_fails(detector_build, tmp_path):
-    path = edited(tmp_path, "length = 9.2\nsegments = 4", "length = 9.2\nsegments = 5")
+    path = edited(tmp_path, "length = 8.7\nsegments = 4", "length = 8.7\nsegments = 5")
     design = detector.read_design(path)
     with pytest.raises(detector.SizingError, match="not the 5-segment string"):
         detector.testbench(design, detector_build, [detector.Copy("target", 0.175)], design.reference)

@@ -23,9 +23,9 @@ STOP = 0.5e-6
 
 
 # SYNTHETIC RUNS
-def oscillation_raw(path, amplitude):
+def oscillation_raw(path, amplitude, stop=STOP, points=50001):
     """outp and outn swinging from 30 ns on, after the startup bench's turn-on at 20.5 ns."""
-    time = np.linspace(0, STOP, 50001)
+    time = np.linspace(0, stop, points)
     swing = np.where(time >= 30e-9, amplitude, 0.0) * np.sin(2 * np.pi * FREQUENCY * time)
     current = np.full_like(time, -1.2e-3)
     return write_raw(path, time, {"v(outp)": 0.9 + swing / 2, "v(outn)": 0.9 - swing / 2, "i(vcc)": current})
@@ -149,7 +149,7 @@ from pathlib import Path
 # stands in for ngspice -b BENCH.sp in the run's folder
 bench = Path(sys.argv[-1]).stem
 if Path.cwd().name != os.environ["STUDY_BAD_RUN"]:
-    shutil.copy(os.environ["STUDY_GOOD_RAW"], bench + ".raw")
+    shutil.copy(os.environ["STUDY_GOOD_" + bench.upper() + "_RAW"], bench + ".raw")
 elif os.environ["STUDY_BAD_MODE"] == "garbled":
     shutil.copy(os.environ["STUDY_GARBLED_RAW"], bench + ".raw")
 """
@@ -163,7 +163,10 @@ def test_bad_raw_file_fails_the_command(tmp_path, mode, code):
     binary.chmod(0o755)
     bad = "osc_slow_hot_0.3mA" if mode != "none" else "no run"
     environment = {**os.environ, "PATH": f"{binary.parent}{os.pathsep}{os.environ['PATH']}",
-                   "STUDY_GOOD_RAW": str(oscillation_raw(tmp_path / "good.raw", AMPLITUDE)),
+                   "STUDY_GOOD_OSC_RAW": str(oscillation_raw(tmp_path / "good.raw", AMPLITUDE)),
+                   # the startup post script wants 3.5 us after the turn-on
+                   "STUDY_GOOD_STARTUP_RAW": str(oscillation_raw(tmp_path / "good_startup.raw", AMPLITUDE,
+                                                                 4e-6, 200001)),
                    "STUDY_GARBLED_RAW": str(CASES / "garbled.raw"),
                    "STUDY_BAD_RUN": bad, "STUDY_BAD_MODE": mode}
     # a stale raw file in the bad run's folder must not be measured
