@@ -5,7 +5,7 @@ export KPEX
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SPIRALS := spiral_6t spiral_5t spiral_min
 
-.PHONY: all venvs views models pex test pytest layoutcheck signoff sizing study detector loop leakage clean
+.PHONY: all venvs views models pex test pytest layoutcheck signoff sizing study detector loop leakage spread clean
 
 all: views models pex
 
@@ -42,6 +42,7 @@ test: all
 	$(MAKE) pytest
 	$(MAKE) layoutcheck
 	$(MAKE) signoff
+	$(MAKE) spread
 
 pytest: venvs
 	$(PYTHON) -m pytest -q tests
@@ -75,6 +76,10 @@ signoff:
 	@for config in $(CONFIGS); do \
 		signoff run $$config || exit 1; \
 	done
+
+# The detector sizing's amplitude sigma against the samples of the last sign-off run
+spread:
+	$(PYTHON) -m caplib.spread $(BUILD)/signoff/colpitts/spec/values.csv doc/colpitts_detector.txt
 
 clean:
 	rm -rf $(BUILD)

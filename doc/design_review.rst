@@ -312,3 +312,137 @@ The start-up gain moved the oscillator from 5 to 6 turns of 6 um at the same inn
      - The ``tempco``, ``supply_pushing`` and ``extracted_shift`` rows (``unbuilt:colpitts_rows``).
 
 That work did not cover the amplitude loop, the detector, the PTAT cell or the ``vbias`` buffer, the 20-sample rows of the core, the startup bench with its noise, the layout of the core, the skin effect, leakage with ``en`` low, common-mode stability with a real ``vbias`` source impedance, or the stress on the core devices during the open-loop overshoot.
+
+Oscillator block
+----------------
+
+The findings of the plan's second oscillator review (R18 to R22), and what building the block's bias, loop and enable on the schematic showed (B1 to B8). Figures marked *signoff* come from ``signoff run signoff/colpitts.toml`` on this release, those marked *loop* from ``make loop`` (report ``doc/colpitts_loop.txt``) and those marked *detector* from ``make detector`` (report ``doc/colpitts_detector.txt``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R18
+     - The kit's npn13G2 mismatch varies each instance's area by 10 % sigma whatever its Nx, so a single detector follower against a single replica moves the differential amplitude by about 10 mV sigma against a window of plus or minus 25 mV.
+     - high
+     - The detector has four separate Nx=1 followers on each tank node, the replica sixteen (twice the detector's size, on ``vbias``, so they load nothing), and each side of the PTAT pair four separate instances. The detector sizing budgets the amplitude's sigma from a Monte Carlo of the detector, replica, reference current and resistor over 20 seeds, with the error amplifier's 0.7 mV in quadrature.
+     - The ``amplitude_mismatch`` row with 20 samples at tt (*signoff*). ``caplib.spread`` holds the sizing's sigma against the spread of those samples within a factor of 1.5 after every sign-off run in ``make test``; ``tests/test_spread.py`` covers it.
+   * - R19
+     - The osc bench starts with the error amplifier saturated and the tails at the clamp, so a slow loop would not settle before the 200 ns over which ``settled`` is judged.
+     - high
+     - The pair's tail takes a share of the drive (a tenth of the tail current), so it slews about five times faster at the clamp than at the steady point. A follower holds the integrating node at the clamp level, so it cannot wind up. A 2 kOhm resistor in series with the integrating capacitor adds a zero near the crossover.
+     - ``make loop`` breaks the loop at the tail current and multiplies the envelope's response to tones from 2 to 30 MHz by the amplifier's AC transfer, and runs the closed loop from the enabled operating point at each corner. It fails under 60 degrees at the highest-gain corner or a settling time over 250 ns. ``tests/test_loop_sizing.py`` covers the extraction and the judgement on made-up data. The ``settled`` row at every corner (*signoff*).
+   * - R20
+     - The plan's bench table judged ``settled`` over the last 100 ns.
+     - medium
+     - The table says 200 ns, as the locked row does.
+     - Covered. ``tests/test_envelope.py::test_osc_settled[settles_in_last_100ns]`` prints 0.
+   * - R21
+     - A block-sized deck costs several times the bare core, so the planned runs would overrun the colpitts stage's 35 CPU-minutes.
+     - high
+     - One instance a device with ng and m, self-heating off where it only costs convergence (B1), a 40 ps step in the osc and startup benches with the frequency pulled back for the trapezoid rule (W4), and no run longer than its bench needs.
+     - The colpitts stage is measured in ``doc/verification.rst`` (CI budget).
+   * - R22
+     - The detected level is VT ln(I0(A/VT)) with the replica pair, 54.3, 48.2 and 40.8 mV at -40, 27 and 125 C for 87.5 mV a side, so a flat reference misses the window.
+     - medium
+     - The reference is a rppd string carrying three PTAT and three CTAT units, sized by ``caplib.sizing.detector`` from the simulated characteristic at the three corners with the reference current in place and with the error amplifier's systematic offset at each corner (B5). The replica's sink is sized so that the replica runs at the detector's current density with that reference current (B6).
+     - ``tests/test_detector_sizing.py::test_bessel_law_against_the_transistor_level_run`` holds det minus the replica at 175 mV at tt to the law within 2 mV. The ``amplitude`` row at every corner (*signoff*).
+   * - B1
+     - Newton's method finds no operating point of the enabled block at slow_hot and fast_cold. The kit's npn13G2 thermal network returns NaN on the way, and the rppd model (r3_cmc) warns of voltages over its vmax during gmin stepping. ``.nodeset`` hints and ngspice's gmin and source stepping options did not make it converge reliably.
+     - high
+     - Self-heating is switched off (the kit's ``selft=0``) on every npn13G2 of the bias, detector, amplifier and enable, which carry microamperes, and on the core pair (``self_heating = false`` in the design file), which heats by about 1 K at the loop's steady current. The osc bench starts from the disabled operating point and raises ``en`` at 1 ns, with 1 uA across the tank to tip it, and runs 0.7 us.
+     - The osc bench at every corner and in 20 samples, and the tempco and pushing commands at five temperatures and two supplies (*signoff*). ``tests/test_hbt_pair.py`` holds the switch. The loop runs still start from the enabled operating point, which converges in their deck.
+   * - B2
+     - The enable's npn pull-down, fed from ``en`` through 100 kOhm and saturated with no collector current, stopped the fast_cold startup run with 'timestep too small'.
+     - medium
+     - A 1 MOhm base string (``enable_base``) and no self-heating. ``en`` draws about 0.4 uA while high.
+     - The startup bench at fast_cold (*signoff*).
+   * - B3
+     - With ``en`` low the error amplifier's integrating node is pulled to ``vdd``, and its input pair, with ``det`` and ``ref`` at ``vss``, conducts backwards into the load mirror: 80 to 127 uA into ``vdd`` at 125 C against the 1 uA limit.
+     - high
+     - The load mirror stands on an npn foot fed from ``en`` through ``amp_foot``, which is off with its base at ``vss`` when disabled.
+     - The ``leakage`` row at 125 C at every corner (*signoff*), and ``make leakage`` (report ``doc/colpitts_leakage.rst``), which holds the parts' own leakage against the whole block within 10 % (``tests/test_leakage.py``).
+   * - B4
+     - The detector loads each tank node with 16 to 21 fF and about 0.5 to 1.8 MOhm, which the core's sizing does not count.
+     - low
+     - None. The block reads 0.7 % under the core's own osc run at tt and the window has over 200 MHz of margin at every corner.
+     - The ``frequency`` row at every corner (*signoff*).
+   * - B5
+     - The error amplifier has a systematic offset of 3.7, -0.3 and 12.8 mV at tt, slow_hot and fast_cold (*loop*). At fast_cold the drive runs in weak inversion and the integrating node sits at 0.84 V, so the reference-side input device is close to triode. Uncorrected, fast_cold settled at 208 mV.
+     - medium
+     - The detector sizing takes the offset at each corner from ``make loop`` (``amplifier_offset_mv``) and places the reference so that every corner lands near 175 mV.
+     - ``tests/test_detector_sizing.py`` covers the offset's sign and its pick in both orders. The ``amplitude`` row at every corner (*signoff*).
+   * - B6
+     - The reference current flows into the replica's sink, so a larger reference starves the replica's followers and det minus the replica read 46.0 mV against the law's 49.2 mV at tt.
+     - low
+     - The replica's sink was cut from 4.90 to 4.64 kOhm for the reference's current.
+     - ``tests/test_detector_sizing.py::test_bessel_law_against_the_transistor_level_run``.
+   * - B7
+     - The first bias had a flipped voltage follower and a CTAT cell with a positive local loop: its operating points ended in NaN, the CTAT cell oscillated after ``en`` rose, and the ``vbias`` drop varied by 10.5 mV sigma.
+     - high
+     - QA's collector is fed from a PTAT unit, so the CTAT cell holds one negative loop, compensated by a Miller capacitor, and it starts once the PTAT cell runs. The follower's sinks are NMOS mirrors on an npn-switched foot, and a 100 pF cap_cmim decouples ``vbias``. The bias now starts from a plain operating point at every corner and in 20 seeds.
+     - ``tests/test_colpitts_bias.py``: the drop at tt, the disabled rails, and ``|Z(vbias)|`` under 200 Ohm at 1, 10 and 100 MHz.
+   * - B8
+     - The clamp is set by three PTAT and three CTAT npn units against one unit of the drive, so it follows their mix: 634, 582 and 682 uA into the tail at tt, slow_hot and fast_cold (*loop*), not 0.6 mA at every corner.
+     - low
+     - None yet. The start-up gain was sized at 0.6 mA, so slow_hot has 3 % less; the core current at the clamp is only drawn during start-up.
+     - The ``startup`` and ``core_current`` rows at every corner (*signoff*).
+
+The bench change (a 40 ps step, the frequency pulled back for the trapezoid rule, and the startup run) was worked through by one reviewer from the specification and the plan alone, with ngspice runs of the core at 2.5, 5, 10 and 20 ps, the one-turn-fewer core, and made-up start-up waveforms read by the post script:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - W1
+     - A startup run of 1 us passes a start-up that squegs with a period of about 2 us, which the planned 4 us run fails.
+     - high
+     - The startup bench runs 4 us again, and the post script refuses a run that ends less than 3.5 us after ``en``.
+     - ``tests/test_envelope.py::test_startup_needs_three_and_a_half_us_after_turn_on``.
+   * - W2
+     - The same 1 us run fails a start-up that settles between about 0.8 and 5 us.
+     - medium
+     - As W1.
+     - As W1.
+   * - W3
+     - The startup post script's drift limit of 5 % passes an envelope that still droops.
+     - medium
+     - 1 %, as the osc bench.
+     - ``tests/test_envelope.py::test_startup_drift_limit`` at 0.98 and 1.02 %.
+   * - W4
+     - At 20 ps the frequency reads 0.45 to 0.54 % low, so a block truly at 2.300 to 2.316 GHz would pass.
+     - medium
+     - ``caplib.osc`` pulls the reading back with tan(pi f h) / (pi h), h being the effective step of the window, and prints the reading beside it as ``freq_read_ghz``.
+     - ``tests/test_envelope.py``: an ideal LC tank at 5 and 40 ps lands on 1 / (2 pi sqrt(LC)) within 0.02 %. On the block at tt the corrected figure reads 1.9853 GHz at 20 ps and 1.9854 GHz at 40 ps.
+   * - W5
+     - The step moves the box-method tempco by -1.9 ppm/C.
+     - low
+     - As W4.
+     - ``tests/test_sweep.py`` computes both commands' figures from the printed frequencies.
+   * - W6
+     - The step moves pushing by -57 ppm/V.
+     - low
+     - As W4.
+     - As W5.
+   * - W7
+     - The amplitude reads 0.02 to 0.08 mV high and the drift grows at 20 ps; this can only fail a run wrongly.
+     - low
+     - None. On the block at tt, 40 ps reads the amplitude 0.14 % under 20 ps.
+     - The ``settled`` row (*signoff*).
+   * - W8
+     - ``.option xmu=0.3`` in the core's startup deck damps the tank and lengthens its start-up.
+     - low
+     - It stays out of the block's decks; the core's deck is only used by ``make study``.
+     - None.
+
+That work did not cover the block's layout or extraction, the skin effect, the stress on the core devices during the overshoot at the clamp (up to 2 V differential for about 100 ns), mismatch at the slow_hot and fast_cold corners, or the detector's load on the core's sizing.

@@ -222,7 +222,7 @@ Rebuilds are byte-identical, because every GDS carries a fixed date in place of 
 Colpitts core
 -------------
 
-The core is built from ``designs/colpitts.toml``. Its four primitive cells are drawn and pass the layout check, and ``caplib.blocks.colpitts`` writes the schematic ``colpitts_core`` from their subcircuits (template ``caplib/templates/colpitts_core.spice.j2``). There is no ``signoff/colpitts.toml`` yet, because the block's bias, loop, enable and layout are not built; the core's figures below are from our own runs of the schematic.
+The core is built from ``designs/colpitts.toml``. Its four primitive cells are drawn and pass the layout check, and ``caplib.blocks.colpitts`` writes the schematic ``colpitts_core`` from their subcircuits (template ``caplib/templates/colpitts_core.spice.j2``). The core is signed off inside the block (next section); the figures of this section are from our own runs of the core alone, with an ideal tail current and ``vbias``.
 
 .. list-table::
    :header-rows: 1
@@ -261,14 +261,14 @@ Benches
    * - bench
      - run
      - prints (post script)
-   * - ``benches/colpitts/osc.sp``
+   * - ``benches/colpitts/core_osc.sp``
      - 0.5 us at 5 ps from the operating point, ``vbias`` at vdd less 0.10 V at 27 C rising 0.3 mV/K, ``itail`` into the tail mirror (0.6 mA unless given), 20 fF on each output, a 50 fC differential kick at 1 ns
      - ``freq_ghz``, ``amp_mv``, ``icore_ma``, ``settled`` (``caplib.osc``)
-   * - ``benches/colpitts/startup.sp``
+   * - ``benches/colpitts/core_startup.sp``
      - 4 us at 20 ps, the tail current switched on at 20 ns with a 1 ns ramp, 30 nA rms of trrandom noise across the tank, a new value every 100 ps
      - ``startup_us`` from 20.5 ns (``caplib.startup --on 20.5e-9``), 100 when the envelope never settles
 
-The benches supply ``vbias`` and the tail current, which the block will take over. The noise steps at 100 ps because a 20 ps step made the run four times slower for the same start.
+These benches stand in for the block's bias and loop with a B-source ``vbias`` and an ideal tail current, and only the sizing script and the study run them. The noise steps at 100 ps because a 20 ps step made the run four times slower for the same start. The startup deck carries ``.option xmu=0.3``, which damps the tank and lengthens the start-up it reads (W8), so its figures are no start-up margin.
 
 Study
 ~~~~~

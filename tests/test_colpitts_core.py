@@ -81,3 +81,36 @@ def test_a_primitive_with_other_ports_fails(build, tmp_path):
     tail.write_text("* no subcircuit\n")
     with pytest.raises(block.BlockError, match="0 subcircuits named colpitts_tail"):
         block.netlist(DESIGN, tmp_path)
+
+
+# BLOCK
+def test_block_holds_every_part_once(build):
+    text = block.block_netlist(DESIGN, build)
+    assert block.subckt_ports(text, "colpitts") == block.BLOCK_PORTS
+    for part, ports in block.PARTS.items():
+        assert block.subckt_ports(text, f"colpitts_{part}") == ports
+    for name in ("colpitts_core", "colpitts_enable", "enable_base", "detector_reference", "bias_drop"):
+        assert text.count(f".subckt {name} ") == 1
+    top = text[text.index(".subckt colpitts "):]
+    assert "XC vcc vss outp outn vbias tail colpitts_core" in top
+
+
+@pytest.mark.parametrize("old,new,wanted", [
+    ("[amp]\n", "[unused]\n", r"no \[amp\] table"),
+    ("[enable]\n", "[unused]\n", r"no \[enable\] table"),
+    ("pull_up_w = 1.0\n", "", "lacks 'dict object' has no attribute 'pull_up_w'"),
+])
+def test_block_refuses_a_design_without_its_tables(build, tmp_path, old, new, wanted):
+    text = DESIGN.read_text()
+    assert old in text
+    path = tmp_path / "design.toml"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(block.BlockError, match=wanted):
+        block.block_netlist(path, build)
+
+
+def test_block_refuses_a_part_with_other_ports(build, monkeypatch):
+    monkeypatch.setitem(block.PARTS, "amp", ["vdd", "vss", "en", "enb", "ref", "det", "tail",
+                                             "pptat", "pctat", "nptat", "nctat"])
+    with pytest.raises(block.BlockError, match="colpitts_amp has ports"):
+        block.block_netlist(DESIGN, build)

@@ -22,7 +22,7 @@ The oscillator is in `designs/colpitts.toml`. Its core is a 6-turn spiral, the n
 | `vdd` | 1.2 V for the bias, the loop and the enable |
 | `vcc` | 1.2 V collector supply of the core, its own pin so that the core current can be measured |
 | `vss` | ground and substrate |
-| `en` | enable, active high, 1.2 V CMOS; it draws about 0.4 uA while high |
+| `en` | enable, active high, 1.2 V CMOS; it draws about 1.7 uA while high (two npn bases fed through resistors) |
 | `outp`, `outn` | tank nodes; the benches load each with 20 fF |
 
 The tank is sized by `make sizing` (`caplib.sizing.colpitts`), which solves C1 and C2 for 2.00 GHz at tt with the frequency equation of the duty-cycled Colpitts reference paper (Section IV-C) and predicts the frequency and the start-up gain at every corner. `make study` runs the core alone in its benches (`benches/colpitts/core_*.sp`) and sweeps its tail current open loop. The loop's reference is sized by `python -m caplib.sizing.detector designs/colpitts.toml`, its gain and settling are shown by `python -m caplib.sizing.loop designs/colpitts.toml`, and `make leakage` lists the disabled block's leakage part by part. These write their reports into `doc/`, and none is part of `make test`.
