@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-These are the faults found in the plan before any layout was drawn (R1 to R15), the cases raised later by a second reading of it (S1 to S3), the findings on our change to the spiral and its model (C1 to C6), the faults found by planting layout faults in the built spiral (R16), what building the device primitives showed (D1 to D5), the start-up budget found by simulating the core (R17), and the review of the move to a six-turn spiral (V1 to V10). Each row gives the failing case in our words, what we changed, and the test or run that covers it. Where that test does not exist yet, the pending row that holds it is named.
+These are the faults found in the plan before any layout was drawn (R1 to R15), the cases raised later by a second reading of it (S1 to S3), the findings on our change to the spiral and its model (C1 to C6), the faults found by planting layout faults in the built spiral (R16), what building the device primitives showed (D1 to D5), the start-up budget found by simulating the core (R17), the review of the move to a six-turn spiral (V1 to V10), the findings on the oscillator block (R18 to R22 and B1 to B8), and the review of its benches' step and run length (W1 to W8). Each row gives the failing case in our words, what we changed, and the test or run that covers it. Where that test does not exist yet, the pending row that holds it is named.
 
 Status words: *covered* means the named test or sign-off item runs in CI and passes; *not built* means the part does not exist yet and its pending row stands.
 
@@ -21,7 +21,7 @@ First review
      - Bases fed from ``vbias`` through 20 kOhm resistors make the oscillator squeg at tt from about 160 uA a side, because the base RC is far slower than the envelope.
      - high
      - The bases take ``vbias`` through the spiral's centre tap, and ``vbias`` is buffered and decoupled to under 200 Ohm from 1 to 100 MHz.
-     - The open-loop tail sweep on the schematic core runs in ``make study`` (report *Colpitts core study*, section Open-loop tail sweep). The ``settled`` row on the block and the sweep on the extracted block are not built (``unbuilt:colpitts_rows``).
+     - The open-loop tail sweep on the schematic core runs in ``make study`` (report *Colpitts core study*, section Open-loop tail sweep). The ``settled`` row passes on the block's schematic at every corner, with ``vbias`` from the bias's follower (under 130 Ohm from 1 to 100 MHz, ``tests/test_colpitts_bias.py``). The sweep on the extracted block waits for the layout (``colpitts:spec:*``).
    * - R2
      - The kit's deck reads a custom inductor with a substrate terminal, takes the last net of a schematic line as that substrate, and counts one turn per separate TopMetal2 piece, so a two-terminal model or a continuous spiral with an underpass fails LVS.
      - high
@@ -31,17 +31,17 @@ First review
      - With ``en`` low, the rppd string that makes the PTAT drop still joins VDD to the pulled-down ``vbias``, about 90 uA against the 1 uA limit.
      - high
      - A PMOS switch, off when disabled, sits at the top of every resistor string. No string may join a supply to a pulled-down node without one.
-     - Not built. The ``leakage`` row at 125 C and the datasheet's leakage list (``unbuilt:colpitts_rows``, ``unbuilt:datasheets``).
+     - The ``leakage`` row passes on the block's schematic at 125 C at every corner (0.109, 0.054 and 0.291 uA), and ``make leakage`` lists the disabled block part by part (report ``doc/colpitts_leakage.rst``). The datasheet is ``unbuilt:datasheets``.
    * - R4
      - The amplitude loop was budgeted with a 1.5 kT/q detector term. The detector's real law is VT ln(I0(A/VT)), about 20 mV and flat over temperature, and with the base drop and the error amplifier's offset the amplitude leaves the window at slow_hot.
      - high
      - Centre-tap feed, a replica follower pair at ``vbias``, a reference sized from the exact Bessel law with a PTAT and CTAT mix, and an input pair sized for under 0.7 mV sigma.
-     - Not built. The ``amplitude`` and ``amplitude_mismatch`` rows (``unbuilt:colpitts_rows``).
+     - The ``amplitude`` and ``amplitude_mismatch`` rows pass on the block's schematic (R18, R22, B5).
    * - R5
      - An .ic of 80 mV across the tank drives 12.5 mA through the spiral at time zero, and the loop starts from overload.
      - high
      - The osc bench starts from the enabled operating point with a differential kick of about 50 fC, and the start-up bench injects fixed-seed noise.
-     - The benches are built: ``benches/colpitts/osc.sp`` kicks the tank with a 1 mA pulse of 50 ps from the operating point, and ``benches/colpitts/startup.sp`` injects 30 nA rms of trrandom noise with the run's seed. ``tests/test_envelope.py`` covers an envelope that never settles, one that bursts on and off, and a run with no oscillation. The ``settled`` row on the block is not built (``unbuilt:colpitts_rows``).
+     - The core's benches (``benches/colpitts/core_osc.sp``, ``core_startup.sp``) kick the tank with 50 fC from the operating point or inject 30 nA rms of trrandom noise. The block's osc bench starts from the disabled operating point instead (B1) and tips the tank with 1 uA, so no charge is driven through the spiral at time zero. ``tests/test_envelope.py`` covers an envelope that never settles, one that bursts on and off, and a run with no oscillation. The ``settled`` row passes on the block's schematic.
    * - R6
      - A ring-closure check that reads the rings from the records of the guard-ring primitive passes when a patch removes the ring together with its record.
      - high
@@ -61,7 +61,7 @@ First review
      - At slow_hot the tail mirror cannot deliver 0.7 mA at the emitter's low point, so the start-up loop gain is 2.3 rather than 2.8.
      - medium
      - Smaller PTAT drop, the clamp at 0.6 mA, and the start-up gain budgeted at slow_hot with the model's Q there.
-     - The sizing script prints the start-up gain at slow_hot with 0.6 mA into the real tail mirror (R17). The ``startup`` row on the block is not built (``unbuilt:colpitts_rows``). The spiral's differential Q at slow_hot is held at 10 or more by the binding ``spiral_quality`` row, now on the six-turn ``spiral_6t`` (V2). The tail's current at the emitter's low point is printed by the stretch row ``tail_headroom_current`` (D2).
+     - The sizing script prints the start-up gain at slow_hot with 0.6 mA into the real tail mirror (R17). The ``startup`` row passes on the block's schematic (0.264, 0.408 and 0.246 us). The spiral's differential Q at slow_hot is held at 10 or more by the binding ``spiral_quality`` row, now on the six-turn ``spiral_6t`` (V2). The tail's current at the emitter's low point is printed by the stretch row ``tail_headroom_current`` (D2).
    * - R10
      - If klayout-pex fails, Magic sees the spiral as wiring and shorts ``outp`` to ``outn``.
      - medium
@@ -71,7 +71,7 @@ First review
      - One turn fewer at the same outer diameter moves the frequency only to about 2.30 GHz.
      - medium
      - The spiral is parameterised by its inner diameter, so one turn fewer gives 6.0 nH.
-     - The model's part is covered: ``tests/test_spiral_model.py::test_one_turn_fewer`` (5.98 nH), and the deck reads the 4-turn spiral right in ``tests/test_spiral.py``. The fault entry is ``unbuilt:fault_spiral_turn``.
+     - The model's part is covered: ``tests/test_spiral_model.py::test_one_turn_fewer`` (5.98 nH), and the deck reads the 4-turn spiral right in ``tests/test_spiral.py``. The fault is planted as ``tests/faults/spiral_turn.patch``, and ``frequency/schematic`` fails it.
    * - R12
      - Trapezoidal integration at 25 ps reads 2 GHz about 0.8 % low.
      - medium
@@ -114,7 +114,7 @@ Second review
      - The plan's osc bench judged ``settled`` over the last 100 ns, while the locked row asks for 200 ns, so an amplitude drifting 0.8 % per 100 ns would pass.
      - medium
      - The osc bench measures the drift over the last 200 ns of its 0.5 us run. Its post script gets a case that drifts under 1 % in 100 ns and over 1 % in 200 ns, which must print 0.
-     - The post script is built and tested. ``tests/test_envelope.py`` has an amplitude drifting 0.8 % per 100 ns and one that settles only within the last 100 ns, both printing 0, and cases at 0.99 and 1.01 % on each side. The row on the block is not built (``unbuilt:colpitts_rows``).
+     - The post script is built and tested. ``tests/test_envelope.py`` has an amplitude drifting 0.8 % per 100 ns and one that settles only within the last 100 ns, both printing 0, and cases at 0.99 and 1.01 % on each side. The row passes on the block's schematic at every corner.
    * - S3
      - The reduced characterisation netlist keeps one row and one column, so it cannot store most words, and a logic check on it either fails a correct model or compares 31 of 256 bits.
      - high
@@ -139,7 +139,7 @@ The kit's deck forces all three pins onto one marker edge and orders the termina
      - With the leads counted, the nominal spiral's Q at 2 GHz and 125 C fell from 12.9 to 10.5, so the slow_hot start-up gain gm Q omega (L/2)/4 read 2.60 at 2 GHz and 2.36 at the 1.91 GHz the tank runs at there, against 2.5.
      - high
      - TopMetal2 straps over the leads across the hole, joined to the innermost turn's pads so the deck still counts one piece a turn. The leads drop from 1.47 to 0.83 Ohm at 27 C and from 2.00 to 1.13 Ohm at 125 C, and the model's Q at 125 C is 11.4. By the same hand formula the gain is then 2.83 at 2 GHz and about 2.57 at 1.91 GHz. The sizing script must hold the gain at 2.5 or more at the tank's own slow_hot frequency, with a test case just under it.
-     - The strapped leads: ``tests/test_spiral_model.py::test_nominal_against_hand_calculation`` and the ngspice comparison at 125 C. The gain is now the simulated one at the tank's own slow_hot frequency (R17), and the sizing script refuses a design whose predicted gain there is under 2.5 (``tests/test_sizing.py::test_design_just_under_the_gain_bar_is_refused``). The ``startup`` row on the block is not built (``unbuilt:colpitts_rows``).
+     - The strapped leads: ``tests/test_spiral_model.py::test_nominal_against_hand_calculation`` and the ngspice comparison at 125 C. The gain is now the simulated one at the tank's own slow_hot frequency (R17), and the sizing script refuses a design whose predicted gain there is under 2.5 (``tests/test_sizing.py::test_design_just_under_the_gain_bar_is_refused``). The ``startup`` row passes on the block's schematic.
    * - C2
      - The leads add about 16 fF to LA and LB.
      - holds
@@ -159,7 +159,7 @@ The kit's deck forces all three pins onto one marker edge and orders the termina
      - The fault with one turn fewer lands only 2.4 % out of the window at slow_hot, and with a 6-turn design its 5-turn fault would stay inside the window there.
      - low
      - If the oscillator moves to 6 turns, the fault must be planned again.
-     - The oscillator moved to 6 turns (V3). The 5-turn fault then leaves the window at tt and fast_cold only, and stays inside it at slow_hot, which still fails the ``frequency`` row because the row must hold at every corner. The fault entry is not built (``unbuilt:fault_spiral_turn``).
+     - The oscillator moved to 6 turns (V3). The 5-turn fault then leaves the window at tt and fast_cold only, and stays inside it at slow_hot, which still fails the ``frequency`` row because the row must hold at every corner. The fault is planted as ``tests/faults/spiral_turn.patch``, and ``frequency/schematic`` fails it.
    * - C6
      - The Greenhouse sum over the drawn spiral is 5.6 % under the current-sheet value, so the real frequency may sit about 3 % above the model's. The model's leads depend on our generator's margin and odd-turn routing, which the deck does not extract.
      - medium
@@ -209,7 +209,7 @@ Found while the four device primitives were built and taken through sign-off.
      - With 0.6 mA into ``mirror_tail`` and each output at 0.22 V, the emitter's low peak at slow_hot, the outputs carry 0.567 to 0.572 mA at the three corners, about 5 % under the clamp current the plan budgets.
      - medium
      - The loop's clamp must set about 0.63 mA into the mirror, or the tail must grow. The sizing script takes the figure from the bench.
-     - Stretch row ``tail_headroom_current`` in ``signoff/primitives.toml`` at every corner; the clamp itself is held by the ``startup`` and ``core_current`` rows (``unbuilt:colpitts_rows``).
+     - Stretch row ``tail_headroom_current`` in ``signoff/primitives.toml`` at every corner; the clamp itself is held by the ``startup`` and ``core_current`` rows, which pass on the block's schematic (B8).
    * - D3
      - signoff's lvs drops the pair's dummies because every terminal is on ``vss``, so a pair drawn without dummies would still pass. A copy of the pair with one dummy's substrate terminal moved to another net also passed signoff's lvs when the pair was built.
      - low
@@ -224,7 +224,7 @@ Found while the four device primitives were built and taken through sign-off.
      - signoff's extraction makes every finger of the tail mirror a device of its own, so the extracted tail holds 144 PSP instances against 24 in the schematic, which costs simulation time in every colpitts bench (R21).
      - medium
      - The colpitts CI budget is measured on the extracted block before its benches are fixed.
-     - Not built (``unbuilt:colpitts_rows``); measured when the block exists.
+     - The stage is measured on the block's schematic (``doc/verification.rst``, CI budget); the extracted block waits for the layout (``unbuilt:colpitts``).
 
 Start-up gain
 -------------
@@ -264,7 +264,7 @@ The start-up gain moved the oscillator from 5 to 6 turns of 6 um at the same inn
      - Open loop at the 0.6 mA clamp the 6-turn core swings 1.61, 0.99 and 2.05 V differential zero-to-peak at tt, slow_hot and fast_cold, within about 5 ns of the kick, and the bases forward-bias the collector-base junctions by up to 0.95 V. The loop therefore starts every osc run from an overload far larger than the 0.3 V error that R19 budgeted, and the 5-turn tank swung 1.4 to 1.9 times less.
      - high
      - For the loop's issue. The loop must recover from this swing within the settling budget: a fast limiting path from the detector to the mirror's input, or a clamp that follows the corner, and a hold node that discharges from 2.05 V at fast_cold.
-     - Not built. The ``settled`` row with the loop at every corner, and a transistor-level loop run from the fast_cold swing (``unbuilt:colpitts_rows``). The open-loop swing at the clamp is in the report *Colpitts core study*.
+     - The ``settled`` row passes at every corner and ``make loop`` settles to 0.5 % within 127 ns at fast_cold from a peak of 2.02 V (R19). The open-loop swing at the clamp is in the report *Colpitts core study*.
    * - V2
      - The model's resistance for 6 turns rests on its even-turn leads (73.5 um each), which had never been drawn. Drawn like the odd-turn leads, R would rise to 8.88 Ohm and the start-up gain at slow_hot would fall under 2.5.
      - medium
@@ -274,7 +274,7 @@ The start-up gain moved the oscillator from 5 to 6 turns of 6 um at the same inn
      - The planned fault, one turn fewer at the same inner diameter, is now 5 turns and 9.03 nH. It leaves the window at tt and fast_cold only: the sizing script predicts 2.374, 2.274 and 2.487 GHz, so the tt catch is 3 % over the limit and slow_hot stays inside. The plan's fault table still gives 9.0 to 6.0 nH and about 2.46 GHz at every corner.
      - medium
      - The fault is planned on fast_cold, 8 % out, with tt as the second catch while the tank stays centred at 2.00 GHz. The pending row of the fault gives the 6-turn figures.
-     - Not built (``unbuilt:fault_spiral_turn``). The predicted fault frequencies are in the report *Colpitts core sizing*.
+     - ``tests/faults/spiral_turn.patch`` is a ``[[fault]]`` of ``signoff/colpitts.toml``, and ``frequency/schematic`` fails it. The predicted fault frequencies are in the report *Colpitts core sizing*.
    * - V4
      - The start-up gain at slow_hot is thin: 2.57 with the tank of the change and 2.71 re-centred, against 2.5. The tail mirror costs 8.9 % of the gain rather than the plan's 5 %, through its 0.24 pF of drain capacitance and 2.9 kOhm of output resistance at 2 GHz.
      - low
@@ -289,7 +289,7 @@ The start-up gain moved the oscillator from 5 to 6 turns of 6 um at the same inn
      - With 0.6 mA into the mirror each tail carries 0.589, 0.588 and 0.605 mA at the emitter's bias. For 175 mV the loop must feed 90, 178 and 50 uA into the mirror, and the outputs deliver 9 to 20 % more than that (Early voltage about 1.7 V). At the clamp the core draws 1.364, 1.262 and 1.428 mA, so fast_cold is 4.8 % under the 1.5 mA limit.
      - low
      - For the loop's issue: design the loop from these currents, with fast_cold at the highest loop gain.
-     - Not built. The loop-gain run at each corner and the ``core_current`` row (``unbuilt:colpitts_rows``).
+     - ``make loop`` at each corner (fast_cold has the highest gain, 70.4 degrees), and the ``core_current`` row, which passes on the block's schematic (0.205, 0.392 and 0.125 mA).
    * - V7
      - The change quoted the spiral's Q as omega L / R (18.9 at 27 C, 13.8 at 125 C). The gain is defined with the differential Q from LA to LB with the oxide capacitance, which is 18.08 and 13.18.
      - low
@@ -304,12 +304,12 @@ The start-up gain moved the oscillator from 5 to 6 turns of 6 um at the same inn
      - Emitter headroom holds: 0.276, 0.264 and 0.306 V at DC at the clamp, 0.280 V at the low peak at slow_hot with 175 mV. At the open-loop clamp swing the emitter dips to 0.18 V.
      - holds
      - None.
-     - The ``amplitude`` row at every corner (``unbuilt:colpitts_rows``).
+     - The ``amplitude`` row passes on the block's schematic at every corner.
    * - V10
      - The outer diameter grows from 249.8 to 266.0 um, and the spiral's square with its 30 um keep-out from 309.8 to 326 um. On the schematic the CTAT vbias still compensates (1.8 ppm/C open loop, 3.6 with vbias fixed), pushing is 667 ppm/V, and 20 fF on each base moves the frequency by -0.99 % (-1.20 % with 20 fF on each emitter as well).
      - holds
      - The wiring budget of under 20 fF a tank node stands.
-     - The ``tempco``, ``supply_pushing`` and ``extracted_shift`` rows (``unbuilt:colpitts_rows``).
+     - The ``tempco`` row reads 2.56 ppm/C and ``supply_pushing`` 4269 ppm/V on the block's schematic (both stretch); ``extracted_shift`` waits for the layout.
 
 That work did not cover the amplitude loop, the detector, the PTAT cell or the ``vbias`` buffer, the 20-sample rows of the core, the startup bench with its noise, the layout of the core, the skin effect, leakage with ``en`` low, common-mode stability with a real ``vbias`` source impedance, or the stress on the core devices during the open-loop overshoot.
 

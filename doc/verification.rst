@@ -285,6 +285,127 @@ Own checks
 - ``tests/test_envelope.py`` holds the post scripts on synthetic raw files on an uneven time grid: a known sine (frequency and amplitude within 0.05 %), drifts of 0.8 % per 100 ns, 0.99 % and 1.01 %, an amplitude settling only in the last 100 ns, each side drifting alone in both orders, start-up envelopes that settle, never settle or never start, growth rates of both signs, and missing, garbled, truncated and incomplete raw files, which fail.
 - ``tests/test_sizing.py`` holds the half-circuit model to hand calculations (a plain tank's root, the decay of a series loss, the hand expression for an ideal transconductor, the paper's Q terms, the device capacitances from an admittance), the unit count in both orders, the refusals (a gain of 2.499 and a tank one grid step off), and runs the kit's models twice: the sizing script's frequency against a 250 ns osc run at tt with 90 uA (within 3 %), and its gain against the simulated growth at slow_hot (within 20 %, and at least 2.5). A 0.5 us osc run at tt with 90 uA read 2.0026 GHz and 176 mV against the predicted 1.9998 GHz.
 
+Colpitts block
+--------------
+
+The block ``colpitts`` (pins ``vdd``, ``vcc``, ``vss``, ``en``, ``outp``, ``outn``) is written by ``caplib.blocks.colpitts`` from the core, the primitives' resistor strings and four templates, each rendered with its own table of ``designs/colpitts.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - subcircuit
+     - contents
+     - PSP, npn13G2
+   * - ``colpitts_enable``
+     - ``enb``: a PMOS pull-up on ``en`` and an npn pull-down fed from ``en`` through 1 MOhm
+     - 1, 1
+   * - ``colpitts_bias``
+     - PTAT cell (four Nx=1 against four Nx=8 npn13G2, ``bias_emitter``, PMOS mirror, MOS start-up), CTAT cell (Vbe over ``bias_ctat``, one negative loop), the lines ``pptat``, ``pctat``, ``nptat``, ``nctat`` (5 uA a unit at 27 C), and ``vbias`` as ``vdd`` less a PTAT current through ``bias_drop``, buffered by a flipped voltage follower and decoupled by 100 pF
+     - 26, 12
+   * - ``colpitts_detector``
+     - four followers on each tank node into a 1.94 pF hold capacitor, sixteen replica followers on ``vbias``, resistor sinks, the reference ``detector_reference`` (29 segments, 1447 Ohm) carrying three PTAT and three CTAT units
+     - 2, 24
+   * - ``colpitts_amp``
+     - PMOS pair (48/3 um) with an NMOS mirror load on an npn foot, the integrating node (5 pF through 2 kOhm), twenty drive units into ``tail``, and the clamp: one drive unit against three PTAT and three CTAT npn units, with an NMOS follower that holds the integrating node at the clamp level
+     - 11, 4
+   * - ``colpitts_core``
+     - as above, with the pair's self-heating off (B1)
+     - 4, 4
+
+With ``en`` low every path from a supply holds an off PMOS or an npn with its base at ``vss``: the lines sit at their rails, and ``vbias``, ``tail`` and the tank at ``vss``.
+
+Sign-off
+~~~~~~~~
+
+``signoff/colpitts.toml`` includes the locked limits, with ``layout = ""`` until the block is laid out, so every row is judged on the schematic as ``ROW/schematic``. The figures below are from ``signoff run signoff/colpitts.toml`` on this release (``build/signoff/colpitts/spec/values.csv``). Every ``/schematic`` item passes; each row's own item stays open for the layout in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt
+     - slow_hot
+     - fast_cold
+     - limit
+   * - ``frequency`` (GHz)
+     - 1.9851
+     - 1.9014
+     - 2.0803
+     - 1.7 to 2.3
+   * - ``amplitude`` (mV)
+     - 170.7
+     - 177.4
+     - 181.1
+     - 150 to 200
+   * - ``settled``
+     - 1
+     - 1
+     - 1
+     - 1
+   * - ``startup`` (us)
+     - 0.264
+     - 0.408
+     - 0.246
+     - at most 5
+   * - ``core_current`` (mA)
+     - 0.205
+     - 0.392
+     - 0.125
+     - at most 1.5
+   * - ``leakage`` at 125 C (uA)
+     - 0.109
+     - 0.054
+     - 0.291
+     - at most 1
+
+In 20 mismatch samples at tt the frequency lies from 1.9835 to 1.9867 GHz, the amplitude from 157.3 to 177.3 mV (sigma 4.65 mV) and the core current from 0.198 to 0.209 mA. The stretch rows read 2.56 ppm/C for ``tempco`` (met) and 4269 ppm/V for ``supply_pushing`` (missed, against 1000): ``vbias`` follows ``vdd`` one for one, and the core's junction capacitances with it. ``extracted_shift`` needs the block's extraction and has no bench yet. Both faults are caught: ``tests/faults/spiral_turn.patch`` (one turn fewer) fails ``frequency/schematic`` and ``tests/faults/amplitude_reference.patch`` (the reference drawn 3 um wide instead of 4 um) fails ``amplitude/schematic``.
+
+Benches
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - run
+     - prints
+   * - ``osc``
+     - 0.7 us at 40 ps from the disabled operating point, ``en`` rising at 1 ns, 1 uA across the tank to tip it, 20 fF on each output
+     - ``freq_ghz`` (pulled back for the step), ``freq_read_ghz``, ``amp_mv``, ``icore_ma``, ``settled`` (``caplib.osc``)
+   * - ``startup``
+     - 4 us at 40 ps, ``en`` rising at 20 ns, 30 nA rms of trrandom noise a new value every 100 ps
+     - ``startup_us`` from 20.5 ns (``caplib.startup``), 100 when it never settles or the run ends under 3.5 us after ``en``
+   * - ``leak``
+     - operating point with ``en`` low, at 125 C at every corner
+     - ``ileak_ua``, the current into ``vdd`` and ``vcc``
+   * - ``tempco``
+     - command ``caplib.tempco``: the osc deck at -40, 0, 27, 85 and 125 C at tt, one run after another
+     - each frequency and ``tc_ppm_per_c``, the box method over the 27 C frequency
+   * - ``pushing``
+     - command ``caplib.pushing``: the osc deck at 1.14 and 1.26 V at tt
+     - both frequencies and ``push_ppm_per_v`` over their mean
+
+The osc bench starts from the disabled operating point because Newton's method finds no enabled one at slow_hot and fast_cold (B1); the bias then takes about 170 to 200 ns to settle, and the loop another 150 to 250 ns, which is why the run is 0.7 us rather than the plan's 0.5 us. The trapezoid rule reads the frequency low by about (2 pi f h)^2 / 12, 2 % at 40 ps, and ``caplib.osc`` pulls it back with the window's own steps (W4): on the block at tt the corrected figure was 1.9853 GHz at 20 ps and 1.9854 GHz at 40 ps, with readings of 1.9751 and 1.9455 GHz.
+
+Design runs
+~~~~~~~~~~~
+
+These run outside CI and write their reports into ``doc/``.
+
+- ``make detector`` (``caplib.sizing.detector``, report ``doc/colpitts_detector.txt``) runs the detector and replica with the block's bias at seven amplitudes at each corner with the reference current in place, picks the reference's segments and PTAT and CTAT units so that every corner lands nearest 175 mV given the error amplifier's systematic offset there, refuses a drawn reference that is not its pick, and runs 20 mismatch seeds at tt. On this release it predicts 171.1, 177.9 and 181.0 mV and an amplitude sigma of 3.75 mV, against 170.7, 177.4 and 181.1 mV and 4.65 mV from sign-off.
+- ``make loop`` (``caplib.sizing.loop``, report ``doc/colpitts_loop.txt``) breaks the loop at the tail current at each corner, and runs the closed loop from the enabled operating point. On this release the unity-gain frequency is 5.52, 4.65 and 6.80 MHz with 65.4, 63.5 and 70.4 degrees of margin at tt, slow_hot and fast_cold (fast_cold has the highest gain), the amplitude settles to 0.5 % in 114, 168 and 127 ns from the enabled operating point after overshooting to 1.67, 0.96 and 2.02 V, the tail clamps at 633, 581 and 681 uA (B8), and the error amplifier's offset is 0.51 mV sigma over 20 seeds at tt.
+- ``make leakage`` (``caplib.leakage``, report ``doc/colpitts_leakage.rst``) lists the disabled block's leakage part by part at 125 C.
+
+Own checks
+~~~~~~~~~~
+
+- The reference's sizing against the Bessel law: det minus the replica at 175 mV at tt from a transistor-level run is held within 2 mV of VT ln(I0(A/VT)) (``tests/test_detector_sizing.py``), and the selection on made-up characteristics, the amplifier's offset and the refusals have their own cases.
+- The sizing's amplitude sigma against the spread of the ``amplitude_mismatch`` samples, within a factor of 1.5 (``make spread``, after sign-off in ``make test``; ``tests/test_spread.py``). On this release: 3.75 mV against 4.65 mV, 1.24 times.
+- The ``leak`` figure against the sum of the parts' leakage from separate operating points, within 10 % (``make leakage``; ``tests/test_leakage.py``).
+- The box-method tempco and the pushing figure against hand computations from made-up frequencies, just past each limit, unequal values in both orders and missing figures (``tests/test_sweep.py``).
+- The step correction of the frequency on an ideal LC tank at 5 and 40 ps (``tests/test_envelope.py``).
+- The loop's gain and phase extraction and its settling measurement on made-up data (``tests/test_loop_sizing.py``), and the bias's drop, disabled rails and ``|Z(vbias)|`` (``tests/test_colpitts_bias.py``).
+
 CI budget
 ---------
 

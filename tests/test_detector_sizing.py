@@ -53,9 +53,9 @@ def test_bad_design_files_fail(tmp_path, text, wanted):
     ("target_mv = 175.0", "target_mv = nan", "target_mv must be a finite number"),
     ("reference_ptat = 3 ", "reference_ptat = -1 ", "reference_ptat must be a whole number"),
     ('name = "detector_reference"', 'name = "detector_other"', "needs a res_string"),
-    ("slow_hot = -0.31, ", "", "one offset for each corner"),
-    ("slow_hot = -0.31, ", "slow_hot = -0.31, hot = 1.0, ", "one offset for each corner"),
-    ("slow_hot = -0.31, ", 'slow_hot = "-0.31", ', "amplifier_offset_mv slow_hot must be a finite number"),
+    ("slow_hot = -0.30, ", "", "one offset for each corner"),
+    ("slow_hot = -0.30, ", "slow_hot = -0.30, hot = 1.0, ", "one offset for each corner"),
+    ("slow_hot = -0.30, ", 'slow_hot = "-0.30", ', "amplifier_offset_mv slow_hot must be a finite number"),
 ])
 def test_garbled_design_keys_fail(tmp_path, old, new, wanted):
     with pytest.raises(detector.SizingError, match=wanted):
@@ -341,7 +341,8 @@ def test_disabled_detector_draws_nothing(detector_build, tmp_path):
 
 
 @pytest.mark.parametrize("bias,wanted", [("block", r"the \[bias\] table is empty"), ("nokit", "unknown bias 'nokit'")])
-def test_bias_without_a_design_fails(detector_build, bias, wanted):
-    design = detector.read_design(DESIGN)
+def test_bias_without_a_design_fails(detector_build, tmp_path, bias, wanted):
+    # the bias table's keys moved to a table of another name leave [bias] empty
+    design = detector.read_design(edited(tmp_path, "[bias]\n", "[bias]\n[unused]\n"))
     with pytest.raises(detector.SizingError, match=wanted):
         detector.testbench(design, detector_build, [detector.Copy("target", 0.175)], design.reference, bias)
