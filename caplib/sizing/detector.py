@@ -8,15 +8,14 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import jinja2
 import numpy as np
 import scipy.special
 
 from caplib import ngspice, tomlfile
+from caplib.blocks import colpitts as block
 from caplib.primitives.res_string import res_string, string_resistance
 
 ROOT = Path(__file__).resolve().parents[2]
-TEMPLATES = ROOT / "caplib" / "templates"
 DETECTOR = "colpitts_detector"
 BIAS = "colpitts_bias"
 PORTS = ["vdd", "vss", "en", "enb", "outp", "outn", "vbias", "det", "ref", "pptat", "pctat", "nptat", "nctat"]
@@ -153,25 +152,14 @@ def window(limits):
 
 
 # NETLISTS
-def subckt_ports(text, name):
-    lines = text.replace("\n+", " ").splitlines()
-    heads = [line.split() for line in lines if line.split()[:2] == [".subckt", name]]
-    if len(heads) != 1:
-        raise SizingError(f"the netlist holds {len(heads)} subcircuits named {name}, one expected")
-    return [word for word in heads[0][2:] if "=" not in word]
-
-
 def render(template, name, ports, variable, table):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    """One part of the block from its template, as the block builder renders it."""
+    if name != template:
+        raise SizingError(f"{template}.spice.j2 is read for subcircuit {template}, not {name}")
     try:
-        text = environment.get_template(f"{template}.spice.j2").render(**{variable: table})
-    except jinja2.TemplateError as error:
-        raise SizingError(f"{template}.spice.j2: {error}") from None
-    if subckt_ports(text, name) != ports:
-        raise SizingError(f"{template}.spice.j2 has ports {' '.join(subckt_ports(text, name))}, "
-                          f"not {' '.join(ports)}")
-    return text
+        return block.render(template, ports, **{variable: table})
+    except block.BlockError as error:
+        raise SizingError(str(error)) from None
 
 
 def built_cells(design, prefix, build):

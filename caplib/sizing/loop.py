@@ -9,18 +9,13 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
 from caplib import envelope, ngspice, osc, tomlfile
+from caplib.blocks import colpitts as block
 
 ROOT = Path(__file__).resolve().parents[2]
-TEMPLATES = ROOT / "caplib" / "templates"
-PORTS = {
-    "colpitts_bias": "vdd vss en enb vbias pptat pctat nptat nctat",
-    "colpitts_detector": "vdd vss en enb outp outn vbias det ref pptat pctat nptat nctat",
-    "colpitts_amp": "vdd vss en enb det ref tail pptat pctat nptat nctat",
-}
+PORTS = {f"colpitts_{part}": " ".join(ports) for part, ports in block.PARTS.items()}
 
 # SETTLING
 SETTLE_STOP = 500e-9        # s, as the osc bench
@@ -125,12 +120,10 @@ def amp_netlist(design, build):
             parts.append(path.read_text().rstrip("\n") + "\n")
         except OSError as error:
             raise LoopError(f"{path}: cannot be read ({error.strerror or error}); run make views") from None
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     try:
-        text = environment.get_template("colpitts_amp.spice.j2").render(amp=design.amp)
-    except jinja2.TemplateError as error:
-        raise LoopError(f"colpitts_amp.spice.j2: {error}") from None
+        text = block.render("colpitts_amp", block.PARTS["amp"], amp=design.amp)
+    except block.BlockError as error:
+        raise LoopError(str(error)) from None
     return "\n".join(parts) + "\n" + text
 
 
