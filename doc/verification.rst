@@ -275,9 +275,9 @@ Study
 
 ``make study`` runs ``caplib.sizing.study``: the osc and startup benches at the three corners with 0.6 mA into the tail, and the open-loop sweep of the tail current at tt and slow_hot, each run in its own folder through a process pool. It writes the report *Colpitts core study*, and writes none if any run gives no figures.
 
-- Open loop at the clamp the core settles at 1.62, 0.99 and 2.05 V differential zero-to-peak at tt, slow_hot and fast_cold, far above the 150 to 200 mV of the ``amplitude`` row, which needs the loop (V1). The core current is 1.365, 1.263 and 1.426 mA, under the 1.5 mA of ``core_current`` at the clamp.
+- Open loop at the clamp the core settles at 1.62, 0.99 and 2.05 V differential zero-to-peak at tt, slow_hot and fast_cold, far above the 150 to 200 mV of the ``amplitude`` row, which needs the loop (V1). The core current is 1.364, 1.262 and 1.428 mA, under the 1.5 mA of ``core_current`` at the clamp.
 - The amplitude rises with the tail current at every step from 0.2 to 0.6 mA at tt and slow_hot, and every step settles to under 1 % over the last 200 ns (R1 on the schematic).
-- The core starts within 16, 35 and 11 ns of the tail's turn-on. In single runs of the startup bench before its damping option was added, the fast_cold run stopped in ngspice (timestep too small) at about 385 ns, and the tt run read 12.4 ns.
+- The core starts within 16 and 34 ns of the tail's turn-on at tt and slow_hot. At fast_cold the clipped swing at the clamp drifts 1.03 % over the last 200 ns at the core deck's 20 ps step, so the startup post script's 1 % limit (W3) reads it as not settled. In single runs of the startup bench before its damping option was added, the fast_cold run stopped in ngspice (timestep too small) at about 385 ns, and the tt run read 12.4 ns.
 
 Own checks
 ~~~~~~~~~~

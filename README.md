@@ -25,7 +25,7 @@ The oscillator is in `designs/colpitts.toml`. Its core is a 6-turn spiral, the n
 | `en` | enable, active high, 1.2 V CMOS; it draws about 1.7 uA while high (two npn bases fed through resistors) |
 | `outp`, `outn` | tank nodes; the benches load each with 20 fF |
 
-The tank is sized by `make sizing` (`caplib.sizing.colpitts`), which solves C1 and C2 for 2.00 GHz at tt with the frequency equation of the duty-cycled Colpitts reference paper (Section IV-C) and predicts the frequency and the start-up gain at every corner. `make study` runs the core alone in its benches (`benches/colpitts/core_*.sp`) and sweeps its tail current open loop. The loop's reference is sized by `python -m caplib.sizing.detector designs/colpitts.toml`, its gain and settling are shown by `python -m caplib.sizing.loop designs/colpitts.toml`, and `make leakage` lists the disabled block's leakage part by part. These write their reports into `doc/`, and none is part of `make test`.
+The tank is sized by `make sizing` (`caplib.sizing.colpitts`), which solves C1 and C2 for 2.00 GHz at tt with the frequency equation of the duty-cycled Colpitts reference paper (Section IV-C) and predicts the frequency and the start-up gain at every corner. `make study` runs the core alone in its benches (`benches/colpitts/core_*.sp`) and sweeps its tail current open loop. The loop's reference is sized by `make detector` (`caplib.sizing.detector`), its gain and settling are shown by `make loop` (`caplib.sizing.loop`), and `make leakage` lists the disabled block's leakage part by part. These write their reports into `doc/`, and none is part of `make test`.
 
 ## Use
 
@@ -34,7 +34,7 @@ On a fresh machine, from the repository's root:
 | command | what it does |
 | --- | --- |
 | `make` | builds every layout, netlist, pin list, the spiral model and the spiral cells' extractions into `build/` |
-| `make test` | builds as `make` does, then runs pytest, the layout check (`caplib.layoutcheck`, which traces every spiral's winding, rebuilds every required guard ring and holds every mirror's drawn ratio to its schematic, all from the GDS) and `signoff run` on every configuration in `signoff/` |
+| `make test` | builds as `make` does, then runs pytest, the layout check (`caplib.layoutcheck`, which traces every spiral's winding, rebuilds every required guard ring and holds every mirror's drawn ratio to its schematic, all from the GDS) `signoff run` on every configuration in `signoff/`, and `make spread`, which holds the detector sizing's amplitude sigma against the sign-off run's mismatch samples |
 
 Either command first creates the two venvs it needs: `.venv` with Python 3.11 and the packages of `requirements.txt`, and `.venv-kpex` with klayout-pex on Python 3.12. CI runs `bash .ci/run`, which checks the machine's tools and calls `make test`.
 
