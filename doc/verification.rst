@@ -409,7 +409,7 @@ Own checks
 CI budget
 ---------
 
-CI must end within 60 minutes on two cores, so the whole run is held to 100 CPU-minutes. The planned figures are the plan's estimates. The measured ones are user plus system time of each stage, measured with ``/usr/bin/time`` in a clean clone on this release.
+CI must end within 60 minutes on two cores, so the whole run is held to 100 CPU-minutes. The planned figures are the plan's estimates. The measured ones are user plus system time.
 
 .. list-table::
    :header-rows: 1
@@ -420,16 +420,16 @@ CI must end within 60 minutes on two cores, so the whole run is held to 100 CPU-
      - what ran
    * - installs, build of every view, pytest, layout check
      - 10
-     - 7.4
-     - two venvs with an empty pip cache (1.5), ``make all`` with the kit's device cores drawn by KLayout, both design files, the core's schematic and three spiral extractions (1.3), 530 pytest cases (4.4, of which the core's ngspice runs in ``tests/test_sizing.py`` take about 0.9), ``caplib.layoutcheck`` on 23 items of both design files (0.2)
+     - about 7.4
+     - two venvs with an empty pip cache, ``make all`` (both design files, the core's and the block's schematics, three spiral extractions), 738 pytest cases and 3 listed misses (4 min 21 s of wall time), ``caplib.layoutcheck`` on 34 items; taken as the whole run's time less the two sign-off stages below
    * - ``primitives``
      - 5
      - 2.8
-     - DRC, LVS and pex of fifteen cells (two mirrors with ``rc``), ``spiral_ac``, ``cap_ac``, ``mirror_dc`` and ``mirror_headroom`` at three corners, ``res_dc`` at tt, 20 mismatch samples of ``mirror_dc``, three faults each rebuilding the views
+     - as measured on the last release, and unchanged since: DRC, LVS and pex of fifteen cells, the primitives' benches at three corners, 20 mismatch samples of ``mirror_dc``, three faults
    * - ``colpitts``
      - 35
-     - not built
-     - no configuration yet. On the core's schematic one osc run of 0.5 us took 35 to 43 CPU-s and one startup run of 4 us 80 to 100 CPU-s, in single runs at tt and fast_cold at the clamp current
+     - 51.0
+     - ``signoff run signoff/colpitts.toml`` in the working tree, measured with the shell's ``time`` while other design runs shared the machine: 23 osc runs of 0.7 us (three corners and 20 samples), three startup runs of 4 us, three leakage operating points, the tempco and pushing commands (seven osc runs), and the two faults with their own osc runs
    * - ``regfile``
      - 30
      - not built
@@ -439,4 +439,10 @@ CI must end within 60 minutes on two cores, so the whole run is held to 100 CPU-
      - not built
      -
 
-The whole ``.ci/run`` took 6 min 48 s of wall time and 9.3 CPU-minutes on an 8-core machine with an empty HOME, in a clean clone of the commit that mended the change after its last reading (544 pytest cases and 3 listed misses, layout check 18 of 18 and 5 of 5, ``primitives`` open on the two ring ``tool:`` rows only). The stages were run one by one in an earlier clean clone (``make venvs``, ``make all``, ``make pytest``, ``make layoutcheck``, ``make signoff``) for the figures above, with 530 pytest cases. The core raised the first stage from 3.5 to 7.4 CPU-minutes, inside its 10, mostly through pip's empty cache and the core's ngspice runs in pytest, and ``spiral_6t`` raised ``primitives`` from 2.1 to 2.8, inside its 5.
+The colpitts stage is over its 35 CPU-minutes. No row was dropped to fit (finding R21). Its costs, all measured on the block's schematic:
+
+- An osc run of 0.5 us took 82 CPU-s at a 20 ps step and 40 CPU-s at 40 ps at tt. The block holds 44 PSP instances, 26 of them in the bias.
+- A startup run of 4 us took about 240 CPU-s at 40 ps.
+- The osc bench runs 0.7 us because it starts from ``en`` rising (B1).
+
+The whole ``.ci/run`` took 19 min 24 s of wall time and 61.2 CPU-minutes on an 8-core machine with an empty HOME, in a clean clone of this release. It printed 738 pytest cases passed and 3 listed misses, layout check 18 of 18 and 16 of 16, ``colpitts`` and ``primitives`` open on their pending rows only, and the spread check at 1.24 times. On two cores the same 61 CPU-minutes would take about 31 minutes once pytest's serial four minutes are counted, inside the 60.
