@@ -163,11 +163,10 @@ def neighbours(build):
 
 def check_ports(name, text):
     """The subcircuit name in text must have the block's port list for it."""
-    heads = [line.split() for line in text.replace("\n+", " ").splitlines()
-             if line.split()[:2] == [".subckt", name]]
-    if len(heads) != 1:
-        raise LoopError(f"the netlist holds {len(heads)} subcircuits named {name}, one expected")
-    ports = " ".join(word for word in heads[0][2:] if "=" not in word)
+    try:
+        ports = " ".join(block.subckt_ports(text, name))
+    except block.BlockError as error:
+        raise LoopError(str(error)) from None
     if ports != PORTS[name]:
         raise LoopError(f"{name} has ports {ports}, the block needs {PORTS[name]}")
 
