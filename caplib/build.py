@@ -12,6 +12,7 @@ import gdstk
 from caplib import kit as kit_cores
 from caplib import tech
 from caplib.blocks import colpitts as colpitts_block
+from caplib.blocks import block_layout
 from caplib.blocks.core_layout import colpitts_core
 from caplib.primitives.cap_array import cap_array
 from caplib.primitives.guard_ring import guard_ring
@@ -63,7 +64,10 @@ KINDS = {
 # parts as a dict of views, by the roles that the design's [core] table names.
 BLOCKS = {
     "colpitts_core": colpitts_core,
+    "colpitts_block": block_layout.colpitts_block,
 }
+# Blocks whose parts are every cell built before them, by name, and which read the design file themselves
+WHOLE = ("colpitts_block",)
 
 # Keys every kind accepts and the build does not pass on. The guard rings a cell
 # requires are listed under ring and read by caplib.layoutcheck.
@@ -86,7 +90,7 @@ def kind_keys(kind):
     required, optional = [], []
     generator = KINDS[kind] if kind in KINDS else BLOCKS[kind]
     for parameter in inspect.signature(generator).parameters.values():
-        if parameter.name in ("kit", "parts"):
+        if parameter.name in ("kit", "parts", "design"):
             continue
         if parameter.default is inspect.Parameter.empty:
             required.append(parameter.name)
@@ -186,12 +190,19 @@ def views(design):
         by_name = {view.name: view for view in built}
         for label, kind, args in blocks:
             try:
+                if kind in WHOLE:
+                    view = BLOCKS[kind](parts=dict(by_name), design=design, kit=kit, **args)
+                    built.append(view)
+                    by_name[view.name] = view
+                    continue
                 roles = colpitts_block.roles(design)
                 unbuilt = sorted(cell for cell in roles.values() if cell not in by_name)
                 if unbuilt:
                     raise ValueError(f"its parts {', '.join(unbuilt)} are no primitive cells of the design")
                 parts = {role: by_name[cell] for role, cell in roles.items()}
-                built.append(BLOCKS[kind](parts=parts, kit=kit, **args))
+                view = BLOCKS[kind](parts=parts, kit=kit, **args)
+                built.append(view)
+                by_name[view.name] = view
             except (ValueError, kit_cores.KitError) as error:
                 refusals.append(f"{design}: {label}: {error}")
 

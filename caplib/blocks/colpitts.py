@@ -122,27 +122,41 @@ def netlist(design, build):
 def block_netlist(design, build):
     """The block's subcircuit after the core, every other cell of the design file and the parts."""
     data = tomlfile.read(design, BlockError)
-    texts = [netlist(design, build)]
-    core_cells = set(roles(design).values())
+    names = [cell.get("name") for cell in data.get("cell", []) if isinstance(cell, dict)]
+    texts = {name: cell_netlist(build, name) for name in names if name not in (CORE, BLOCK)}
+    return block_netlist_from(design, texts)
+
+
+def block_netlist_from(design, texts):
+    """The block's netlist from the netlist text of every cell of the design file, by name."""
+    data = tomlfile.read(design, BlockError)
+    cells = roles(design)
+    missing = sorted(name for name in cells.values() if name not in texts)
+    if missing:
+        raise BlockError(f"no netlist of {', '.join(missing)}")
+    parts = [assemble(cells, {name: texts[name] for name in cells.values()})]
+    core_cells = set(cells.values())
     for cell in data.get("cell", []):
         name = cell.get("name") if isinstance(cell, dict) else None
-        if name in core_cells or name == CORE:
+        if name in core_cells or name in (CORE, BLOCK):
             continue
-        text = cell_netlist(build, name)
+        if name not in texts:
+            raise BlockError(f"no netlist of {name}")
+        text = texts[name].rstrip("\n") + "\n"
         subckt_ports(text, name)
-        texts.append(text)
+        parts.append(text)
 
     for part, ports in PARTS.items():
         table = data.get(part)
         if not isinstance(table, dict) or not table:
             raise BlockError(f"{design}: no [{part}] table for colpitts_{part}")
-        texts.append(render(f"colpitts_{part}", ports, **{part: table}))
+        parts.append(render(f"colpitts_{part}", ports, **{part: table}))
 
     enable = data.get("enable")
     if not isinstance(enable, dict):
         raise BlockError(f"{design}: no [enable] table for {BLOCK}")
-    texts.append(render(BLOCK, BLOCK_PORTS, enable=enable))
-    return "\n".join(texts)
+    parts.append(render(BLOCK, BLOCK_PORTS, enable=enable))
+    return "\n".join(parts)
 
 
 def main(argv=None):
