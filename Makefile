@@ -33,7 +33,7 @@ models: views
 	$(PYTHON) -m caplib.spiral_model $(BUILD)/models/inductor3.spice
 
 pex: views .venv-kpex/installed
-	@for cell in $(SPIRALS) colpitts_core; do \
+	@for cell in $(SPIRALS) colpitts_core colpitts; do \
 		$(PYTHON) -m caplib.pex $(BUILD)/gds/$$cell.gds $$cell $(BUILD)/pex/$$cell.spice || exit 1; \
 	done
 
@@ -78,6 +78,7 @@ shift: pex
 
 picture: views
 	$(PYTHON) -m caplib.picture $(BUILD)/gds/colpitts_core.gds colpitts_core doc/colpitts_core.png
+	$(PYTHON) -m caplib.picture $(BUILD)/gds/colpitts.gds colpitts doc/colpitts.png
 
 leakage: views models
 	$(PYTHON) -m caplib.leakage designs/colpitts.toml --build $(BUILD)

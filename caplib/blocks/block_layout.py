@@ -27,28 +27,74 @@ RING_MARGIN = 2.5
 
 WIDE_NETS = ("vdd", "vss", "tail")
 
-# TAPS from the core's leads to the detector's row, each on Metal5 below the spiral's keep-out (y 79.1)
-TAP_OUTP = (73.8, 74.5)
-TAP_SHIELD = (74.75, 75.15)
-TAP_OUTN = (75.4, 76.1)
-TAP_VBIAS = (77.0, 77.8)
-OUTP_LEAD = (-20.28, -14.28)
-OUTN_LEAD = (14.28, 20.28)
-VBIAS_LEAD = (28.38, 34.38)
-LEAD_PIN = (80.1, 82.1)
-VBIAS_TM1 = (77.74, 82.1)       # TopMetal1 under the vbias lead, TM1.b above the outn base bar (y 76.1)
-KEEPOUT_Y = 79.1
+# TAPS from the core's leads to the detector's row on Metal5, in um below the bottom of the core's outp
+# pin (the top of the tank ring). A vss shield between them would load each with about 0.1 fF/um, so
+# outp and outn are kept apart instead.
+TAP_OUTP = (6.5, 6.2)
+TAP_OUTN = (3.2, 2.9)
+TAP_VBIAS = (1.4, 1.1)
+TAPS = ("outp", "outn")
+TAP_WIDTH = 0.3
+TAP_GAP = 2.0           # outp to outn along the detectors' channel
+TAP_PAD = 0.7           # Metal5 under a lead, room for one TopVia1 with its enclosure
+OUTP_DROP_X = 96.0      # the taps turn down to the followers' channel here, outside their ring
+OUTN_DROP_X = 97.5
+
+# FOLLOWERS: the detectors and replicas, in their own ring between the tank ring and the bias region
+FOLLOWERS_X = 99.0      # the ring's outer left edge
+FOLLOWER_HEADROOM = 4.0 # keep-out edge to the followers' channel top, under the core's vss lead (y 77.1)
+FOLLOWER_RING_TOP = 0.3 # channel top to the ring's inner edge
+VBIAS_PAD = 0.62        # the same under the vbias lead, up to the keep-out
+# vbias leaves the taps once past the tank ring, down on Metal4 and across on Metal5 to its trunk
+VBIAS_DROP_X = 93.0
+VBIAS_BELOW = 3.0       # vbias runs across on Metal5 this far below the followers' ring
+VBIAS_TM1 = 2.36        # TopMetal1 under the vbias lead reaches this far down, TM1.b above the outn base bar
+KEEPOUT_BELOW = 1.0     # the spiral's keep-out starts this far below the pins
 
 # TAIL AND VSS to the core
-TAIL_PIN = (40.22, 41.22, -56.51)
-TAIL_Y = (-65.0, -64.0)
-VSS_STRAP = (-53.21, -51.81)    # Metal2 over the tank ring's bottom side (y -53.51 to -51.51)
-VSS_VIAS_X = (60.0, 88.6)
-VCC_PIN = (-1.0, -56.51, 1.0, -54.51)
-VSS_PIN = (-90.88, -53.51, -88.88, -51.51)
+TAIL_DROP = 8.5         # the tail's Metal3 runs this far below the core's tail pin
+VSS_INSET = 0.3         # Metal2 strap inside the tank ring's bottom side
+VSS_VIAS = (60.0, 88.6)
+
+@dataclass
+class Anchors:
+    """Where the core's leads and pins sit, from its pin list and the spiral's width."""
+    outp_lead: tuple
+    outn_lead: tuple
+    vbias_lead: tuple
+    lead_pin: tuple
+    taps: dict          # net to (y0, y1) on Metal5
+    keepout_y: float
+    vbias_tm1: tuple
+    tail: tuple         # pin's x0, x1, y0
+    tail_y: tuple
+    vss_strap: tuple
+    pins: dict
+
+    @classmethod
+    def of(cls, core, width):
+        pins = {pin.name: pin for pin in core.pins}
+        box = {name: pin.box for name, pin in pins.items()}
+        top = box["outp"][1]
+        below = lambda pair: (t.g(top - pair[0]), t.g(top - pair[1]))
+        tail = box["tail"]
+        vss = box["vss"]
+        return cls(outp_lead=(box["outp"][0], t.g(box["outp"][0] + width)),
+                   outn_lead=(t.g(box["outn"][2] - width), box["outn"][2]),
+                   vbias_lead=(box["vbias"][0], t.g(box["vbias"][0] + width)),
+                   lead_pin=(top, box["outp"][3]),
+                   taps={"outp": below(TAP_OUTP), "outn": below(TAP_OUTN), "vbias": below(TAP_VBIAS)},
+                   keepout_y=t.g(top - KEEPOUT_BELOW), vbias_tm1=(t.g(top - VBIAS_TM1), box["vbias"][3]),
+                   tail=(tail[0], tail[2], tail[1]), tail_y=(t.g(tail[1] - TAIL_DROP), t.g(tail[1] - TAIL_DROP + 1.0)),
+                   vss_strap=(t.g(vss[1] + VSS_INSET), t.g(vss[3] - VSS_INSET)), pins=pins)
+
 
 # R18: detector (P on outp, N on outn) and replica (R) followers, common centroid in one row
-DETECTOR_PATTERN = "RRPRRNRRPRRNNRRPRRNRRPRR"
+# The detectors' row lies between two rows of replicas, which put the replicas' centroid on theirs in
+# both directions and keep the taps to one row of eight.
+DETECTOR_PATTERN = "PNNPPNNP"
+REPLICA_ROW = "RRRRRRRR"
+FOLLOWERS = ("XD.XQP", "XD.XQN", "XD.XQR")
 PTAT_PATTERN = "SLLSSLLS"
 
 PREFIX = {"XE": "e", "XB": "b", "XD": "d", "XA": "a"}
@@ -132,22 +178,23 @@ def devices(text, strings):
 def tile_of(device, strings):
     """The tiles of one device: one for a MOS or a string, one a unit for an npn13G2 with m."""
     label = device.name.replace(".", "_")
+    prefix = "colpitts_follower" if device.name.startswith(FOLLOWERS) else "colpitts_tile"
     params = device.params
     if device.kind in ("nmos", "pmos"):
-        return [t.mos_tile(f"colpitts_bias_{label}", device.kind, _um(params["w"]), _um(params["l"]),
+        return [t.mos_tile(f"{prefix}_{label}", device.kind, _um(params["w"]), _um(params["l"]),
                            int(params.get("ng", 1)), int(params.get("m", 1)), device.nets, [device.name])]
     if device.kind == "npn":
         count = int(params.get("m", 1))
-        return [t.npn_tile(f"colpitts_bias_{label}_{k}", int(params["Nx"]), device.nets, [device.name])
+        return [t.npn_tile(f"{prefix}_{label}_{k}", int(params["Nx"]), device.nets, [device.name])
                 for k in range(count)]
     if device.kind == "cap":
         side = _um(params["w"])
         if abs(side - _um(params["l"])) > 1e-9:
             raise BlockLayoutError(f"{device.name}: only square cap_cmim units are tiled")
-        return [t.cap_tile(f"colpitts_bias_{label}", side, int(params.get("m", 1)), device.nets,
+        return [t.cap_tile(f"{prefix}_{label}", side, int(params.get("m", 1)), device.nets,
                            devices=[device.name])]
     view = strings[device.kind]
-    tile = t.view_tile(f"colpitts_bias_{label}", view, [device.name])
+    tile = t.view_tile(f"{prefix}_{label}", view, [device.name])
     for riser in tile.risers:
         riser.net = device.nets[riser.net]
     return [tile]
@@ -190,8 +237,9 @@ def floor_plan(by_device):
 
     detector = _ordered(DETECTOR_PATTERN, {
         "P": take([f"XD.XQP{k}" for k in range(1, 5)]),
-        "N": take([f"XD.XQN{k}" for k in range(1, 5)]),
-        "R": take([f"XD.XQR{k}" for k in range(1, 17)])})
+        "N": take([f"XD.XQN{k}" for k in range(1, 5)])})
+    replicas = [_ordered(REPLICA_ROW, {"R": take([f"XD.XQR{k}" for k in range(first, first + 8)])})
+                for first in (1, 9)]
     ptat = _ordered(PTAT_PATTERN, {
         "S": take([f"XB.XQS{k}" for k in range(1, 5)]),
         "L": take([f"XB.XQL{k}" for k in range(1, 5)])})
@@ -207,7 +255,7 @@ def floor_plan(by_device):
              + _pack(sorted(kinds.pop("cap", []), key=lambda tile: tile.height)))
     if kinds:
         raise BlockLayoutError(f"tiles of kind {', '.join(kinds)} have no rows")
-    return below, [detector], above
+    return below, [replicas[0], detector, replicas[1]], above
 
 
 def _kind_of(tile):
@@ -232,8 +280,12 @@ def _stack(cell, box, low, high):
     metals = [tech.METAL2, tech.METAL3, tech.METAL4, tech.METAL5]
     cuts = [tech.VIA2, tech.VIA3, tech.VIA4]
     first, last = metals.index(low), metals.index(high)
-    for metal in metals[first:last + 1]:
-        t.rect(cell, metal, box)
+    x0, y0, x1, y1 = box
+    for index, metal in enumerate(metals[first:last + 1]):
+        inner = 0 < index < last - first
+        # an inner pad under a narrow band keeps its metal's least area (Mn.d)
+        grow = max(0.0, (0.15 / (x1 - x0) - (y1 - y0)) / 2) if inner else 0.0
+        t.rect(cell, metal, (x0, y0 - grow, x1, y1 + grow))
     for cut in cuts[first:last]:
         t.vias(cell, cut, box, inset_x=0.05, inset_y=0.05)
 
@@ -247,6 +299,8 @@ def colpitts_block(name, parts, design, keepout=30.0, kit=tech.KIT):
     if core is None:
         raise BlockLayoutError(f"the block needs the cell {colpitts.CORE}, built before it")
     text = colpitts.block_netlist_from(design, {name: view.netlist for name, view in parts.items()})
+    spiral = parts.get(colpitts.roles(design)["spiral"])
+    at = Anchors.of(core, spiral.params["width"])
     strings = {name: view for name, view in parts.items() if name in _string_names(text, parts)}
     found = devices(text, strings)
 
@@ -274,59 +328,75 @@ def colpitts_block(name, parts, design, keepout=30.0, kit=tech.KIT):
     rows_x = t.g(x + TRUNK_MARGIN)
 
     # ROWS AND CHANNELS, bottom up
-    channels = []       # (tracks, row tiles with origins)
-    y = ROW_FIRST
-    detector_bottom = None
+    channels = []       # (tracks, row tiles with origins, row top)
 
-    def place_row(row, y, fixed=None):
+    def plan_row(row, y, taps=()):
+        """The row's channel above it and the next row's bottom; the taps' nets get Metal5 bands first."""
         height = max(tile.height for tile in row)
-        placed = []
-        x = rows_x
-        for tile in row:
-            cell.add(gdstk.Reference(tile.cell, (t.g(x), t.g(y))))
-            placed.append((tile, t.g(x), t.g(y)))
-            x += tile.width + ROW_GAP
         top = t.g(y + height)
         nets = []
-        for tile, _, _ in placed:
+        for tile in row:
             for riser in tile.risers:
                 if riser.net not in nets:
                     nets.append(riser.net)
         tracks = []
         level = top + CHANNEL_MARGIN
-        for net in (fixed or {}):
-            low, high, layer = fixed[net]
-            tracks.append(Track(net, low, high, layer))
-            level = max(level, high + SPACE)
+        for net in taps:
+            tracks.append(Track(net, t.g(level), t.g(level + TAP_WIDTH), tech.METAL5))
+            level += TAP_WIDTH + TAP_GAP
+        if taps:
+            level += SPACE - TAP_GAP
         for net in nets:
-            if fixed and net in fixed:
+            if net in taps:
                 continue
             tracks.append(Track(net, t.g(level), t.g(level + _width(net))))
             level += _width(net) + SPACE
-        channels.append((tracks, placed, top))
-        return t.g(level - SPACE + CHANNEL_MARGIN)
+        return tracks, top, t.g(level - SPACE + CHANNEL_MARGIN)
 
-    for row in below:
-        y = place_row(row, y)
-    det_height = max(tile.height for tile in detector[0])
-    detector_bottom = t.g(TAP_OUTP[0] - CHANNEL_MARGIN - det_height)
-    if y > detector_bottom:
-        raise BlockLayoutError(f"the rows below the detector reach y {y:.1f}, over its row's bottom "
-                               f"{detector_bottom:.1f}")
-    fixed = {"outp": (*TAP_OUTP, tech.METAL5), "outn": (*TAP_OUTN, tech.METAL5),
-             "vbias": (*TAP_VBIAS, tech.METAL5)}
-    y = place_row(detector[0], detector_bottom, fixed)
-    for row in above:
-        y = place_row(row, y)
+    def place_row(row, x, y, taps=()):
+        tracks, top, following = plan_row(row, y, taps)
+        placed = []
+        for tile in row:
+            cell.add(gdstk.Reference(tile.cell, (t.g(x), t.g(y))))
+            placed.append((tile, t.g(x), t.g(y)))
+            x += tile.width + ROW_GAP
+        channels.append((tracks, placed, top))
+        return following
+
+    # FOLLOWERS beside the tank ring, under the keep-out's edge, in a ring of their own
+    lower, middle, upper = detector
+    heights = [plan_row(lower, 0.0)[2], plan_row(middle, 0.0, TAPS)[2], plan_row(upper, 0.0)[2]]
+    followers_top = t.g(at.keepout_y - FOLLOWER_HEADROOM)
+    y = t.g(followers_top - sum(heights))
+    followers_bottom = y
+    followers_x = t.g(FOLLOWERS_X + RING_WIDTH + RING_MARGIN)
+    y = place_row(lower, followers_x, y)
+    detector_index = len(channels)
+    y = place_row(middle, followers_x, y, TAPS)
+    place_row(upper, followers_x, y)
+    followers = channels[detector_index - 1:]
+    followers_right = max(ox + tile.width for _, placed, _ in followers for tile, ox, _ in placed)
+    if followers_right + RING_MARGIN + RING_WIDTH > REGION_X - 1.0:
+        raise BlockLayoutError(f"the followers reach x {followers_right:.1f}, into the bias region at {REGION_X}")
+
+    # BIAS REGION: rows below the followers' band, then above it
+    y = ROW_FIRST
+    band = (followers_bottom - RING_MARGIN - RING_WIDTH, followers_top + RING_MARGIN)
+    for row in below + above:
+        _, _, following = plan_row(row, y)
+        if y < band[1] and following > band[0]:
+            y = t.g(band[1] + CHANNEL_MARGIN)
+        y = place_row(row, rows_x, y)
     region_top = y
 
     # RISERS UP TO THEIR TRACKS, TRACKS OUT TO THE TRUNKS
     spans = {net: [] for net in trunk_nets}
     right_end = rows_x
-    for tracks, placed, top in channels:
+    for index, (tracks, placed, top) in enumerate(channels):
         by_net = {track.net: track for track in tracks}
         for tile, ox, oy in placed:
-            right_end = max(right_end, ox + tile.width)
+            if index >= len(followers):
+                right_end = max(right_end, ox + tile.width)
             for riser in tile.risers:
                 track = by_net[riser.net]
                 x0, x1 = ox + riser.x0, ox + riser.x1
@@ -338,48 +408,57 @@ def colpitts_block(name, parts, design, keepout=30.0, kit=tech.KIT):
                     _stack(cell, box, tech.METAL2, track.layer)
                 track.xs.append((x0, x1))
         for track in tracks:
+            x_start = min(x0 for x0, _ in track.xs) - 0.3
             x_end = max(x1 for _, x1 in track.xs) + 0.3
             if track.net in trunk_x:
-                x_start = trunk_x[track.net]
+                tx = trunk_x[track.net]
+                x_start, x_end = min(x_start, tx), max(x_end, tx + _width(track.net))
                 spans[track.net].append((track.y0, track.y1))
-            else:
-                x_start = min(x0 for x0, _ in track.xs) - 0.3
             if track.layer == tech.METAL3:
                 t.rect(cell, tech.METAL3, (x_start, track.y0, x_end, track.y1))
                 if track.net in trunk_x:
-                    tx = trunk_x[track.net]
                     t.vias(cell, tech.VIA3, (tx, track.y0, tx + _width(track.net), track.y1),
                            inset_x=0.05, inset_y=0.0 if track.y1 - track.y0 < 0.5 else 0.05)
 
-    # TAPS FROM THE CORE'S LEADS, on Metal5 to the detector's row
-    tap_end = {net: max(x1 for x0, x1 in next(tr for tr in channels[len(below)][0] if tr.net == net).xs) + 0.3
-               for net in ("outp", "outn", "vbias")}
-    _tap(cell, "outp", OUTP_LEAD, TAP_OUTP, tap_end["outp"])
-    _tap(cell, "outn", OUTN_LEAD, TAP_OUTN, tap_end["outn"])
-    _vbias(cell, tap_end["vbias"])
-    spans["vbias"].append(TAP_VBIAS)
-    t.vias(cell, tech.VIA4, (trunk_x["vbias"], TAP_VBIAS[0], trunk_x["vbias"] + TRACK, TAP_VBIAS[1]),
-           inset_x=0.085, inset_y=0.05)
-    # vss shield between the taps, tied at the vss trunk
-    shield_end = tap_end["outn"]
-    t.rect(cell, tech.METAL5, (OUTP_LEAD[1] + 2.0, TAP_SHIELD[0], shield_end, TAP_SHIELD[1]))
-    t.vias(cell, tech.VIA4, (trunk_x["vss"], TAP_SHIELD[0], trunk_x["vss"] + WIDE, TAP_SHIELD[1]),
-           inset_x=0.05, inset_y=0.1)
-    spans["vss"].append(TAP_SHIELD)
+    # FOLLOWERS' RING, tied where the vss tracks leave it
+    box = (t.g(FOLLOWERS_X + RING_WIDTH), t.g(followers_bottom - RING_MARGIN), t.g(followers_right + RING_MARGIN),
+           t.g(followers_top + FOLLOWER_RING_TOP))
+    follower_ring = guard_ring("colpitts_ring_followers", box, kind="ptap", width=RING_WIDTH, net="vss", kit=kit)
+    cell.add(gdstk.Reference(follower_ring.cell))
+    for tracks, _, _ in followers:
+        for track in tracks:
+            if track.net == "vss":
+                tie = (box[2], track.y0, box[2] + RING_WIDTH, track.y1)
+                t.rect(cell, tech.METAL2, tie)
+                t.vias(cell, tech.VIA2, tie)
+                t.vias(cell, tech.VIA1, tie)
+
+    # TAPS FROM THE CORE'S LEADS, on Metal5 down to the detectors' channel
+    detector_tracks = {track.net: track for track in channels[detector_index][0]}
+    for net, lead, drop in (("outp", at.outp_lead, OUTP_DROP_X), ("outn", at.outn_lead, OUTN_DROP_X)):
+        track = detector_tracks[net]
+        _tap(cell, lead, at.taps[net], drop, (track.y0, track.y1), max(x1 for _, x1 in track.xs) + 0.3)
+    vbias_low = (t.g(followers_bottom - RING_MARGIN - RING_WIDTH - VBIAS_BELOW - TRACK), 
+                 t.g(followers_bottom - RING_MARGIN - RING_WIDTH - VBIAS_BELOW))
+    _vbias(cell, at, vbias_low, trunk_x["vbias"] + TRACK)
+    spans["vbias"].append(vbias_low)
+    t.vias(cell, tech.VIA4, (trunk_x["vbias"], vbias_low[0], trunk_x["vbias"] + TRACK, vbias_low[1]),
+           inset_x=0.085, inset_y=0.0)
 
     # TAIL from the core's pin, on Metal3 below the core
-    tx0, tx1, ty = TAIL_PIN
-    t.rect(cell, tech.METAL3, (tx0, TAIL_Y[0], tx1, ty + 0.5))
-    t.rect(cell, tech.METAL3, (tx0, TAIL_Y[0], trunk_x["tail"] + WIDE, TAIL_Y[1]))
-    t.vias(cell, tech.VIA3, (trunk_x["tail"], TAIL_Y[0], trunk_x["tail"] + WIDE, TAIL_Y[1]))
-    spans["tail"].append(TAIL_Y)
+    tx0, tx1, ty = at.tail
+    low, high = at.tail_y
+    t.rect(cell, tech.METAL3, (tx0, low, tx1, ty + 0.5))
+    t.rect(cell, tech.METAL3, (tx0, low, trunk_x["tail"] + WIDE, high))
+    t.vias(cell, tech.VIA3, (trunk_x["tail"], low, trunk_x["tail"] + WIDE, high))
+    spans["tail"].append(at.tail_y)
 
     # VSS from the tank ring's bottom side, on Metal2
-    strap = (VSS_VIAS_X[0], VSS_STRAP[0], trunk_x["vss"] + WIDE, VSS_STRAP[1])
-    t.rect(cell, tech.METAL2, strap)
-    t.vias(cell, tech.VIA1, (VSS_VIAS_X[0], VSS_STRAP[0], VSS_VIAS_X[1], VSS_STRAP[1]))
-    _stack(cell, (trunk_x["vss"], VSS_STRAP[0], trunk_x["vss"] + WIDE, VSS_STRAP[1]), tech.METAL2, tech.METAL4)
-    spans["vss"].append(VSS_STRAP)
+    low, high = at.vss_strap
+    t.rect(cell, tech.METAL2, (VSS_VIAS[0], low, trunk_x["vss"] + WIDE, high))
+    t.vias(cell, tech.VIA1, (VSS_VIAS[0], low, VSS_VIAS[1], high))
+    _stack(cell, (trunk_x["vss"], low, trunk_x["vss"] + WIDE, high), tech.METAL2, tech.METAL4)
+    spans["vss"].append(at.vss_strap)
 
     # PINS of vdd and en at their trunks' feet
     pins = []
@@ -404,14 +483,13 @@ def colpitts_block(name, parts, design, keepout=30.0, kit=tech.KIT):
 
     # RING of the bias region, tied to the vss strap
     box = (REGION_X + RING_WIDTH, REGION_BOTTOM + RING_WIDTH, t.g(right_end + RING_MARGIN), t.g(region_top + RING_MARGIN))
-    ring = guard_ring("colpitts_bias_ring", box, kind="ptap", width=RING_WIDTH, net="vss", kit=kit)
+    ring = guard_ring("colpitts_ring_bias", box, kind="ptap", width=RING_WIDTH, net="vss", kit=kit)
     cell.add(gdstk.Reference(ring.cell))
-    t.vias(cell, tech.VIA1, (REGION_X, VSS_STRAP[0], REGION_X + RING_WIDTH, VSS_STRAP[1]))
+    t.vias(cell, tech.VIA1, (REGION_X, at.vss_strap[0], REGION_X + RING_WIDTH, at.vss_strap[1]))
 
     # PINS on the core's leads and ring, labelled in the top cell
-    for net, layer, box in (("outp", tech.TOPMETAL1, (-20.275, 80.1, -18.275, 82.1)),
-                            ("outn", tech.TOPMETAL1, (18.275, 80.1, 20.275, 82.1)),
-                            ("vcc", tech.TOPMETAL2, VCC_PIN), ("vss", tech.METAL1, VSS_PIN)):
+    for net in ("outp", "outn", "vcc", "vss"):
+        layer, box = at.pins[net].layer, at.pins[net].box
         pin = Pin(net, layer, box)
         texts = {tech.TOPMETAL1: (tech.TOPMETAL1_TEXT, tech.TOPMETAL1_PIN),
                  tech.TOPMETAL2: (tech.TOPMETAL2_TEXT, tech.TOPMETAL2_PIN),
@@ -421,8 +499,9 @@ def colpitts_block(name, parts, design, keepout=30.0, kit=tech.KIT):
 
     params = {"rows": [[tile.name for tile, _, _ in placed] for _, placed, _ in channels],
               "trunks": trunk_x, "region": [REGION_X, REGION_BOTTOM, box[2] + RING_WIDTH, box[3] + RING_WIDTH],
-              "ring": ring.rings[0].record(), "keepout": keepout}
-    return View(colpitts.BLOCK, cell, text, list(colpitts.BLOCK_PORTS), pins=pins, rings=ring.rings + core.rings,
+              "ring": ring.rings[0].record(), "follower_ring": follower_ring.rings[0].record(), "keepout": keepout}
+    return View(colpitts.BLOCK, cell, text, list(colpitts.BLOCK_PORTS), pins=pins,
+                rings=ring.rings + follower_ring.rings + core.rings,
                 params=params, kit=kit)
 
 
@@ -436,25 +515,37 @@ def _string_names(text, parts):
     return used
 
 
-def _tap(cell, net, lead, band, end):
-    """TopVia1 from the lead down to Metal5 and the tap to the row."""
+def _tap(cell, lead, band, drop, channel, end):
+    """TopVia1 from the lead down to Metal5, the tap out to the drop, down to its channel band and along it."""
     x0, x1 = lead
-    pad = (x0 + 0.5, band[0], x1 - 0.5, band[1])
+    pad = (x0 + 0.5, band[0], x1 - 0.5, band[0] + TAP_PAD)
     t.rect(cell, tech.METAL5, pad)
     t.vias(cell, tech.TOPVIA1, pad, inset_x=tech.RULES["TV1.d"], inset_y=tech.RULES["TV1.c"],
            size=tech.RULES["TV1.a"], pitch=tech.RULES["TV1.a"] + tech.RULES["TV1.b"])
-    t.rect(cell, tech.METAL5, (x0 + 0.5, band[0], end, band[1]))
+    right = drop + TAP_WIDTH
+    t.rect(cell, tech.METAL5, (x0 + 0.5, band[0], right, band[1]))
+    t.rect(cell, tech.METAL5, (drop, channel[0], right, band[1]))
+    t.rect(cell, tech.METAL5, (drop, channel[0], end, channel[1]))
 
 
-def _vbias(cell, end):
+def _vbias(cell, at, low_line, end):
     """TopVia2 from the spiral's centre-tap lead to TopMetal1, TopVia1 to Metal5, and the line to the row."""
-    x0, x1 = VBIAS_LEAD
-    t.rect(cell, tech.TOPMETAL1, (x0, VBIAS_TM1[0], x1, VBIAS_TM1[1]))
-    pin = (x0, LEAD_PIN[0], x1, LEAD_PIN[1])
+    x0, x1 = at.vbias_lead
+    t.rect(cell, tech.TOPMETAL1, (x0, at.vbias_tm1[0], x1, at.vbias_tm1[1]))
+    pin = (x0, at.lead_pin[0], x1, at.lead_pin[1])
     t.vias(cell, tech.TOPVIA2, pin, inset_x=1.0, inset_y=0.5, size=tech.RULES["TV2.a"],
            pitch=tech.RULES["TV2.a"] + tech.RULES["TV2.b"])
-    band = (TAP_VBIAS[0], KEEPOUT_Y)
-    t.rect(cell, tech.METAL5, (x0, band[0], x1, band[1]))
-    t.vias(cell, tech.TOPVIA1, (x0, VBIAS_TM1[0], x1, band[1]), inset_x=tech.RULES["TV1.d"],
-           inset_y=tech.RULES["TV1.d"], size=tech.RULES["TV1.a"], pitch=tech.RULES["TV1.a"] + tech.RULES["TV1.b"])
-    t.rect(cell, tech.METAL5, (x0, TAP_VBIAS[0], end, TAP_VBIAS[1]))
+    line = at.taps["vbias"]
+    pad = t.g(at.keepout_y - VBIAS_PAD)
+    t.rect(cell, tech.METAL5, (x0, pad, x1, at.keepout_y))
+    low = max(at.vbias_tm1[0] + tech.RULES["TV1.d"], pad + tech.RULES["TV1.c"])
+    t.vias(cell, tech.TOPVIA1, (x0, low, x1, at.keepout_y - tech.RULES["TV1.c"]), inset_x=tech.RULES["TV1.d"],
+           inset_y=0.0, size=tech.RULES["TV1.a"], pitch=tech.RULES["TV1.a"] + tech.RULES["TV1.b"])
+
+    # out along the taps to past the tank ring, then down and across below them
+    drop = (VBIAS_DROP_X, VBIAS_DROP_X + 0.5)
+    t.rect(cell, tech.METAL5, (x0, line[0], drop[1], line[1]))
+    t.rect(cell, tech.METAL4, (drop[0], low_line[0], drop[1], line[1]))
+    t.vias(cell, tech.VIA4, (drop[0], line[0], drop[1], line[1]), inset_x=0.05, inset_y=0.0)
+    t.vias(cell, tech.VIA4, (drop[0], low_line[0], drop[1], low_line[1]), inset_x=0.05, inset_y=0.0)
+    t.rect(cell, tech.METAL5, (drop[0], low_line[0], end, low_line[1]))
