@@ -1,0 +1,29 @@
+colpitts block_shift: 250 ns from en rising, the osc bench cut short for the extracted frequency test
+
+* SUPPLIES
+* The run starts from the disabled operating point, because Newton's method finds no enabled one at
+* fast_cold (the kit's rppd and npn13G2 models return NaN on the way).
+Vdd vdd 0 {vdd}
+Vcc vcc 0 {vdd}
+Ven en 0 pulse(0 {vdd} 1n 1n 1n 10u 20u)
+Xdut vdd vcc 0 en outp outn colpitts
+
+* LOADS: the prescaler's input on each output
+Cloadp outp 0 20f
+Cloadn outn 0 20f
+
+* START: 1 uA across the tank, against milliamperes of tank current, tips the symmetric core as soon
+* as it has gain; a pulse would be lost while the bias is still coming up.
+Ikick outn outp dc 1u
+
+* A 40 ps step read the schematic's frequency within 0.01 % of a 5 ps run, once caplib.osc had
+* pulled it back for the trapezoid rule.
+.control
+set num_threads=1
+set filetype=binary
+save v(outp) v(outn) i(vcc)
+tran 40p 251n 0 40p
+write osc.raw v(outp) v(outn) i(vcc)
+.endc
+
+.end
