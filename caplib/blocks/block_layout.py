@@ -435,9 +435,11 @@ def colpitts_block(name, parts, design, keepout=30.0, kit=tech.KIT):
 
     # TAPS FROM THE CORE'S LEADS, on Metal5 down to the detectors' channel
     detector_tracks = {track.net: track for track in channels[detector_index][0]}
+    tap_lengths = {}
     for net, lead, drop in (("outp", at.outp_lead, OUTP_DROP_X), ("outn", at.outn_lead, OUTN_DROP_X)):
         track = detector_tracks[net]
-        _tap(cell, lead, at.taps[net], drop, (track.y0, track.y1), max(x1 for _, x1 in track.xs) + 0.3)
+        tap_lengths[net] = _tap(cell, lead, at.taps[net], drop, (track.y0, track.y1),
+                                max(x1 for _, x1 in track.xs) + 0.3)
     vbias_low = (t.g(followers_bottom - RING_MARGIN - RING_WIDTH - VBIAS_BELOW - TRACK), 
                  t.g(followers_bottom - RING_MARGIN - RING_WIDTH - VBIAS_BELOW))
     _vbias(cell, at, vbias_low, trunk_x["vbias"] + TRACK)
@@ -499,7 +501,8 @@ def colpitts_block(name, parts, design, keepout=30.0, kit=tech.KIT):
 
     params = {"rows": [[tile.name for tile, _, _ in placed] for _, placed, _ in channels],
               "trunks": trunk_x, "region": [REGION_X, REGION_BOTTOM, box[2] + RING_WIDTH, box[3] + RING_WIDTH],
-              "ring": ring.rings[0].record(), "follower_ring": follower_ring.rings[0].record(), "keepout": keepout}
+              "ring": ring.rings[0].record(), "follower_ring": follower_ring.rings[0].record(), "keepout": keepout,
+              "taps": {"width_um": TAP_WIDTH, "layer": "Metal5", "length_um": tap_lengths}}
     return View(colpitts.BLOCK, cell, text, list(colpitts.BLOCK_PORTS), pins=pins,
                 rings=ring.rings + follower_ring.rings + core.rings,
                 params=params, kit=kit)
@@ -526,6 +529,7 @@ def _tap(cell, lead, band, drop, channel, end):
     t.rect(cell, tech.METAL5, (x0 + 0.5, band[0], right, band[1]))
     t.rect(cell, tech.METAL5, (drop, channel[0], right, band[1]))
     t.rect(cell, tech.METAL5, (drop, channel[0], end, channel[1]))
+    return t.g((right - x0 - 0.5) + (band[1] - channel[0]) + (end - drop))
 
 
 def _vbias(cell, at, low_line, end):

@@ -12,7 +12,6 @@ from caplib.primitives.mirror import _unit_geometry
 RISER = 0.36            # Metal2 riser width, wide enough for Via2 with its endcaps and under Mn.e's 0.39
 RISER_PITCH = 0.8
 EDGE = 0.3              # tile edge to its outermost shape
-FINGER_MAX = 12.0       # widest MOS finger drawn; wider devices get more fingers of the same total
 
 # MOS FRAME, um from the tile's bottom
 TIE_ACTIV = (0.35, 1.25)
@@ -23,6 +22,7 @@ GATE_BAR = (0.18, 0.52)     # poly, above the device's Activ
 GATE_LINE = (0.22, 0.48)    # Metal1 over it
 GATE_WIDE = 0.42            # least poly bar and Metal1 gate line across, for one contact and one Via1
 TOP_MARGIN = 0.6
+SIDE_TIE_ABOVE = 12.0   # Activ taller than this gets a tie along its side too
 
 VIA1 = tech.RULES["V1.a"]
 CONTACT = tech.RULES["Cnt.a"]
@@ -111,13 +111,15 @@ def riser(cell, net, x0, y0, top, risers):
 
 # MOS
 def mos_fingers(w, ng, m):
-    """Fingers drawn for ng by m units of total width w each: at least ng * m, none wider than FINGER_MAX."""
-    total = w * m
+    """Fingers drawn for ng by m units of width w each: exactly ng * m, each as wide as the schematic's.
+
+    A wide unit is never split into more fingers, because the kit's PSP cards give narrower fingers
+    more leakage: the 80 um vbias pass device as eight 10 um fingers leaked 0.9 uA more at fast_cold
+    and 125 C than as one.
+    """
     fingers = ng * m
-    while total / fingers > FINGER_MAX + 1e-9 or not tech.on_grid(total / fingers * 2):
-        fingers += 1
-        if fingers > 64 * ng * m:
-            raise TileError(f"no finger count gives a width on the grid for w {w} um, ng {ng}, m {m}")
+    if not tech.on_grid(w / ng):
+        raise TileError(f"finger width {w / ng:g} um (w {w} um, ng {ng}) is off the {tech.GRID} um grid")
     return fingers
 
 
@@ -150,9 +152,22 @@ def mos_tile(name, device, w, l, ng, m, nets, devices=()):
     cell.add(gdstk.Reference(core, (dx, dy)))
 
     # TIE AND BULK RISER
-    tie_strip(cell, width, "ptap" if device == "nmos" else "ntap")
+    kind = "ptap" if device == "nmos" else "ntap"
+    tie_strip(cell, width, kind)
     vias(cell, tech.VIA1, (bulk_x, TIE_METAL[0], bulk_x + RISER, TIE_METAL[1]))
     riser(cell, nets["b"], bulk_x, TIE_METAL[0], height, risers)
+    if activ_h > SIDE_TIE_ABOVE:
+        # a tall finger's top would lie beyond LU.a or LU.b from the bottom strip, so the tie also runs up its side
+        side = (bulk_x, TIE_ACTIV[0], bulk_x + RISER, top_activ)
+        rect(cell, tech.ACTIV, side)
+        if kind == "ptap":
+            grow = tech.RULES["pSD.c1"]
+            rect(cell, tech.PSD, (side[0] - grow, side[1] - grow, side[2] + grow, side[3] + grow))
+        inset = tech.RULES["Cnt.c"]
+        for y in spread(TIE_ACTIV[1] + 0.3, side[3] - inset, CONTACT, CONTACT_PITCH):
+            rect(cell, tech.CONT, (bulk_x + (RISER - CONTACT) / 2, y, bulk_x + (RISER + CONTACT) / 2, y + CONTACT))
+        rect(cell, tech.METAL1, (bulk_x, TIE_METAL[0], bulk_x + RISER, top_activ))
+        vias(cell, tech.VIA1, (bulk_x, TIE_METAL[1], bulk_x + RISER, top_activ))
 
     # SOURCE STRIPS DOWN TO THE SOURCE BAR
     sources = strips[0::2]
