@@ -12,15 +12,15 @@ from caplib.primitives.guard_ring import guard_ring
 from caplib.view import Pin, View, label_pin
 
 # FLOOR PLAN, um in the core's frame (the core's axis at x = 0, the tank ring's inner bottom near y = -51.5)
-REGION_X = 205.0        # the bias region's ring, clear of the spiral's keep-out (spiral to x = 168.33)
+REGION_CLEARANCE = 5.0  # the bias region's ring past the spiral's keep-out
 REGION_BOTTOM = -72.0
 ROW_GAP = 1.5           # tile to tile in a row
-ROW_WIDTH = 330.0
+ROW_WIDTH = 360.0
 ROW_FIRST = -46.0       # bottom of the lowest row
 CHANNEL_MARGIN = 0.8    # row top to the first track, last track to the next row
 TRACK = 0.36
 WIDE = 1.0              # supply and tail tracks and trunks
-SPACE = 0.44
+SPACE = 1.2
 TRUNK_MARGIN = 3.0      # last trunk to the rows
 RING_WIDTH = 1.0
 RING_MARGIN = 2.5
@@ -37,7 +37,7 @@ TAPS = ("outp", "outn")
 TAP_WIDTH = 0.3
 TAP_GAP = 2.0           # outp to outn along the detectors' channel
 TAP_PAD = 0.7           # Metal5 under a lead, room for one TopVia1 with its enclosure
-OUTP_DROP_X = 96.0      # the taps turn down to the followers' channel here, outside their ring
+OUTP_DROP_X = 94.5      # the taps turn down to the followers' channel here, outside their ring
 OUTN_DROP_X = 97.5
 
 # FOLLOWERS: the detectors and replicas, in their own ring between the tank ring and the bias region
@@ -70,9 +70,14 @@ class Anchors:
     tail_y: tuple
     vss_strap: tuple
     pins: dict
+    spiral_right: float
 
     @classmethod
-    def of(cls, core, width):
+    def of(cls, core, spiral):
+        width = spiral.params["width"]
+        found = [reference.bounding_box() for reference in core.cell.references if reference.cell is spiral.cell]
+        if len(found) != 1:
+            raise BlockLayoutError(f"the core places {len(found)} spirals {spiral.name}, one expected")
         pins = {pin.name: pin for pin in core.pins}
         box = {name: pin.box for name, pin in pins.items()}
         top = box["outp"][1]
@@ -86,7 +91,8 @@ class Anchors:
                    taps={"outp": below(TAP_OUTP), "outn": below(TAP_OUTN), "vbias": below(TAP_VBIAS)},
                    keepout_y=t.g(top - KEEPOUT_BELOW), vbias_tm1=(t.g(top - VBIAS_TM1), box["vbias"][3]),
                    tail=(tail[0], tail[2], tail[1]), tail_y=(t.g(tail[1] - TAIL_DROP), t.g(tail[1] - TAIL_DROP + 1.0)),
-                   vss_strap=(t.g(vss[1] + VSS_INSET), t.g(vss[3] - VSS_INSET)), pins=pins)
+                   vss_strap=(t.g(vss[1] + VSS_INSET), t.g(vss[3] - VSS_INSET)), pins=pins,
+                   spiral_right=found[0][1][0])
 
 
 # R18: detector (P on outp, N on outn) and replica (R) followers, common centroid in one row
@@ -95,6 +101,26 @@ class Anchors:
 DETECTOR_PATTERN = "PNNPPNNP"
 REPLICA_ROW = "RRRRRRRR"
 FOLLOWERS = ("XD.XQP", "XD.XQN", "XD.XQR")
+
+# CLUSTERS of the bias region, in row order. The first row holds the PTAT pair and every device on
+# nptat and pptat, so those two nets, the slowest to come up after en rises, stay inside one channel.
+# Each string sits beside the devices on its far end: 1 MOhm into the enable's base charges 77 fF
+# of a trunk in 77 ns.
+PTAT_ROW = ["XB.XRE", "XB.XMDN", "XB.XMK", "XB.XMKS", "XB.XRK", "XB.XMP1", "XB.XMP2", "XB.XMPS", "XB.XMPT",
+            "XB.XMC2", "XB.XMEP", "XD.XMP", "XA.XPT", "XA.XQP"]
+CLUSTERS = [
+    ["XE.XR", "XE.XQ", "XE.XM"],                                            # enable
+    ["XB.XRC", "XB.XQA", "XB.XQB", "XB.XRB", "XB.XCC", "XB.XQN",           # CTAT cell and mirror
+     "XB.XMDC", "XB.XMDK", "XB.XMC1", "XB.XMC3", "XB.XMC4", "XB.XMEC", "XD.XMC", "XA.XQC"],
+    ["XB.XMND", "XB.XMNR", "XB.XMNF", "XB.XQT", "XB.XMDT"],                 # vbias sinks
+    ["XB.XMS", "XB.XRD", "XB.XMR", "XB.XCS", "XB.XMES"],                    # vbias reference
+    ["XB.XMF", "XB.XRZ", "XB.XCZ", "XB.XMEG", "XB.XMP", "XB.XMDV"],         # vbias follower
+    ["XD.XRD", "XD.XCH", "XD.XRR", "XD.XRF"],                               # detector sinks and reference
+    ["XA.XRFT", "XA.XQFT", "XA.XN1", "XA.XN2", "XA.XP1", "XA.XP2", "XA.XPR"],  # error amplifier
+    ["XA.XRZ", "XA.XCI", "XA.XPO", "XA.XPS", "XA.XPE", "XA.XNE"],           # integrating node and drive
+    ["XA.XQF", "XA.XCS", "XA.XNF"],                                         # clamp
+    ["XB.XCO"],                                                             # vbias decoupling
+]
 PTAT_PATTERN = "SLLSSLLS"
 
 PREFIX = {"XE": "e", "XB": "b", "XD": "d", "XA": "a"}
@@ -118,9 +144,10 @@ class Device:
 # SCHEMATIC
 def _um(text):
     match = VALUE.match(text)
-    if not match:
-        raise BlockLayoutError(f"cannot read the size {text!r}")
-    return float(match.group(1)) * SCALE[match.group(2)]
+    try:
+        return float(match.group(1)) * SCALE[match.group(2)]
+    except (AttributeError, ValueError):
+        raise BlockLayoutError(f"cannot read the size {text!r}") from None
 
 
 def _subckts(text):
@@ -179,6 +206,10 @@ def tile_of(device, strings):
     """The tiles of one device: one for a MOS or a string, one a unit for an npn13G2 with m."""
     label = device.name.replace(".", "_")
     prefix = "colpitts_follower" if device.name.startswith(FOLLOWERS) else "colpitts_tile"
+    wanted = {"nmos": ("w", "l"), "pmos": ("w", "l"), "npn": ("Nx",), "cap": ("w", "l")}.get(device.kind, ())
+    missing = [key for key in wanted if key not in device.params]
+    if missing:
+        raise BlockLayoutError(f"{device.name} has no {', '.join(missing)}")
     params = device.params
     if device.kind in ("nmos", "pmos"):
         return [t.mos_tile(f"{prefix}_{label}", device.kind, _um(params["w"]), _um(params["l"]),
@@ -228,10 +259,17 @@ def _pack(tiles, width=ROW_WIDTH):
 
 
 def floor_plan(by_device):
-    """Rows below the detector's row, the detector's row, and the rows above it, each a list of tiles."""
+    """The follower rows (replicas, detectors, replicas) and the bias region's rows, each a list of tiles.
+
+    The bias region is packed cluster by cluster, so a string sits beside the devices on its high
+    resistance end: 1 MOhm into the enable's base charges 77 fF of a trunk in 77 ns.
+    """
     def take(names):
         found = []
         for name in names:
+            if name not in by_device:
+                raise BlockLayoutError(f"the floor plan places {name}, which the schematic does not hold "
+                                       f"or which is placed twice")
             found.extend(by_device.pop(name))
         return found
 
@@ -244,18 +282,17 @@ def floor_plan(by_device):
         "S": take([f"XB.XQS{k}" for k in range(1, 5)]),
         "L": take([f"XB.XQL{k}" for k in range(1, 5)])})
 
-    kinds = {}
-    for name, items in by_device.items():
-        for tile in items:
-            kinds.setdefault(_kind_of(tile), []).append(tile)
-    below = (_pack(ptat + kinds.pop("npn", []))
-             + _pack(kinds.pop("nmos", []))
-             + _pack(sorted(kinds.pop("pmos", []), key=lambda tile: tile.height)))
-    above = (_pack(sorted(kinds.pop("string", []), key=lambda tile: tile.height))
-             + _pack(sorted(kinds.pop("cap", []), key=lambda tile: tile.height)))
-    if kinds:
-        raise BlockLayoutError(f"tiles of kind {', '.join(kinds)} have no rows")
-    return below, [replicas[0], detector, replicas[1]], above
+    clusters = [ptat + take(PTAT_ROW)] + [take(names) for names in CLUSTERS]
+    if by_device:
+        raise BlockLayoutError(f"the floor plan leaves {', '.join(sorted(by_device))} unplaced")
+    rows = []
+    for cluster in clusters:
+        if rows and sum(tile.width for tile in rows[-1]) + ROW_GAP * len(rows[-1]) + \
+                sum(tile.width for tile in cluster) + ROW_GAP * (len(cluster) - 1) <= ROW_WIDTH:
+            rows[-1].extend(cluster)
+        else:
+            rows.extend(_pack(cluster))
+    return [replicas[0], detector, replicas[1]], rows
 
 
 def _kind_of(tile):
@@ -300,7 +337,7 @@ def colpitts_block(name, parts, design, keepout=30.0, kit=tech.KIT):
         raise BlockLayoutError(f"the block needs the cell {colpitts.CORE}, built before it")
     text = colpitts.block_netlist_from(design, {name: view.netlist for name, view in parts.items()})
     spiral = parts.get(colpitts.roles(design)["spiral"])
-    at = Anchors.of(core, spiral.params["width"])
+    at = Anchors.of(core, spiral)
     strings = {name: view for name, view in parts.items() if name in _string_names(text, parts)}
     found = devices(text, strings)
 
@@ -310,17 +347,23 @@ def colpitts_block(name, parts, design, keepout=30.0, kit=tech.KIT):
         for tile in tiles:
             tile.kind = "string" if device.kind in strings else device.kind
         by_device[device.name] = tiles
-    below, detector, above = floor_plan(by_device)
+    detector, rows = floor_plan(by_device)
 
     cell = gdstk.Cell(colpitts.BLOCK)
     cell.add(gdstk.Reference(core.cell))
-    nets_all = sorted({riser.net for rows in (below, detector, above) for row in rows for tile in row
-                       for riser in tile.risers} | {"outp", "outn", "vbias", "tail", "vss", "vdd", "en"})
-    tap_nets = {"outp", "outn"}
-    trunk_nets = [net for net in nets_all if net not in tap_nets]
+    # A net gets a trunk when it leaves its row's channel: it is on several rows or a port of the block.
+    rows_of = {}
+    for index, row in enumerate(detector + rows):
+        for tile in row:
+            for riser in tile.risers:
+                rows_of.setdefault(riser.net, set()).add(index)
+    external = {"vbias", "tail", "vss", "vdd", "en"}
+    trunk_nets = sorted(net for net in set(rows_of) | external
+                        if net not in TAPS and (net in external or len(rows_of[net]) > 1))
 
-    # TRUNK POSITIONS
-    x = REGION_X + RING_WIDTH + RING_MARGIN
+    # TRUNK POSITIONS, right of the spiral's keep-out
+    region_x = t.g(at.spiral_right + keepout + REGION_CLEARANCE)
+    x = region_x + RING_WIDTH + RING_MARGIN
     trunk_x = {}
     for net in trunk_nets:
         trunk_x[net] = t.g(x)
@@ -330,7 +373,7 @@ def colpitts_block(name, parts, design, keepout=30.0, kit=tech.KIT):
     # ROWS AND CHANNELS, bottom up
     channels = []       # (tracks, row tiles with origins, row top)
 
-    def plan_row(row, y, taps=()):
+    def plan_row(row, y, taps=(), reserve=0.0):
         """The row's channel above it and the next row's bottom; the taps' nets get Metal5 bands first."""
         height = max(tile.height for tile in row)
         top = t.g(y + height)
@@ -340,7 +383,7 @@ def colpitts_block(name, parts, design, keepout=30.0, kit=tech.KIT):
                 if riser.net not in nets:
                     nets.append(riser.net)
         tracks = []
-        level = top + CHANNEL_MARGIN
+        level = top + CHANNEL_MARGIN + reserve
         for net in taps:
             tracks.append(Track(net, t.g(level), t.g(level + TAP_WIDTH), tech.METAL5))
             level += TAP_WIDTH + TAP_GAP
@@ -353,39 +396,50 @@ def colpitts_block(name, parts, design, keepout=30.0, kit=tech.KIT):
             level += _width(net) + SPACE
         return tracks, top, t.g(level - SPACE + CHANNEL_MARGIN)
 
-    def place_row(row, x, y, taps=()):
-        tracks, top, following = plan_row(row, y, taps)
+    def place_row(row, x, y, taps=(), reserve=0.0):
+        tracks, top, following = plan_row(row, y, taps, reserve)
         placed = []
         for tile in row:
-            cell.add(gdstk.Reference(tile.cell, (t.g(x), t.g(y))))
-            placed.append((tile, t.g(x), t.g(y)))
+            # Tiles hang from the row's top, so that every riser up to the channel is short.
+            oy = t.g(top - tile.height)
+            cell.add(gdstk.Reference(tile.cell, (t.g(x), oy)))
+            placed.append((tile, t.g(x), oy))
             x += tile.width + ROW_GAP
         channels.append((tracks, placed, top))
         return following
 
     # FOLLOWERS beside the tank ring, under the keep-out's edge, in a ring of their own
     lower, middle, upper = detector
-    heights = [plan_row(lower, 0.0)[2], plan_row(middle, 0.0, TAPS)[2], plan_row(upper, 0.0)[2]]
+    # The lower replicas' channel is as tall as the detectors', which holds the taps, so that the
+    # replicas' centroid stays on the detectors' in y.
+    bands = len(TAPS) * (TAP_WIDTH + TAP_GAP) + SPACE - TAP_GAP
+    heights = [plan_row(lower, 0.0, reserve=bands)[2], plan_row(middle, 0.0, TAPS)[2], plan_row(upper, 0.0)[2]]
     followers_top = t.g(at.keepout_y - FOLLOWER_HEADROOM)
     y = t.g(followers_top - sum(heights))
     followers_bottom = y
     followers_x = t.g(FOLLOWERS_X + RING_WIDTH + RING_MARGIN)
-    y = place_row(lower, followers_x, y)
+    y = place_row(lower, followers_x, y, reserve=bands)
     detector_index = len(channels)
     y = place_row(middle, followers_x, y, TAPS)
     place_row(upper, followers_x, y)
     followers = channels[detector_index - 1:]
     followers_right = max(ox + tile.width for _, placed, _ in followers for tile, ox, _ in placed)
-    if followers_right + RING_MARGIN + RING_WIDTH > REGION_X - 1.0:
-        raise BlockLayoutError(f"the followers reach x {followers_right:.1f}, into the bias region at {REGION_X}")
+    if followers_right + RING_MARGIN + RING_WIDTH > region_x - 1.0:
+        raise BlockLayoutError(f"the followers reach x {followers_right:.1f}, into the bias region at {region_x}")
 
     # BIAS REGION: rows below the followers' band, then above it
-    y = ROW_FIRST
+    # Rows that fit under the band go there in their order, the others above it.
     band = (followers_bottom - RING_MARGIN - RING_WIDTH, followers_top + RING_MARGIN)
-    for row in below + above:
+    y = ROW_FIRST
+    later = []
+    for row in rows:
         _, _, following = plan_row(row, y)
-        if y < band[1] and following > band[0]:
-            y = t.g(band[1] + CHANNEL_MARGIN)
+        if following > band[0]:
+            later.append(row)
+            continue
+        y = place_row(row, rows_x, y)
+    y = t.g(band[1] + CHANNEL_MARGIN)
+    for row in later:
         y = place_row(row, rows_x, y)
     region_top = y
 
@@ -416,6 +470,10 @@ def colpitts_block(name, parts, design, keepout=30.0, kit=tech.KIT):
                 spans[track.net].append((track.y0, track.y1))
             if track.layer == tech.METAL3:
                 t.rect(cell, tech.METAL3, (x_start, track.y0, x_end, track.y1))
+                if track.net not in colpitts.BLOCK_PORTS:
+                    # inner nets keep the schematic's names through the extraction
+                    cell.add(gdstk.Label(track.net, (t.g(x_end - 0.2), t.g((track.y0 + track.y1) / 2)),
+                                         layer=tech.METAL3_TEXT[0], texttype=tech.METAL3_TEXT[1]))
                 if track.net in trunk_x:
                     t.vias(cell, tech.VIA3, (tx, track.y0, tx + _width(track.net), track.y1),
                            inset_x=0.05, inset_y=0.0 if track.y1 - track.y0 < 0.5 else 0.05)
@@ -484,10 +542,11 @@ def colpitts_block(name, parts, design, keepout=30.0, kit=tech.KIT):
         t.rect(cell, tech.METAL4, (trunk_x[net], low, trunk_x[net] + _width(net), high))
 
     # RING of the bias region, tied to the vss strap
-    box = (REGION_X + RING_WIDTH, REGION_BOTTOM + RING_WIDTH, t.g(right_end + RING_MARGIN), t.g(region_top + RING_MARGIN))
-    ring = guard_ring("colpitts_ring_bias", box, kind="ptap", width=RING_WIDTH, net="vss", kit=kit)
+    bias_box = (region_x + RING_WIDTH, REGION_BOTTOM + RING_WIDTH, t.g(right_end + RING_MARGIN),
+                t.g(region_top + RING_MARGIN))
+    ring = guard_ring("colpitts_ring_bias", bias_box, kind="ptap", width=RING_WIDTH, net="vss", kit=kit)
     cell.add(gdstk.Reference(ring.cell))
-    t.vias(cell, tech.VIA1, (REGION_X, at.vss_strap[0], REGION_X + RING_WIDTH, at.vss_strap[1]))
+    t.vias(cell, tech.VIA1, (region_x, at.vss_strap[0], region_x + RING_WIDTH, at.vss_strap[1]))
 
     # PINS on the core's leads and ring, labelled in the top cell
     for net in ("outp", "outn", "vcc", "vss"):
@@ -500,7 +559,7 @@ def colpitts_block(name, parts, design, keepout=30.0, kit=tech.KIT):
         pins.append(pin)
 
     params = {"rows": [[tile.name for tile, _, _ in placed] for _, placed, _ in channels],
-              "trunks": trunk_x, "region": [REGION_X, REGION_BOTTOM, box[2] + RING_WIDTH, box[3] + RING_WIDTH],
+              "trunks": trunk_x, "region": [region_x, REGION_BOTTOM, bias_box[2] + RING_WIDTH, bias_box[3] + RING_WIDTH],
               "ring": ring.rings[0].record(), "follower_ring": follower_ring.rings[0].record(), "keepout": keepout,
               "taps": {"width_um": TAP_WIDTH, "layer": "Metal5", "length_um": tap_lengths}}
     return View(colpitts.BLOCK, cell, text, list(colpitts.BLOCK_PORTS), pins=pins,
