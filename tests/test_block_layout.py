@@ -24,7 +24,6 @@ KEEPOUT = 30.0
 KEEPOUT_BELOW = 1.0     # the keep-out's edge under the core's outp pin
 TAP_GAP = 2.0
 RISER = 0.36
-FINGER_MAX = 12.0
 
 
 @pytest.fixture(scope="module")
@@ -203,28 +202,26 @@ def test_npn_with_m_is_a_tile_a_unit(kit_cache):
 
 
 # FINGERS
+# Every unit is drawn with the schematic's own fingers: the kit's cards leak more in narrower ones.
 @pytest.mark.parametrize("w, ng, m, fingers", [
-    (80.0, 1, 1, 8),
+    (80.0, 1, 1, 1),
     (48.0, 4, 1, 4),
     (48.0, 4, 2, 8),
-    (12.0, 1, 1, 1),
-    (12.01, 1, 1, 2),
+    (4.5, 1, 20, 20),
 ])
 def test_finger_count(w, ng, m, fingers):
     assert tiles.mos_fingers(w, ng, m) == fingers
-    assert w * m / fingers <= FINGER_MAX + 1e-9
 
 
-def test_width_that_never_lands_on_the_grid_is_refused():
-    with pytest.raises(tiles.TileError, match="no finger count"):
+def test_width_off_the_grid_is_refused():
+    with pytest.raises(tiles.TileError, match="off the"):
         tiles.mos_fingers(4.001, 1, 1)
 
 
-@pytest.mark.xfail(strict=True, reason="mos_fingers accepts a finger on the half grid: 12.005 um at ng 1 gives two "
-                                       "fingers of 6.0025 um, which the kit's PCell draws as 6.0 um each")
-def test_finger_just_past_the_limit_is_on_the_grid():
-    fingers = tiles.mos_fingers(12.005, 1, 1)
-    assert tech.on_grid(12.005 / fingers)
+def test_finger_just_off_the_grid_is_refused():
+    assert tiles.mos_fingers(12.01, 2, 1) == 2
+    with pytest.raises(tiles.TileError, match="off the"):
+        tiles.mos_fingers(12.005, 2, 1)
 
 
 def test_unknown_device_kind_is_refused():
@@ -315,12 +312,7 @@ def test_bad_size_is_refused(schematic, strings):
         block_layout.tile_of(device_named(text, strings, "XA.XNF"), strings)
 
 
-@pytest.mark.parametrize("new", [
-    pytest.param("w=1.2.3u l=0.5u", marks=pytest.mark.xfail(
-        strict=True, reason="_um passes 1.2.3 to float, which raises a bare ValueError")),
-    pytest.param("w=4.0u", marks=pytest.mark.xfail(
-        strict=True, reason="tile_of reads params['l'] directly, so a MOS without l raises KeyError")),
-])
+@pytest.mark.parametrize("new", ["w=1.2.3u l=0.5u", "w=4.0u"])
 def test_garbled_or_missing_size_is_refused(schematic, strings, new):
     text = garbled(schematic, "sg13_lv_nmos w=4.0u l=0.5u", f"sg13_lv_nmos {new}")
     with pytest.raises(block_layout.BlockLayoutError):
@@ -358,12 +350,7 @@ def test_follower_rows_follow_the_patterns(record):
     assert rows == ["RRRRRRRR", "PNNPPNNP", "RRRRRRRR"]
 
 
-@pytest.mark.parametrize("axis", [
-    0,
-    pytest.param(1, marks=pytest.mark.xfail(
-        strict=True, reason="the detectors' channel holds the outp and outn taps, 2.24 um taller than the lower "
-                            "replicas' channel, so the replicas' centroid sits 1.12 um above the detectors'")),
-], ids=["x", "y"])
+@pytest.mark.parametrize("axis", [0, 1], ids=["x", "y"])
 def test_detectors_and_replicas_share_a_centroid(record, placements, axis):
     found = groups(record, FOLLOWER)
     assert [len(found[letter]) for letter in "PNR"] == [4, 4, 16]
@@ -399,19 +386,28 @@ def matched_stand_ins():
     for prefix, count in (("XD.XQP", 4), ("XD.XQN", 4), ("XD.XQR", 16), ("XB.XQS", 4), ("XB.XQL", 4)):
         for k in range(1, count + 1):
             found[f"{prefix}{k}"] = [SimpleNamespace(name=f"{prefix}{k}", kind="npn", width=7.3, height=9.39)]
+    for name in block_layout.PTAT_ROW + [name for cluster in block_layout.CLUSTERS for name in cluster]:
+        found[name] = [SimpleNamespace(name=name, kind="nmos", width=5.0, height=6.0)]
     return found
 
 
 def test_floor_plan_puts_the_detectors_between_the_replicas():
-    _, followers, _ = block_layout.floor_plan(matched_stand_ins())
+    followers, _ = block_layout.floor_plan(matched_stand_ins())
     assert "".join(tile.name[len("XD.XQ")] for tile in followers[1]) == "PNNPPNNP"
     assert all(tile.name.startswith("XD.XQR") for tile in followers[0] + followers[2])
 
 
-def test_floor_plan_refuses_a_kind_without_rows():
+def test_floor_plan_refuses_a_device_it_does_not_place():
     found = matched_stand_ins()
     found["XB.XL1"] = [SimpleNamespace(name="XB.XL1", kind="inductor", width=10.0, height=10.0)]
-    with pytest.raises(block_layout.BlockLayoutError, match="kind inductor have no rows"):
+    with pytest.raises(block_layout.BlockLayoutError, match="leaves XB.XL1 unplaced"):
+        block_layout.floor_plan(found)
+
+
+def test_floor_plan_refuses_a_device_it_lacks():
+    found = matched_stand_ins()
+    del found["XE.XR"]
+    with pytest.raises(block_layout.BlockLayoutError, match="places XE.XR, which the schematic does not hold"):
         block_layout.floor_plan(found)
 
 
@@ -480,14 +476,10 @@ def test_tiles_sit_in_their_own_ring(record, placements):
             assert x0 <= left and right <= x1 and y0 <= bottom and top <= y1, name
 
 
-@pytest.mark.xfail(strict=True, reason="colpitts_block writes region after the pin loop has reused box, so its "
-                                       "right and top come from the core's vss pin (-87.88, -50.51)")
 def test_recorded_region_is_the_bias_ring(record):
     assert record["params"]["region"] == rings(record)["colpitts_ring_bias"]["outer"]
 
 
-@pytest.mark.xfail(strict=True, reason="colpitts_block records keepout but places the bias region at REGION_X "
-                                       "whatever it is, 36.67 um from the spiral")
 def test_keepout_past_the_regions_clearance_is_kept_or_refused(parts):
     try:
         view = block_layout.colpitts_block(colpitts.BLOCK, parts, DESIGN, keepout=36.7)

@@ -410,17 +410,19 @@ def colpitts_block(name, parts, design, keepout=30.0, kit=tech.KIT):
 
     # FOLLOWERS beside the tank ring, under the keep-out's edge, in a ring of their own
     lower, middle, upper = detector
-    # The lower replicas' channel is as tall as the detectors', which holds the taps, so that the
-    # replicas' centroid stays on the detectors' in y.
-    bands = len(TAPS) * (TAP_WIDTH + TAP_GAP) + SPACE - TAP_GAP
-    heights = [plan_row(lower, 0.0, reserve=bands)[2], plan_row(middle, 0.0, TAPS)[2], plan_row(upper, 0.0)[2]]
+    # The lower replicas' row and channel take as much height as the detectors', whose channel holds the
+    # taps, so that the replicas' centroid stays on the detectors' in y.
+    natural = plan_row(lower, 0.0)[2], plan_row(middle, 0.0, TAPS)[2]
+    bands = max(0.0, natural[1] - natural[0])
+    pad = max(0.0, natural[0] - natural[1])
+    heights = [plan_row(lower, 0.0, reserve=bands)[2], plan_row(middle, 0.0, TAPS, pad)[2], plan_row(upper, 0.0)[2]]
     followers_top = t.g(at.keepout_y - FOLLOWER_HEADROOM)
     y = t.g(followers_top - sum(heights))
     followers_bottom = y
     followers_x = t.g(FOLLOWERS_X + RING_WIDTH + RING_MARGIN)
     y = place_row(lower, followers_x, y, reserve=bands)
     detector_index = len(channels)
-    y = place_row(middle, followers_x, y, TAPS)
+    y = place_row(middle, followers_x, y, TAPS, pad)
     place_row(upper, followers_x, y)
     followers = channels[detector_index - 1:]
     followers_right = max(ox + tile.width for _, placed, _ in followers for tile, ox, _ in placed)
