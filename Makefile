@@ -5,7 +5,7 @@ export KPEX
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SPIRALS := spiral_6t spiral_5t spiral_min
 
-.PHONY: all venvs views models pex test pytest layoutcheck taps leakage-check signoff sizing study detector loop leakage spread shift picture clean
+.PHONY: all venvs views models pex pex-block test pytest layoutcheck taps leakage-check signoff sizing study detector loop leakage spread shift picture clean
 
 all: views models pex
 
@@ -36,6 +36,10 @@ pex: views .venv-kpex/installed
 	@for cell in $(SPIRALS) colpitts_core colpitts; do \
 		$(PYTHON) -m caplib.pex $(BUILD)/gds/$$cell.gds $$cell $(BUILD)/pex/$$cell.spice || exit 1; \
 	done
+
+# The block alone, for the faults that redraw it
+pex-block: views .venv-kpex/installed
+	$(PYTHON) -m caplib.pex $(BUILD)/gds/colpitts.gds colpitts $(BUILD)/pex/colpitts.spice
 
 # TESTS
 test: all
