@@ -15,8 +15,8 @@ DECK = BENCHES / "block_shift.sp"
 LIMITS = ROOT / "signoff" / "colpitts.limits.toml"
 LIMIT = next(spec["max"] for spec in tomlfile.read(LIMITS, RuntimeError)["spec"] if spec["name"] == "extracted_shift")
 
-# At tt the swing passes 100 mV about 185 ns after en and overshoots to about 0.9 V, so the last
-# 40 ns read a running tank whose amplitude has not settled yet.
+# From the enabled operating point the tank rings up within about 100 ns at tt, so the last 40 ns
+# read a running tank whose amplitude may not have settled yet.
 WINDOW = 40e-9
 FLOOR = 0.1         # zero-to-peak, against the loop's 175 mV
 TRAN = re.compile(r"(?m)^tran \S+ \S+ 0 \S+$")
@@ -43,13 +43,18 @@ def block_shift(extracted, schematic, folder, corner_name="tt"):
                                                                                 frequencies["schematic"])
 
 
+ENABLE = re.compile(r"(?m)^Ven .*$")
+
+
 def statements(deck):
-    return [line for line in TRAN.sub("", deck).splitlines()[1:] if line.strip() and not line.startswith("*")]
+    return [line for line in ENABLE.sub("", TRAN.sub("", deck)).splitlines()[1:]
+            if line.strip() and not line.startswith("*")]
 
 
-def test_deck_is_the_osc_deck_cut_short():
+def test_deck_is_the_osc_deck_cut_short_and_enabled():
     osc, short = (BENCHES / "osc.sp").read_text(), DECK.read_text()
     assert statements(osc) == statements(short)
+    assert ENABLE.findall(short) == ["Ven en 0 {vdd}"]
     assert TRAN.findall(osc) == ["tran 40p 700n 0 40p"]
     assert TRAN.findall(short) == ["tran 40p 251n 0 40p"]
 

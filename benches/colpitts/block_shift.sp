@@ -1,11 +1,11 @@
-colpitts block_shift: 250 ns from en rising, the osc bench cut short for the extracted frequency test
+colpitts block_shift: 250 ns from the enabled operating point at tt, for the extracted frequency test
 
 * SUPPLIES
-* The run starts from the disabled operating point, because Newton's method finds no enabled one at
-* fast_cold (the kit's rppd and npn13G2 models return NaN on the way).
+* Enabled from the start: at tt Newton's method finds the enabled operating point, and the tank then
+* rings up within the run, where from en rising the bias alone takes about 200 ns.
 Vdd vdd 0 {vdd}
 Vcc vcc 0 {vdd}
-Ven en 0 pulse(0 {vdd} 1n 1n 1n 10u 20u)
+Ven en 0 {vdd}
 Xdut vdd vcc 0 en outp outn colpitts
 
 * LOADS: the prescaler's input on each output

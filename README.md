@@ -15,7 +15,7 @@ This release holds the primitives the oscillator is built from:
 
 The device cores are the kit's own PCells (npn13G2, nmos, pmos, cmim, rppd), drawn by KLayout through `caplib.kit` and cached by parameter set. Everything around them is drawn by caplib.
 
-The oscillator is in `designs/colpitts.toml`. Its core is a 6-turn spiral, the npn13G2 pair, the tank array and the tail mirror (schematic `colpitts_core`). Around it the block `colpitts` adds a PTAT and a CTAT bias cell with the `vbias` buffer, the amplitude loop (detector, replica and reference, error amplifier and the 0.6 mA tail clamp) and the enable. `caplib.blocks.colpitts` writes both schematics from the primitives' subcircuits and the Jinja2 templates in `caplib/templates/`. The core is laid out (`caplib/blocks/core_layout.py`): the spiral above a 30 um keep-out, and the pair between the two tank halves with the tail below, inside one ptap ring on `vss` (picture: `doc/colpitts_core.png`, drawn by `make picture`). The block is judged on its schematic until it is laid out.
+The oscillator is in `designs/colpitts.toml`. Its core is a 6-turn spiral, the npn13G2 pair, the tank array and the tail mirror (schematic `colpitts_core`). Around it the block `colpitts` adds a PTAT and a CTAT bias cell with the `vbias` buffer, the amplitude loop (detector, replica and reference, error amplifier and the 0.6 mA tail clamp) and the enable. `caplib.blocks.colpitts` writes both schematics from the primitives' subcircuits and the Jinja2 templates in `caplib/templates/`. The core is laid out (`caplib/blocks/core_layout.py`): the spiral above a 30 um keep-out, and the pair between the two tank halves with the tail below, inside one ptap ring on `vss` (picture: `doc/colpitts_core.png`). The whole block is laid out by `caplib/blocks/block_layout.py`. Each device of the bias, the loop and the enable is a tile (`caplib/blocks/tiles.py`) of the kit's PCell with its terminals brought up on Metal2, and the tiles are placed in rows and routed by channels and trunks inside a ptap ring right of the spiral's keep-out. The detector and replica followers sit in their own ring beside the tank ring, and the taps to them leave the core's leads on Metal5 (picture: `doc/colpitts.png`; both are drawn by `make picture`). The block is signed off on its own extraction.
 
 | pin | use |
 | --- | --- |
@@ -33,8 +33,8 @@ On a fresh machine, from the repository's root:
 
 | command | what it does |
 | --- | --- |
-| `make` | builds every layout, netlist, pin list, the spiral model, and the extractions of the spiral cells and of the oscillator's core into `build/` |
-| `make test` | builds as `make` does, then runs pytest, the layout check (`caplib.layoutcheck`, which traces every spiral's winding, rebuilds every required guard ring and holds every mirror's drawn ratio to its schematic, all from the GDS) `signoff run` on every configuration in `signoff/`, and `make spread`, which holds the detector sizing's amplitude sigma against the sign-off run's mismatch samples |
+| `make` | builds every layout, netlist, pin list, the spiral model, and the extractions of the spiral cells, of the oscillator's core and of the whole oscillator into `build/` |
+| `make test` | builds as `make` does, then runs pytest, the layout check (`caplib.layoutcheck`, which traces every spiral's winding, rebuilds every required guard ring and holds every mirror's drawn ratio to its schematic, all from the GDS), the taps check (`caplib.taps`, the wiring the block adds to `outp` and `outn` against the tank's 20 fF), the leakage check (`caplib.leakage` on the block's extraction with the NWell diodes of its layout), `signoff run` on every configuration in `signoff/`, and `make spread`, which holds the detector sizing's amplitude sigma against the sign-off run's mismatch samples |
 
 Either command first creates the two venvs it needs: `.venv` with Python 3.11 and the packages of `requirements.txt`, and `.venv-kpex` with klayout-pex on Python 3.12. CI runs `bash .ci/run`, which checks the machine's tools and calls `make test`.
 
@@ -53,4 +53,4 @@ The Python packages are those of `requirements.txt`: gdstk, klayout, numpy, scip
 
 The configurations are `signoff/NAME.toml`, each including its locked `NAME.limits.toml`. What is not met yet stands in `signoff/pending`, which CI prints at the end.
 
-The cells that hold the spiral, the core `colpitts_core` among them, are judged on our own extraction (`build/pex/CELL.spice`). klayout-pex extracts the wiring outside the inductor marker, and `caplib.pex` adds the spiral's substrate capacitance as wiring capacitors computed from the drawn metal, with the model's own oxide capacitance turned off on that instance. MOS fingers on the same four nets are merged and put back into the PCell units of the schematic, because the kit's model cards divide the outer fringe capacitance by ng, and self-heating is switched off on the extracted npn13G2 where the schematic switches it off on every one.
+The cells that hold the spiral, the core `colpitts_core` and the block `colpitts` among them, are judged on our own extraction (`build/pex/CELL.spice`). klayout-pex extracts the wiring outside the inductor marker, and `caplib.pex` adds the spiral's substrate capacitance as wiring capacitors computed from the drawn metal, with the model's own oxide capacitance turned off on that instance. MOS fingers on the same four nets are merged and put back into the PCell units of the schematic, because the kit's model cards divide the outer fringe capacitance by ng, and self-heating is switched off on the extracted npn13G2 where the schematic switches it off on every one.
