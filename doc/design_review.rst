@@ -592,3 +592,53 @@ What laying out and extracting the core showed:
      - medium
      - None. The extraction keeps them, which reads the core lower, and Magic on ``cap_tank`` agrees with klayout-pex (18.2 fF from each base to its emitter).
      - None beyond the shift runs.
+
+Block layout
+------------
+
+What laying out the whole block and signing it off on its own extraction showed. The figures come from ``caplib.ngspice`` runs of the osc and leak decks under the sign-off's header on successive drafts of the extraction, and from ``signoff run signoff/colpitts.toml`` (*signoff*).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - P1
+     - With the followers in the bias region and a vss shield between the taps, the block added 65 fF to ``outp`` and 63 fF to ``outn`` over the core's own wiring, and the first full run on the extraction read 1.894 GHz at tt, 4.6 % under the schematic. The shield alone loads each tap with about 0.1 fF/um.
+     - high
+     - No shield. The taps run on Metal5 2 um apart, and the followers sit beside the tank ring in a ring of their own, so each tap is about 200 um long. They add 17.2 and 15.7 fF (``make taps``).
+     - ``make taps`` in ``make test`` against the tank's 20 fF, and ``tests/test_taps.py``, which holds the extracted taps to the substrate within 25 % of the drawn Metal5 by the kit's capacitance table (11.4 against 12.1 fF on ``outp``).
+   * - P2
+     - The 80 um ``vbias`` pass device drawn as eight 10 um fingers (and the 20 um string switch as two) leaked 1.19 uA at fast_cold and 125 C, over the 1 uA row, against 0.29 uA on the schematic. The kit's PSP cards give narrow fingers more leakage per um, and the extraction's junction areas made no difference.
+     - high
+     - Every MOS unit is drawn with the schematic's own fingers. The extracted block then leaks as its schematic (0.109, 0.054 and 0.291 uA at tt, slow_hot and fast_cold), and the layout's NWell diodes add about 5 nA.
+     - The ``leakage`` row on the extraction (*signoff*), ``make leakage-check`` in ``make test``, and ``tests/test_block_layout.py::test_finger_count``.
+   * - P3
+     - The 80 um finger's top lay beyond LU.a from the tie strip under it.
+     - medium
+     - Fingers taller than 12 um get a tie along their side.
+     - signoff's drc on ``colpitts``.
+   * - P4
+     - On the first extraction ``settled`` read 0 at every corner (drifts of 2.67, 2.33 and 1.33 %). The tank started 293 ns after ``en`` at tt against 188 ns on the schematic, because the bias nets carried 50 to 230 fF each. Taking the wiring off the enable's two nets alone saved 65 ns: 1 MOhm into the enable npn's base charged its 77 fF trunk in 77 ns.
+     - high
+     - Strings sit beside the devices on their far ends, the first row holds every device on ``nptat`` and ``pptat``, a net on one row stays in its channel, and the tiles hang from their row's top so that no riser climbs past a taller neighbour. The wiring fell from 3.46 to 2.40 pF and the start to 219 ns at tt and 340 ns at slow_hot, where ``settled`` then reads a drift of 0.64 %.
+     - The ``settled`` row at every corner and in 20 samples (*signoff*).
+   * - P5
+     - The two channels under and over the detectors' row differed by 1.56 um, because the detectors' holds the taps, so the replicas' centroid sat 0.78 um off the detectors' in y (R18).
+     - low
+     - The lower replicas' row is pitched as the detectors'.
+     - ``tests/test_block_layout.py::test_detectors_and_replicas_share_a_centroid``.
+   * - P6
+     - The 250 ns extracted-frequency test from ``en`` rising read cycles before the tank started, because the extracted block starts at 219 ns at tt.
+     - medium
+     - The test's deck starts from the enabled operating point, which Newton's method finds at tt, and reads the last 40 ns: 1.98513 GHz on the schematic and 1.93390 GHz on the extraction, 2.58 % apart.
+     - ``tests/test_block_shift.py``.
+   * - P7
+     - The extraction sits 2.4 to 2.8 % under the schematic, near the 3 % row. The core alone takes 1.6 to 1.8 % (K7, K8) and the taps most of the rest.
+     - medium
+     - None yet beyond P1. The taps could move to TopMetal2 only with more than the 2 um between them that the room under the keep-out allows, because TopMetal2 is 3 um thick: on TopMetal2 2 um apart they coupled 10.6 fF from ``outp`` to ``outn``.
+     - The ``extracted_shift`` row at every corner (*signoff*), and ``tests/test_block_shift.py`` at tt.

@@ -403,6 +403,44 @@ The block ``colpitts`` (pins ``vdd``, ``vcc``, ``vss``, ``en``, ``outp``, ``outn
 
 With ``en`` low every path from a supply holds an off PMOS or an npn with its base at ``vss``: the lines sit at their rails, and ``vbias``, ``tail`` and the tank at ``vss``.
 
+Layout
+~~~~~~
+
+``caplib/blocks/block_layout.py`` lays out the block as the cell ``colpitts`` (kind ``colpitts_block`` in ``designs/colpitts.toml``), and ``make views`` writes it into ``build/gds``. The core is placed as built, at the origin. Every other device of the schematic is a tile (``caplib/blocks/tiles.py``): the kit's PCell with each terminal brought up to the tile's top on its own Metal2 riser, and with its own tie strip (ptap under an nmos or an npn13G2, ntap in the NWell of a pmos). A MOS is drawn with exactly the schematic's ng by m fingers, and an npn13G2 with m is m tiles. The resistor strings are the primitives' own cells, and each cap_cmim with m is a grid of its units joined on Metal5 and TopMetal1. ``doc/colpitts.png`` is drawn from the built GDS by ``make picture``.
+
+- The tiles stand in rows, each hanging from the row's top so that every riser is short. Above each row a channel holds one Metal3 track for each of its nets. A net on more than one row, or a port, has a Metal4 trunk on the left of the bias region. A net on one row only stays inside its channel.
+- The rows are filled cluster by cluster in ``CLUSTERS``. The first row holds the PTAT pair (``SLLSSLLS``) and every device on ``nptat`` and ``pptat``, which come up slowest after ``en`` rises. Each string sits beside the devices on its far end, because 1 MOhm into the enable's npn base charged a 77 fF trunk in 77 ns.
+- The bias region's ptap ring lies 35 um right of the spiral, 5 um beyond its keep-out. Rows that fit below the followers' band go there, the others above it.
+- The 24 followers lie in their own ptap ring between the tank ring and the bias region, below the keep-out's edge. They form three rows of eight: replicas, the detectors as ``PNNPPNNP``, replicas. The lower row is pitched as the detectors' row, so the replicas' centroid meets the detectors' in both directions (R18). The rings are checked by ``make layoutcheck``.
+- ``outp`` and ``outn`` leave their leads through TopVia1 on Metal5 0.3 um wide, turn down outside the followers' ring and run 2 um apart along the detectors' channel. ``vbias`` leaves its TopMetal2 lead through TopVia2 and TopVia1, runs past the tank ring on Metal5, turns down on Metal4 and crosses below the followers' ring to its trunk. ``tail`` leaves the core's pin on Metal3 below the core, and a Metal2 strap joins the tank ring's bottom side to the ``vss`` trunk and the bias ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - place
+   * - ``outp``, ``outn``
+     - TopMetal1
+     - on the core's pins, on the spiral's leads
+   * - ``vcc``
+     - TopMetal2
+     - on the core's pin below the tank ring
+   * - ``vss``
+     - Metal1
+     - on the tank ring, as in the core
+   * - ``vdd``, ``en``
+     - Metal4
+     - at their trunks' feet in the bias region
+
+Three choices were made from measurements on the extraction (runs of the osc deck at tt and slow_hot on successive drafts of the layout, by ``caplib.ngspice`` with the sign-off's header):
+
+- A vss shield between the taps put 65 and 63 fF on ``outp`` and ``outn``. Without it, and with the followers beside the tank ring instead of in the bias region, the taps hold 17.2 and 15.7 fF (``make taps`` on this release).
+- The 80 um ``vbias`` pass device drawn as eight 10 um fingers leaked 1.19 uA at fast_cold and 125 C instead of 0.29 uA, because the kit's PSP cards give narrow fingers more leakage. Every unit is now drawn as the schematic's, and tall fingers carry a tie along their side for LU.a and LU.b.
+- With the tiles standing on the row's bottom, the risers of short tiles climbed to the tallest tile's top. The wiring came to 3.34 pF, and the oscillation started 358 ns after ``en`` at slow_hot, so ``settled`` read a drift of 1.08 %. Hanging the tiles from the row's top brought the wiring to 2.40 pF, the start to 340 ns and the drift to 0.64 %. Stripping the bias nets' wiring altogether starts the schematic's 309 ns at slow_hot.
+
+``make pex`` extracts the block as the core, in 90 CPU-s of klayout-pex. Its 247 MOS fingers become 43 instances, one for each of the schematic's, and its wiring is 2.41 pF in 625 capacitors. The tracks carry the schematic's net names as labels, so the extraction keeps them.
+
 Sign-off
 ~~~~~~~~
 
