@@ -317,9 +317,9 @@ The tank (``cap_array`` with ``arrangement = "sides"`` and 50 um between the sid
 Sign-off
 ~~~~~~~~
 
-``colpitts_core`` is a cell of ``signoff/colpitts.toml`` with its layout and ``extracted = "build/pex/colpitts_core.spice"``. On this release signoff's drc finds no violation, its lvs matches 14 devices and 6 ports (run through the kit's KLayout deck, because the core holds the inductor3), and its pex item accepts our extraction with 435 fF of wiring. Magic cannot extract the core, because signoff refuses Magic on a cell with an inductor3, so no Magic figure exists for it. The block's rows stay on the block's schematic until the block is laid out.
+``colpitts_core`` is a cell of ``signoff/colpitts.toml`` with its layout and ``extracted = "build/pex/colpitts_core.spice"``. On this release signoff's drc finds no violation, its lvs matches 14 devices and 6 ports (run through the kit's KLayout deck, because the core holds the inductor3), and its pex item accepts our extraction with 435 fF of wiring. Magic cannot extract the core, because signoff refuses Magic on a cell with an inductor3, so no Magic figure exists for it.
 
-The layout check traces the spiral inside the core and checks the tank ring around ``colpitts_pair``, ``colpitts_tank`` and ``colpitts_tail``. ``tests/faults/tank_ring.patch`` assembles the core without its ring, and signoff's faults check holds that ``make layoutcheck`` then fails with ``FAIL colpitts_core: ring tank``.
+The layout check traces the spiral inside the core and checks the tank ring around ``colpitts_pair``, ``colpitts_tank`` and ``colpitts_tail``, in the core and again in the block, where it also checks the bias region's ring and the followers' ring. ``tests/faults/tank_ring.patch`` assembles the core without its ring, and signoff's faults check holds that ``make layoutcheck`` then fails with ``FAIL colpitts_core: ring tank``.
 
 Extraction
 ~~~~~~~~~~
@@ -444,7 +444,7 @@ Three choices were made from measurements on the extraction (runs of the osc dec
 Sign-off
 ~~~~~~~~
 
-``signoff/colpitts.toml`` includes the locked limits, with ``layout = ""`` until the block is laid out, so every row is judged on the schematic as ``ROW/schematic``. The figures below are from ``signoff run signoff/colpitts.toml`` on this release (``build/signoff/colpitts/spec/values.csv``). Every ``/schematic`` item passes; each row's own item stays open for the layout in ``signoff/pending``.
+``signoff/colpitts.toml`` includes the locked limits and names the block's layout and its extraction (``extracted = "build/pex/colpitts.spice"``), so every row is judged on the extracted block. signoff's drc finds no violation in ``colpitts``, its lvs matches the block through the kit's KLayout deck (which the inductor3 needs), and its pex item accepts our extraction. The figures below are from ``signoff run signoff/colpitts.toml`` on this release (``build/signoff/colpitts/spec/values.csv``), with the schematic's frequency from the ``pex_shift`` bench of the same run:
 
 .. list-table::
    :header-rows: 1
@@ -455,14 +455,24 @@ Sign-off
      - fast_cold
      - limit
    * - ``frequency`` (GHz)
+     - 1.9339
+     - 1.8562
+     - 2.0215
+     - 1.7 to 2.3
+   * - the schematic's frequency (GHz)
      - 1.9851
      - 1.9014
      - 2.0803
-     - 1.7 to 2.3
+     -
+   * - ``extracted_shift`` (%)
+     - 2.58
+     - 2.38
+     - 2.82
+     - at most 3
    * - ``amplitude`` (mV)
-     - 170.7
-     - 177.4
-     - 181.1
+     - 170.4
+     - 176.9
+     - 178.8
      - 150 to 200
    * - ``settled``
      - 1
@@ -470,14 +480,14 @@ Sign-off
      - 1
      - 1
    * - ``startup`` (us)
-     - 0.264
-     - 0.408
-     - 0.246
+     - 0.291
+     - 0.438
+     - 0.248
      - at most 5
    * - ``core_current`` (mA)
-     - 0.205
-     - 0.392
-     - 0.125
+     - 0.218
+     - 0.414
+     - 0.132
      - at most 1.5
    * - ``leakage`` at 125 C (uA)
      - 0.109
@@ -485,7 +495,7 @@ Sign-off
      - 0.291
      - at most 1
 
-In 20 mismatch samples at tt the frequency lies from 1.9835 to 1.9867 GHz, the amplitude from 157.3 to 177.3 mV (sigma 4.65 mV) and the core current from 0.198 to 0.209 mA. The stretch rows read 2.56 ppm/C for ``tempco`` (met) and 4269 ppm/V for ``supply_pushing`` (missed, against 1000): ``vbias`` follows ``vdd`` one for one, and the core's junction capacitances with it. ``extracted_shift`` needs the block's extraction and has no bench yet. Both faults are caught: ``tests/faults/spiral_turn.patch`` (one turn fewer) fails ``frequency/schematic`` and ``tests/faults/amplitude_reference.patch`` (the reference drawn 3 um wide instead of 4 um) fails ``amplitude/schematic``.
+In 20 mismatch samples at tt the frequency lies from 1.9321 to 1.9351 GHz, the amplitude from 164.5 to 179.8 mV (sigma 4.13 mV) and the core current from 0.214 to 0.224 mA. The stretch rows read 2.85 ppm/C for ``tempco`` (met) and 3901 ppm/V for ``supply_pushing`` (missed, against 1000, as on the schematic): ``vbias`` follows ``vdd`` one for one, and the core's junction capacitances with it. The extraction holds no NWell diode, so the ``leakage`` row reads the schematic's figure, and ``make leakage-check`` adds them (below). All three faults are caught on the laid-out block: ``tests/faults/spiral_turn.patch`` (one turn fewer) fails ``frequency`` and ``tests/faults/amplitude_reference.patch`` (the reference drawn 3 um wide instead of 4 um) fails ``amplitude``, each after ``make pex-block`` has drawn and extracted the patched block again, and ``tests/faults/tank_ring.patch`` fails ``make layoutcheck``. No row of the block is pending.
 
 Benches
 ~~~~~~~
@@ -511,6 +521,9 @@ Benches
    * - ``pushing``
      - command ``caplib.pushing``: the osc deck at 1.14 and 1.26 V at tt
      - both frequencies and ``push_ppm_per_v`` over their mean
+   * - ``pex_shift``
+     - command ``caplib.pexshift``: the osc deck on the extraction and on the schematic at each corner, under the same header; it refuses the schematic handed in as the extraction
+     - ``freq_ghz_schematic``, ``freq_ghz_extracted`` and ``freq_shift_pct``, 100 times their difference over the schematic's, as a magnitude
 
 The osc bench starts from the disabled operating point because Newton's method finds no enabled one at slow_hot and fast_cold (B1); the bias then takes about 170 to 200 ns to settle, and the loop another 150 to 250 ns, which is why the run is 0.7 us rather than the plan's 0.5 us. The trapezoid rule reads the frequency low by about (2 pi f h)^2 / 12, 2 % at 40 ps, and ``caplib.osc`` pulls it back with the window's own steps (W4): on the block at tt the corrected figure was 1.9853 GHz at 20 ps and 1.9854 GHz at 40 ps, with readings of 1.9751 and 1.9455 GHz.
 
@@ -521,14 +534,17 @@ These run outside CI and write their reports into ``doc/``.
 
 - ``make detector`` (``caplib.sizing.detector``, report ``doc/colpitts_detector.txt``) runs the detector and replica with the block's bias at seven amplitudes at each corner with the reference current in place, picks the reference's segments and PTAT and CTAT units so that every corner lands nearest 175 mV given the error amplifier's systematic offset there, refuses a drawn reference that is not its pick, and runs 20 mismatch seeds at tt. On this release it predicts 171.1, 177.9 and 181.0 mV and an amplitude sigma of 3.75 mV, against 170.7, 177.4 and 181.1 mV and 4.65 mV from sign-off.
 - ``make loop`` (``caplib.sizing.loop``, report ``doc/colpitts_loop.txt``) breaks the loop at the tail current at each corner, and runs the closed loop from the enabled operating point. On this release the unity-gain frequency is 5.52, 4.65 and 6.80 MHz with 65.4, 63.5 and 70.4 degrees of margin at tt, slow_hot and fast_cold (fast_cold has the highest gain), the amplitude settles to 0.5 % in 114, 168 and 127 ns from the enabled operating point after overshooting to 1.67, 0.96 and 2.02 V, the tail clamps at 633, 581 and 681 uA (B8), and the error amplifier's offset is 0.51 mV sigma over 20 seeds at tt.
-- ``make leakage`` (``caplib.leakage``, report ``doc/colpitts_leakage.rst``) lists the disabled block's leakage part by part at 125 C.
+- ``make leakage`` (``caplib.leakage``, report ``doc/colpitts_leakage.rst``) lists the disabled block's leakage part by part at 125 C, on the schematic and on the extraction with the layout's NWell diodes.
 
 Own checks
 ~~~~~~~~~~
 
 - The reference's sizing against the Bessel law: det minus the replica at 175 mV at tt from a transistor-level run is held within 2 mV of VT ln(I0(A/VT)) (``tests/test_detector_sizing.py``), and the selection on made-up characteristics, the amplifier's offset and the refusals have their own cases.
 - The sizing's amplitude sigma against the spread of the ``amplitude_mismatch`` samples, within a factor of 1.5 (``make spread``, after sign-off in ``make test``; ``tests/test_spread.py``). On this release: 3.75 mV against 4.65 mV, 1.24 times.
-- The ``leak`` figure against the sum of the parts' leakage from separate operating points, within 10 % (``make leakage``; ``tests/test_leakage.py``).
+- The ``leak`` figure against the sum of the listed paths, within 10 %, on the schematic and on the extraction (``make leakage-check`` in ``make test``; ``tests/test_leakage.py``). No netlist holds the junction of an NWell on a supply to the substrate, so the check measures every NWell of the GDS and adds the kit's ``ddnwpsub`` diode for it (0.62 pA/um2 and 3.6 pA/um at 125 C, its outer isolbox junction, the nearest model the kit has). On this release the extracted block leaks 114.4, 59.6 and 296.5 nA at tt, slow_hot and fast_cold with its 28 wells on ``vdd`` (5.3 nA of them), and the paths add up to it within 0.67 % (*make leakage*). A hand calculation of one well from its area and perimeter and the model card's currents at 27 C holds the diode figure.
+- The taps' wiring against the tank's 20 fF: ``caplib.taps`` sums the extracted capacitance on ``outp`` and ``outn`` in the block less that in the core (``make taps`` in ``make test``; ``tests/test_taps.py``, with the budget's edge on each node in both orders and garbled netlists). On this release it reads 17.2 fF on ``outp`` and 15.7 fF on ``outn``. Their part to ``vss`` is held within 25 % of a hand estimate of the drawn Metal5 from the kit's area and edge capacitance (11.4 against 12.1 fF on ``outp``, 9.0 against 9.7 fF on ``outn``).
+- The block's extracted frequency against its schematic at tt within the row's 3 %, on 250 ns of the osc deck from the enabled operating point (``tests/test_block_shift.py``): 1.93390 against 1.98513 GHz, 2.58 %. The ``pex_shift`` arithmetic and refusals, and its shift on two ideal LC tanks against the closed form within 0.001 points, are in ``tests/test_pexshift.py``.
+- The block's layout: tiles, parsing, the followers' patterns and centroids, the keep-out, the rings' places and the taps' gap (``tests/test_block_layout.py``).
 - The box-method tempco and the pushing figure against hand computations from made-up frequencies, just past each limit, unequal values in both orders and missing figures (``tests/test_sweep.py``).
 - The step correction of the frequency on an ideal LC tank at 5 and 40 ps (``tests/test_envelope.py``).
 - The loop's gain and phase extraction and its settling measurement on made-up data (``tests/test_loop_sizing.py``), and the bias's drop, disabled rails and ``|Z(vbias)|`` (``tests/test_colpitts_bias.py``).
