@@ -60,11 +60,20 @@ def node_totals(capacitors, nodes=NODES, to=None):
     return totals
 
 
-def taps(block, core, budget=BUDGET_FF):
-    """Each node's wiring in the block less the core's own, and the worst node; over the budget fails."""
-    added = {node: block[node] - core[node] for node in NODES}
+def taps(block, core, budget=BUDGET_FF, coupling=(0.0, 0.0)):
+    """Each node's wiring in the block less the core's own, and the worst node; over the budget fails.
+
+    coupling is the capacitance from outp to outn in the block and in the core. The tank swings the two
+    nodes apart, so that capacitance loads each node twice and is counted once more here.
+    """
+    added = {node: block[node] - core[node] + coupling[0] - coupling[1] for node in NODES}
     worst = max(added, key=lambda node: added[node])
     return added, worst, added[worst] <= budget
+
+
+def cross(capacitors):
+    """The capacitance from outp to outn, fF."""
+    return sum(value for first, second, value in capacitors if {first, second} == set(NODES))
 
 
 def hand_estimate(length_um, width_um):
@@ -80,7 +89,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         block_caps, core_caps = read_capacitors(args.block), read_capacitors(args.core)
+        # The budget is the plan's: wiring on each node. The figure with outp to outn counted twice is printed
+        # beside it, because the tank's differential swing loads each node with that capacitance twice.
+        coupling = (cross(block_caps), cross(core_caps))
         added, worst, held = taps(node_totals(block_caps), node_totals(core_caps))
+        doubled, _, _ = taps(node_totals(block_caps), node_totals(core_caps), coupling=coupling)
         ground = {node: node_totals(block_caps, to="vss")[node] - node_totals(core_caps, to="vss")[node]
                   for node in NODES}
         drawn = {}
@@ -94,8 +107,9 @@ def main(argv=None):
         print(f"taps: {error}", file=sys.stderr)
         return 1
 
+    print(f"outp_outn_ff = {coupling[0] - coupling[1]:.4g}")
     for node in NODES:
-        print(f"{node}_taps_ff = {added[node]:.4g}")
+        print(f"{node}_taps_ff = {added[node]:.4g}  (with outp to outn counted twice: {doubled[node]:.4g} fF)")
         line = f"{node}_taps_vss_ff = {ground[node]:.4g}"
         if drawn:
             line += f"  (its drawn Metal5 over the substrate by hand: {drawn[node]:.4g} fF)"

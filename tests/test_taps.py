@@ -75,6 +75,30 @@ def test_worst_node_against_the_budget(outp, outn, worst, held):
     assert added[worst] == pytest.approx(max(outp, outn))
 
 
+@pytest.mark.parametrize("first, second", [("outp", "outn"), ("outn", "outp")])
+def test_coupling_between_the_nodes_counts_twice(first, second):
+    block = {"outp": 31.0 + 15.0, "outn": 12.0 + 15.0}
+    added, worst, held = taps.taps(block, {"outp": 31.0, "outn": 12.0}, coupling=(5.01, 0.0))
+    assert added == pytest.approx({"outp": 20.01, "outn": 20.01})
+    assert not held
+    _, _, held = taps.taps(block, {"outp": 31.0, "outn": 12.0}, coupling=(4.99, 0.0))
+    assert held
+
+
+def test_coupling_is_read_in_both_orders(tmp_path):
+    found = taps.read_capacitors(netlist(tmp_path / "a.spice", ["C1 outp outn 2f", "C2 outn outp 3f",
+                                                                "C3 outp vss 1f"]))
+    assert taps.cross(found) == pytest.approx(5.0)
+
+
+def test_command_prints_the_coupling_counted_twice(tmp_path, capsys):
+    block = netlist(tmp_path / "block.spice", ["C1 outp vss 25f", "C2 outn vss 14f", "C3 outp e1 19f",
+                                               "C4 outp outn 6f"])
+    assert taps.main([str(block), str(core(tmp_path))]) == 0
+    printed = capsys.readouterr().out
+    assert "outp_taps_ff = 19  (with outp to outn counted twice: 25 fF)" in printed
+
+
 def test_command_fails_over_the_budget(tmp_path, capsys):
     block = netlist(tmp_path / "block.spice", ["C1 outp vss 33f", "C2 outn vss 12f", "C3 outp e1 19f"])
     assert taps.main([str(block), str(core(tmp_path))]) == 1
@@ -100,6 +124,16 @@ def test_command_fails_without_the_drawn_taps(tmp_path, capsys):
 def test_hand_estimate_of_a_line():
     # 100 um of 0.3 um Metal5: 0.3 * 7.136 aF/um2 plus 2 * 27.527 aF/um, over 100 um
     assert taps.hand_estimate(100.0, 0.3) == pytest.approx(5.7195, abs=1e-4)
+
+
+@pytest.mark.xfail(strict=True, reason="with outp to outn counted twice, as the tank's differential swing loads them, "
+                                       "outp gains 21.4 fF, over the 20 fF budget (review finding L14)")
+def test_extracted_taps_with_their_coupling_counted_twice():
+    block = taps.read_capacitors(BUILD / "pex" / "colpitts.spice")
+    core_caps = taps.read_capacitors(BUILD / "pex" / "colpitts_core.spice")
+    coupling = (taps.cross(block), taps.cross(core_caps))
+    _, _, held = taps.taps(taps.node_totals(block), taps.node_totals(core_caps), coupling=coupling)
+    assert held
 
 
 def test_extracted_taps_to_vss_against_the_drawn_metal():

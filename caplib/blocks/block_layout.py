@@ -19,26 +19,33 @@ ROW_WIDTH = 360.0
 ROW_FIRST = -46.0       # bottom of the lowest row
 CHANNEL_MARGIN = 0.8    # row top to the first track, last track to the next row
 TRACK = 0.36
-WIDE = 1.0              # supply and tail tracks and trunks
 SPACE = 1.2
 TRUNK_MARGIN = 3.0      # last trunk to the rows
 RING_WIDTH = 1.0
 RING_MARGIN = 2.5
 
-WIDE_NETS = ("vdd", "vss", "tail")
+# Tracks and trunks of the nets that carry current, or whose drop the loop would read as amplitude:
+# 0.36 um of Metal3 is 0.24 Ohm a um, so a 600 um trunk to the detector's sinks alone would move the
+# regulated swing by more than 10 mV.
+NET_WIDTHS = {"vdd": 6.0, "vss": 6.0, "vbias": 4.0, "tail": 1.5, "det": 2.0, "d_replica": 2.0, "ref": 2.0}
+# The followers draw tens of uA from their rails; narrow rails there keep their channels, and with them
+# the taps' run along the detectors' channel, short.
+FOLLOWER_WIDTHS = {"vdd": 1.0, "vss": 1.0, "vbias": TRACK}
 
 # TAPS from the core's leads to the detector's row on Metal5, in um below the bottom of the core's outp
 # pin (the top of the tank ring). A vss shield between them would load each with about 0.1 fF/um, so
 # outp and outn are kept apart instead.
-TAP_OUTP = (6.5, 6.2)
-TAP_OUTN = (3.2, 2.9)
+# outn takes the lower band, which runs under its own base bar, and outp the upper one, so that
+# neither tap passes under the other side's bar.
+TAP_OUTN = (6.5, 6.2)
+TAP_OUTP = (3.2, 2.9)
 TAP_VBIAS = (1.4, 1.1)
-TAPS = ("outp", "outn")
+TAPS = ("outn", "outp")     # bottom up along the detectors' channel
 TAP_WIDTH = 0.3
 TAP_GAP = 2.0           # outp to outn along the detectors' channel
 TAP_PAD = 0.7           # Metal5 under a lead, room for one TopVia1 with its enclosure
-OUTP_DROP_X = 94.5      # the taps turn down to the followers' channel here, outside their ring
-OUTN_DROP_X = 97.5
+OUTN_DROP_X = 95.5      # the taps turn down to the followers' channel here, outside their ring
+OUTP_DROP_X = 97.8
 
 # FOLLOWERS: the detectors and replicas, in their own ring between the tank ring and the bias region
 FOLLOWERS_X = 99.0      # the ring's outer left edge
@@ -46,7 +53,8 @@ FOLLOWER_HEADROOM = 4.0 # keep-out edge to the followers' channel top, under the
 FOLLOWER_RING_TOP = 0.3 # channel top to the ring's inner edge
 VBIAS_PAD = 0.62        # the same under the vbias lead, up to the keep-out
 # vbias leaves the taps once past the tank ring, down on Metal4 and across on Metal5 to its trunk
-VBIAS_DROP_X = 93.0
+VBIAS_DROP_X = 91.6
+VBIAS_DROP = 1.5        # Metal4 down beside the tank ring
 VBIAS_BELOW = 3.0       # vbias runs across on Metal5 this far below the followers' ring
 VBIAS_TM1 = 2.36        # TopMetal1 under the vbias lead reaches this far down, TM1.b above the outn base bar
 KEEPOUT_BELOW = 1.0     # the spiral's keep-out starts this far below the pins
@@ -109,13 +117,13 @@ FOLLOWERS = ("XD.XQP", "XD.XQN", "XD.XQR")
 PTAT_ROW = ["XB.XRE", "XB.XMDN", "XB.XMK", "XB.XMKS", "XB.XRK", "XB.XMP1", "XB.XMP2", "XB.XMPS", "XB.XMPT",
             "XB.XMC2", "XB.XMEP", "XD.XMP", "XA.XPT", "XA.XQP"]
 CLUSTERS = [
+    ["XD.XRD", "XD.XCH", "XD.XRR", "XD.XRF"],                               # detector sinks and reference
     ["XE.XR", "XE.XQ", "XE.XM"],                                            # enable
     ["XB.XRC", "XB.XQA", "XB.XQB", "XB.XRB", "XB.XCC", "XB.XQN",           # CTAT cell and mirror
      "XB.XMDC", "XB.XMDK", "XB.XMC1", "XB.XMC3", "XB.XMC4", "XB.XMEC", "XD.XMC", "XA.XQC"],
     ["XB.XMND", "XB.XMNR", "XB.XMNF", "XB.XQT", "XB.XMDT"],                 # vbias sinks
     ["XB.XMS", "XB.XRD", "XB.XMR", "XB.XCS", "XB.XMES"],                    # vbias reference
     ["XB.XMF", "XB.XRZ", "XB.XCZ", "XB.XMEG", "XB.XMP", "XB.XMDV"],         # vbias follower
-    ["XD.XRD", "XD.XCH", "XD.XRR", "XD.XRF"],                               # detector sinks and reference
     ["XA.XRFT", "XA.XQFT", "XA.XN1", "XA.XN2", "XA.XP1", "XA.XP2", "XA.XPR"],  # error amplifier
     ["XA.XRZ", "XA.XCI", "XA.XPO", "XA.XPS", "XA.XPE", "XA.XNE"],           # integrating node and drive
     ["XA.XQF", "XA.XCS", "XA.XNF"],                                         # clamp
@@ -310,7 +318,7 @@ class Track:
 
 
 def _width(net):
-    return WIDE if net in WIDE_NETS else TRACK
+    return NET_WIDTHS.get(net, TRACK)
 
 
 def _stack(cell, box, low, high):
@@ -373,8 +381,9 @@ def colpitts_block(name, parts, design, keepout=30.0, kit=tech.KIT):
     # ROWS AND CHANNELS, bottom up
     channels = []       # (tracks, row tiles with origins, row top)
 
-    def plan_row(row, y, taps=(), reserve=0.0):
+    def plan_row(row, y, taps=(), reserve=0.0, widths=None):
         """The row's channel above it and the next row's bottom; the taps' nets get Metal5 bands first."""
+        widths = widths or {}
         height = max(tile.height for tile in row)
         top = t.g(y + height)
         nets = []
@@ -392,12 +401,13 @@ def colpitts_block(name, parts, design, keepout=30.0, kit=tech.KIT):
         for net in nets:
             if net in taps:
                 continue
-            tracks.append(Track(net, t.g(level), t.g(level + _width(net))))
-            level += _width(net) + SPACE
+            width = widths.get(net, _width(net))
+            tracks.append(Track(net, t.g(level), t.g(level + width)))
+            level += width + SPACE
         return tracks, top, t.g(level - SPACE + CHANNEL_MARGIN)
 
-    def place_row(row, x, y, taps=(), reserve=0.0):
-        tracks, top, following = plan_row(row, y, taps, reserve)
+    def place_row(row, x, y, taps=(), reserve=0.0, widths=None):
+        tracks, top, following = plan_row(row, y, taps, reserve, widths)
         placed = []
         for tile in row:
             # Tiles hang from the row's top, so that every riser up to the channel is short.
@@ -412,18 +422,20 @@ def colpitts_block(name, parts, design, keepout=30.0, kit=tech.KIT):
     lower, middle, upper = detector
     # The lower replicas' row and channel take as much height as the detectors', whose channel holds the
     # taps, so that the replicas' centroid stays on the detectors' in y.
-    natural = plan_row(lower, 0.0)[2], plan_row(middle, 0.0, TAPS)[2]
+    narrow = FOLLOWER_WIDTHS
+    natural = plan_row(lower, 0.0, widths=narrow)[2], plan_row(middle, 0.0, TAPS, widths=narrow)[2]
     bands = max(0.0, natural[1] - natural[0])
     pad = max(0.0, natural[0] - natural[1])
-    heights = [plan_row(lower, 0.0, reserve=bands)[2], plan_row(middle, 0.0, TAPS, pad)[2], plan_row(upper, 0.0)[2]]
+    heights = [plan_row(lower, 0.0, reserve=bands, widths=narrow)[2],
+               plan_row(middle, 0.0, TAPS, pad, widths=narrow)[2], plan_row(upper, 0.0, widths=narrow)[2]]
     followers_top = t.g(at.keepout_y - FOLLOWER_HEADROOM)
     y = t.g(followers_top - sum(heights))
     followers_bottom = y
     followers_x = t.g(FOLLOWERS_X + RING_WIDTH + RING_MARGIN)
-    y = place_row(lower, followers_x, y, reserve=bands)
+    y = place_row(lower, followers_x, y, reserve=bands, widths=narrow)
     detector_index = len(channels)
-    y = place_row(middle, followers_x, y, TAPS, pad)
-    place_row(upper, followers_x, y)
+    y = place_row(middle, followers_x, y, TAPS, pad, widths=narrow)
+    place_row(upper, followers_x, y, widths=narrow)
     followers = channels[detector_index - 1:]
     followers_right = max(ox + tile.width for _, placed, _ in followers for tile, ox, _ in placed)
     if followers_right + RING_MARGIN + RING_WIDTH > region_x - 1.0:
@@ -447,6 +459,7 @@ def colpitts_block(name, parts, design, keepout=30.0, kit=tech.KIT):
 
     # RISERS UP TO THEIR TRACKS, TRACKS OUT TO THE TRUNKS
     spans = {net: [] for net in trunk_nets}
+    tracks_um = {}
     right_end = rows_x
     for index, (tracks, placed, top) in enumerate(channels):
         by_net = {track.net: track for track in tracks}
@@ -470,6 +483,8 @@ def colpitts_block(name, parts, design, keepout=30.0, kit=tech.KIT):
                 tx = trunk_x[track.net]
                 x_start, x_end = min(x_start, tx), max(x_end, tx + _width(track.net))
                 spans[track.net].append((track.y0, track.y1))
+            if track.layer == tech.METAL3:
+                tracks_um.setdefault(track.net, []).append(t.g(x_end - x_start))
             if track.layer == tech.METAL3:
                 t.rect(cell, tech.METAL3, (x_start, track.y0, x_end, track.y1))
                 if track.net not in colpitts.BLOCK_PORTS:
@@ -500,26 +515,25 @@ def colpitts_block(name, parts, design, keepout=30.0, kit=tech.KIT):
         track = detector_tracks[net]
         tap_lengths[net] = _tap(cell, lead, at.taps[net], drop, (track.y0, track.y1),
                                 max(x1 for _, x1 in track.xs) + 0.3)
-    vbias_low = (t.g(followers_bottom - RING_MARGIN - RING_WIDTH - VBIAS_BELOW - TRACK), 
+    vbias_low = (t.g(followers_bottom - RING_MARGIN - RING_WIDTH - VBIAS_BELOW - _width("vbias")),
                  t.g(followers_bottom - RING_MARGIN - RING_WIDTH - VBIAS_BELOW))
-    _vbias(cell, at, vbias_low, trunk_x["vbias"] + TRACK)
+    _vbias(cell, at, vbias_low, trunk_x["vbias"] + _width("vbias"))
     spans["vbias"].append(vbias_low)
-    t.vias(cell, tech.VIA4, (trunk_x["vbias"], vbias_low[0], trunk_x["vbias"] + TRACK, vbias_low[1]),
-           inset_x=0.085, inset_y=0.0)
+    t.vias(cell, tech.VIA4, (trunk_x["vbias"], vbias_low[0], trunk_x["vbias"] + _width("vbias"), vbias_low[1]))
 
     # TAIL from the core's pin, on Metal3 below the core
     tx0, tx1, ty = at.tail
     low, high = at.tail_y
     t.rect(cell, tech.METAL3, (tx0, low, tx1, ty + 0.5))
-    t.rect(cell, tech.METAL3, (tx0, low, trunk_x["tail"] + WIDE, high))
-    t.vias(cell, tech.VIA3, (trunk_x["tail"], low, trunk_x["tail"] + WIDE, high))
+    t.rect(cell, tech.METAL3, (tx0, low, trunk_x["tail"] + _width("tail"), high))
+    t.vias(cell, tech.VIA3, (trunk_x["tail"], low, trunk_x["tail"] + _width("tail"), high))
     spans["tail"].append(at.tail_y)
 
     # VSS from the tank ring's bottom side, on Metal2
     low, high = at.vss_strap
-    t.rect(cell, tech.METAL2, (VSS_VIAS[0], low, trunk_x["vss"] + WIDE, high))
+    t.rect(cell, tech.METAL2, (VSS_VIAS[0], low, trunk_x["vss"] + _width("vss"), high))
     t.vias(cell, tech.VIA1, (VSS_VIAS[0], low, VSS_VIAS[1], high))
-    _stack(cell, (trunk_x["vss"], low, trunk_x["vss"] + WIDE, high), tech.METAL2, tech.METAL4)
+    _stack(cell, (trunk_x["vss"], low, trunk_x["vss"] + _width("vss"), high), tech.METAL2, tech.METAL4)
     spans["vss"].append(at.vss_strap)
 
     # PINS of vdd and en at their trunks' feet
@@ -532,6 +546,7 @@ def colpitts_block(name, parts, design, keepout=30.0, kit=tech.KIT):
         pins.append(pin)
 
     # TRUNKS on Metal4
+    trunks_um = {}
     for net, extent in spans.items():
         if not extent:
             continue
@@ -542,6 +557,7 @@ def colpitts_block(name, parts, design, keepout=30.0, kit=tech.KIT):
             middle = (low + high) / 2
             low, high = t.g(middle - 0.5), t.g(middle + 0.5)
         t.rect(cell, tech.METAL4, (trunk_x[net], low, trunk_x[net] + _width(net), high))
+        trunks_um[net] = t.g(high - low)
 
     # RING of the bias region, tied to the vss strap
     bias_box = (region_x + RING_WIDTH, REGION_BOTTOM + RING_WIDTH, t.g(right_end + RING_MARGIN),
@@ -563,7 +579,9 @@ def colpitts_block(name, parts, design, keepout=30.0, kit=tech.KIT):
     params = {"rows": [[tile.name for tile, _, _ in placed] for _, placed, _ in channels],
               "trunks": trunk_x, "region": [region_x, REGION_BOTTOM, bias_box[2] + RING_WIDTH, bias_box[3] + RING_WIDTH],
               "ring": ring.rings[0].record(), "follower_ring": follower_ring.rings[0].record(), "keepout": keepout,
-              "taps": {"width_um": TAP_WIDTH, "layer": "Metal5", "length_um": tap_lengths}}
+              "taps": {"width_um": TAP_WIDTH, "layer": "Metal5", "length_um": tap_lengths},
+              "routes": {net: {"width_um": _width(net), "trunk_um": trunks_um.get(net, 0.0),
+                               "tracks_um": sorted(tracks_um.get(net, []))} for net in sorted(tracks_um)}}
     return View(colpitts.BLOCK, cell, text, list(colpitts.BLOCK_PORTS), pins=pins,
                 rings=ring.rings + follower_ring.rings + core.rings,
                 params=params, kit=kit)
@@ -608,7 +626,7 @@ def _vbias(cell, at, low_line, end):
            inset_y=0.0, size=tech.RULES["TV1.a"], pitch=tech.RULES["TV1.a"] + tech.RULES["TV1.b"])
 
     # out along the taps to past the tank ring, then down and across below them
-    drop = (VBIAS_DROP_X, VBIAS_DROP_X + 0.5)
+    drop = (VBIAS_DROP_X, VBIAS_DROP_X + VBIAS_DROP)
     t.rect(cell, tech.METAL5, (x0, line[0], drop[1], line[1]))
     t.rect(cell, tech.METAL4, (drop[0], low_line[0], drop[1], line[1]))
     t.vias(cell, tech.VIA4, (drop[0], line[0], drop[1], line[1]), inset_x=0.05, inset_y=0.0)

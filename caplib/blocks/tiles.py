@@ -278,8 +278,8 @@ CAP_STRAP = 2.0         # TopMetal1 and Metal5 straps joining the units
 
 
 def cap_tile(name, side, units, nets, columns=None, devices=()):
-    """cap_cmim units of one size in a grid, tops joined on TopMetal1, bottoms on Metal5, each brought down
-    to a Metal2 riser through a via stack at the tile's left: top then bottom."""
+    """cap_cmim units of one size in a grid, tops joined on TopMetal1, bottoms on Metal5, each brought to a
+    Metal2 riser through a via stack above the grid, so that the risers to the channel stay short."""
     core = kit_cores.cell("cmim", w=f"{side:g}u", l=f"{side:g}u")
     (cx0, cy0), (cx1, cy1) = core.bounding_box()
     plate = cx1 - cx0
@@ -291,7 +291,7 @@ def cap_tile(name, side, units, nets, columns=None, devices=()):
 
     top_x, bottom_x = EDGE, EDGE + 3.0
     left = g(bottom_x + CAP_STRAP + 2.0)
-    base = g(EDGE + CAP_STRAP + 1.5)
+    base = EDGE
     placed = 0
     for row in range(rows):
         for column in range(columns):
@@ -303,37 +303,38 @@ def cap_tile(name, side, units, nets, columns=None, devices=()):
     right = g(left + (columns - 1) * pitch + plate)
     array_top = g(base + (rows - 1) * pitch + plate)
 
-    # BOTTOMS: Metal5 across the plates, rows and columns, and a Metal5 bar along the bottom, down to Metal2 at the left
+    # BOTTOMS: Metal5 across the plates, rows and columns, up to a Metal5 bar over the grid
+    bar = (g(array_top + 1.5), g(array_top + 1.5 + CAP_STRAP))
     for row in range(rows):
         y = base + row * pitch
         rect(cell, tech.METAL5, (left, g(y + plate / 2 - CAP_STRAP / 2), right, g(y + plate / 2 + CAP_STRAP / 2)))
-    rect(cell, tech.METAL5, (bottom_x, EDGE, right, EDGE + CAP_STRAP))
+    rect(cell, tech.METAL5, (bottom_x, bar[0], right, bar[1]))
     for column in range(columns):
         x = left + column * pitch
-        rect(cell, tech.METAL5, (g(x + plate / 2 - CAP_STRAP / 2), EDGE, g(x + plate / 2 + CAP_STRAP / 2), array_top))
-    height = g(array_top + TOP_MARGIN + 3.0)
-    stack_box = (bottom_x, EDGE, bottom_x + CAP_STRAP, EDGE + CAP_STRAP)
+        rect(cell, tech.METAL5, (g(x + plate / 2 - CAP_STRAP / 2), base, g(x + plate / 2 + CAP_STRAP / 2), bar[1]))
+    height = g(bar[1] + TOP_MARGIN)
+    stack_box = (bottom_x, bar[0], bottom_x + CAP_STRAP, bar[1])
     for metal in (tech.METAL2, tech.METAL3, tech.METAL4):
         rect(cell, metal, stack_box)
     for cut in (tech.VIA2, tech.VIA3, tech.VIA4):
         vias(cell, cut, stack_box)
-    riser(cell, nets["bottom"], bottom_x, EDGE, height, risers)
+    riser(cell, nets["bottom"], bottom_x, bar[0], height, risers)
 
     # TOPS: TopMetal1 over every unit's top plate, joined by a TopMetal1 spine at the left
     inset = 0.22
     for row in range(rows):
         y = base + row * pitch
         rect(cell, tech.TOPMETAL1, (top_x, g(y + inset + 0.6), right - 0.6 - inset, g(y + plate - inset - 0.6)))
-    rect(cell, tech.TOPMETAL1, (top_x, base + 0.6 + inset, top_x + CAP_STRAP, array_top - 0.6 - inset))
-    y0 = g(base + 0.6 + inset)
-    pad = (top_x, y0, top_x + CAP_STRAP, y0 + CAP_STRAP)
+    spine_top = g(array_top - 0.6 - inset)
+    rect(cell, tech.TOPMETAL1, (top_x, base + 0.6 + inset, top_x + CAP_STRAP, spine_top))
+    pad = (top_x, g(spine_top - CAP_STRAP), top_x + CAP_STRAP, spine_top)
     for metal in (tech.METAL2, tech.METAL3, tech.METAL4, tech.METAL5):
         rect(cell, metal, pad)
     for cut in (tech.VIA2, tech.VIA3, tech.VIA4):
         vias(cell, cut, pad)
     vias(cell, tech.TOPVIA1, pad, inset_x=tech.RULES["TV1.d"], inset_y=tech.RULES["TV1.d"],
          size=tech.RULES["TV1.a"], pitch=tech.RULES["TV1.a"] + tech.RULES["TV1.b"])
-    riser(cell, nets["top"], top_x, y0, height, risers)
+    riser(cell, nets["top"], top_x, pad[1], height, risers)
 
     width = g(right + EDGE)
     _check_risers(name, risers)
