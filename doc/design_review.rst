@@ -610,8 +610,8 @@ What laying out the whole block and signing it off on its own extraction showed.
    * - P1
      - With the followers in the bias region and a vss shield between the taps, the block added 65 fF to ``outp`` and 63 fF to ``outn`` over the core's own wiring, and the first full run on the extraction read 1.894 GHz at tt, 4.6 % under the schematic. The shield alone loads each tap with about 0.1 fF/um.
      - high
-     - No shield. The taps run on Metal5 2 um apart, and the followers sit beside the tank ring in a ring of their own, so each tap is about 200 um long. They add 17.2 and 15.7 fF (``make taps``).
-     - ``make taps`` in ``make test`` against the tank's 20 fF, and ``tests/test_taps.py``, which holds the extracted taps to the substrate within 25 % of the drawn Metal5 by the kit's capacitance table (11.4 against 12.1 fF on ``outp``).
+     - No shield. The taps run on Metal5 2 um apart, and the followers sit beside the tank ring in a ring of their own, so each tap is about 200 um long. They add 17.6 and 13.4 fF (``make taps`` on this release).
+     - ``make taps`` in ``make test`` against the tank's 20 fF, and ``tests/test_taps.py``, which holds the extracted taps to the substrate within 25 % of the drawn Metal5 by the kit's capacitance table (11.7 against 12.4 fF on ``outp``).
    * - P2
      - The 80 um ``vbias`` pass device drawn as eight 10 um fingers (and the 20 um string switch as two) leaked 1.19 uA at fast_cold and 125 C, over the 1 uA row, against 0.29 uA on the schematic. The kit's PSP cards give narrow fingers more leakage per um, and the extraction's junction areas made no difference.
      - high
@@ -635,10 +635,74 @@ What laying out the whole block and signing it off on its own extraction showed.
    * - P6
      - The 250 ns extracted-frequency test from ``en`` rising read cycles before the tank started, because the extracted block starts at 219 ns at tt.
      - medium
-     - The test's deck starts from the enabled operating point, which Newton's method finds at tt, and reads the last 40 ns: 1.98513 GHz on the schematic and 1.93390 GHz on the extraction, 2.58 % apart.
+     - The test's deck starts from the enabled operating point, which Newton's method finds at tt, and reads the last 40 ns: 1.98513 GHz on the schematic and 1.93592 GHz on the extraction, 2.48 % apart. Newton needs more iterations there (``itl1``, ``itl6``) to find the extracted block's enabled operating point.
      - ``tests/test_block_shift.py``.
    * - P7
-     - The extraction sits 2.4 to 2.8 % under the schematic, near the 3 % row. The core alone takes 1.6 to 1.8 % (K7, K8) and the taps most of the rest.
+     - The extraction sits 2.3 to 2.8 % under the schematic, near the 3 % row. The core alone takes 1.6 to 1.8 % (K7, K8) and the taps most of the rest.
      - medium
      - None yet beyond P1. The taps could move to TopMetal2 only with more than the 2 um between them that the room under the keep-out allows, because TopMetal2 is 3 um thick: on TopMetal2 2 um apart they coupled 10.6 fF from ``outp`` to ``outn``.
      - The ``extracted_shift`` row at every corner (*signoff*), and ``tests/test_block_shift.py`` at tt.
+
+A review of the laid-out block followed, by one reviewer who had only the specification, the plan and the change, with runs of the osc deck on the extraction, with the resistance of the drawn routes put into a copy of the netlist by hand, where the extraction holds only capacitance (0.088 Ohm/sq for Metal2 to Metal5), and of the kit's antenna deck. It read the layout before the changes in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - finding
+     - severity
+     - resolution
+     - test or run
+   * - L10
+     - The detector's sinks, hold capacitor and reference sat about 150 Ohm of 0.36 um routing from the followers. The replica's route alone moved the regulated swing at tt from 170.4 to 151.9 mV, and the detector's to 184.2 mV.
+     - high
+     - Partly. The sinks, hold capacitor and reference are the first cluster, in the row nearest the followers, and ``det``, ``d_replica`` and ``ref`` run 2 um wide. By the drawn lengths (trunk plus the longest track, at 0.088 Ohm/sq) they are now 31, 24 and 29 Ohm at most, which scales the reviewer's shifts to about 3 mV. Not run with the resistance in place.
+     - The ``amplitude`` rows (*signoff*), and a run with the routes' resistance or an RC extraction, which has not been made.
+   * - L11
+     - ``vdd`` and ``vss`` ran on 1 um tracks and trunks of 52 and 80 Ohm. 30 Ohm lumped into ``vdd`` made ``settled`` fail at slow_hot (1.18 %).
+     - high
+     - ``vdd`` and ``vss`` now run 6 um wide, 19 Ohm at most from the pin to the farthest tile by the drawn lengths. The followers' own rails stay 1 um wide inside their channels.
+     - ``settled`` at slow_hot (*signoff*), and the same run with supply resistance, not made.
+   * - L12
+     - The 100 pF ``vbias`` capacitor hung 75 Ohm risers and about 1 mm of 0.36 um routing off the centre tap, which raised ``|Z(vbias)|`` to 207 to 375 Ohm from 1 to 100 MHz, over the plan's 200 Ohm.
+     - high
+     - Partly. Cap tiles tie above their grid, so their risers are a few um long, and ``vbias`` runs 4 um wide (23 Ohm at most by the drawn lengths). The capacitor still sits in the bias region rather than beside the tank ring.
+     - An AC run of ``|Z(vbias)|`` on the extraction with route resistance, not made.
+   * - L13
+     - ``extracted_shift`` had 0.18 % of margin at fast_cold, and four mismatch seeds took it to 2.94 %.
+     - high
+     - The taps are now 17.6 and 13.4 fF and the shift 2.71 % at fast_cold (runs of the osc deck on the extraction at the sign-off's header). The rest lies in the core (K7, K8).
+     - ``extracted_shift`` at every corner (*signoff*).
+   * - L14
+     - ``caplib.taps`` counted the capacitance from ``outp`` to ``outn`` once, while the differential swing loads each node with it twice.
+     - medium
+     - Partly. ``outn`` now takes the lower band, which runs under its own base bar, so neither tap passes under the other's, and the coupling fell from 3.83 to 2.87 fF. The check prints each node with the coupling counted twice: 20.5 fF on ``outp``, over 20 fF. It gates on the plan's wiring figure, 17.6 fF.
+     - ``tests/test_taps.py::test_extracted_taps_with_their_coupling_counted_twice``, a listed miss.
+   * - L15
+     - ``en`` fails the kit's Ant.b at six gates (ratios 370 to 696 against 200), with no diode on the net. signoff does not run antenna rules.
+     - medium
+     - Open. A kit antenna diode on ``en`` needs its own schematic device for lvs.
+     - The kit's antenna deck on ``colpitts.gds``, not in CI.
+   * - L16
+     - The PTAT and CTAT mirrors, the reference's PMOS units and the error amplifier's pair and loads are separate tiles side by side, without interdigitation, centroid or end dummies.
+     - medium
+     - Open. The PTAT pair and the followers are matched (R18). The mirrors' sigma in the schematic's mismatch model holds the amplitude rows in 20 samples.
+     - ``amplitude_mismatch`` (*signoff*); no gradient case.
+   * - L17
+     - The stage was estimated at about 80 CPU-minutes, over the plan's 35.
+     - medium
+     - The faults draw and extract the block alone (``make pex-block``). Measured in ``verification.rst``. No row was dropped.
+     - The CI budget table.
+   * - L18
+     - The twenty-unit tail drive is fed through a 0.4 um Metal1 source bar of about 8 Ohm, which would pull the clamp about 2 % low.
+     - low
+     - Open.
+     - None.
+   * - L19
+     - The taps are unequal in length, and ``ref`` couples 7.9 fF to ``tail``.
+     - low
+     - Partly. The taps stay unequal (17.6 and 13.4 fF), while the two sides' amplitudes agree within 0.01 mV in the reviewer's runs.
+     - None beyond ``make taps``.
+
+The review found the enable's 1 MOhm node at 13 fF, the followers' and the PTAT pair's centroids on target, and every tile tied.

@@ -412,7 +412,8 @@ Layout
 - The rows are filled cluster by cluster in ``CLUSTERS``. The first row holds the PTAT pair (``SLLSSLLS``) and every device on ``nptat`` and ``pptat``, which come up slowest after ``en`` rises. Each string sits beside the devices on its far end, because 1 MOhm into the enable's npn base charged a 77 fF trunk in 77 ns.
 - The bias region's ptap ring lies 35 um right of the spiral, 5 um beyond its keep-out. Rows that fit below the followers' band go there, the others above it.
 - The 24 followers lie in their own ptap ring between the tank ring and the bias region, below the keep-out's edge. They form three rows of eight: replicas, the detectors as ``PNNPPNNP``, replicas. The lower row is pitched as the detectors' row, so the replicas' centroid meets the detectors' in both directions (R18). The rings are checked by ``make layoutcheck``.
-- ``outp`` and ``outn`` leave their leads through TopVia1 on Metal5 0.3 um wide, turn down outside the followers' ring and run 2 um apart along the detectors' channel. ``vbias`` leaves its TopMetal2 lead through TopVia2 and TopVia1, runs past the tank ring on Metal5, turns down on Metal4 and crosses below the followers' ring to its trunk. ``tail`` leaves the core's pin on Metal3 below the core, and a Metal2 strap joins the tank ring's bottom side to the ``vss`` trunk and the bias ring.
+- ``outp`` and ``outn`` leave their leads through TopVia1 on Metal5 0.3 um wide, turn down outside the followers' ring and run 2 um apart along the detectors' channel. ``outn`` takes the lower band, which passes under its own base bar, so that neither tap runs under the other side's. ``vbias`` leaves its TopMetal2 lead through TopVia2 and TopVia1, runs past the tank ring on Metal5, turns down on Metal4 and crosses below the followers' ring to its trunk. ``tail`` leaves the core's pin on Metal3 below the core, and a Metal2 strap joins the tank ring's bottom side to the ``vss`` trunk and the bias ring.
+- The extraction holds no wire resistance, so the routes that carry current or feed the loop are drawn wide: ``vdd`` and ``vss`` 6 um, ``vbias`` 4 um, ``det``, ``d_replica`` and ``ref`` 2 um and ``tail`` 1.5 um, against 0.36 um for the rest. By the drawn lengths at 0.088 Ohm/sq, the longest path from a trunk's end to a tile is 19 Ohm on ``vdd`` and ``vss``, 23 Ohm on ``vbias``, 24 to 31 Ohm on the detector's nets and 58 Ohm on ``tail`` (``params["routes"]`` of ``build/pins/colpitts.json``). The followers' rails stay 1 um wide inside their channels, which keeps the taps short.
 
 .. list-table::
    :header-rows: 1
@@ -435,11 +436,11 @@ Layout
 
 Three choices were made from measurements on the extraction (runs of the osc deck at tt and slow_hot on successive drafts of the layout, by ``caplib.ngspice`` with the sign-off's header):
 
-- A vss shield between the taps put 65 and 63 fF on ``outp`` and ``outn``. Without it, and with the followers beside the tank ring instead of in the bias region, the taps hold 17.2 and 15.7 fF (``make taps`` on this release).
+- A vss shield between the taps put 65 and 63 fF on ``outp`` and ``outn``. Without it, and with the followers beside the tank ring instead of in the bias region, the taps hold 17.6 and 13.4 fF (``make taps`` on this release), 2.9 fF of it from one tap to the other.
 - The 80 um ``vbias`` pass device drawn as eight 10 um fingers leaked 1.19 uA at fast_cold and 125 C instead of 0.29 uA, because the kit's PSP cards give narrow fingers more leakage. Every unit is now drawn as the schematic's, and tall fingers carry a tie along their side for LU.a and LU.b.
 - With the tiles standing on the row's bottom, the risers of short tiles climbed to the tallest tile's top. The wiring came to 3.34 pF, and the oscillation started 358 ns after ``en`` at slow_hot, so ``settled`` read a drift of 1.08 %. Hanging the tiles from the row's top brought the wiring to 2.40 pF, the start to 340 ns and the drift to 0.64 %. Stripping the bias nets' wiring altogether starts the schematic's 309 ns at slow_hot.
 
-``make pex`` extracts the block as the core, in 90 CPU-s of klayout-pex. Its 247 MOS fingers become 43 instances, one for each of the schematic's, and its wiring is 2.41 pF in 625 capacitors. The tracks carry the schematic's net names as labels, so the extraction keeps them.
+``make pex`` extracts the block as the core, in about 70 CPU-s of klayout-pex. Its MOS fingers become 43 instances, one for each of the schematic's, and its wiring is 3.07 pF. The tracks carry the schematic's net names as labels, so the extraction keeps them.
 
 Sign-off
 ~~~~~~~~
@@ -542,8 +543,8 @@ Own checks
 - The reference's sizing against the Bessel law: det minus the replica at 175 mV at tt from a transistor-level run is held within 2 mV of VT ln(I0(A/VT)) (``tests/test_detector_sizing.py``), and the selection on made-up characteristics, the amplifier's offset and the refusals have their own cases.
 - The sizing's amplitude sigma against the spread of the ``amplitude_mismatch`` samples, within a factor of 1.5 (``make spread``, after sign-off in ``make test``; ``tests/test_spread.py``). On this release: 3.75 mV against 4.65 mV, 1.24 times.
 - The ``leak`` figure against the sum of the listed paths, within 10 %, on the schematic and on the extraction (``make leakage-check`` in ``make test``; ``tests/test_leakage.py``). No netlist holds the junction of an NWell on a supply to the substrate, so the check measures every NWell of the GDS and adds the kit's ``ddnwpsub`` diode for it (0.62 pA/um2 and 3.6 pA/um at 125 C, its outer isolbox junction, the nearest model the kit has). On this release the extracted block leaks 114.4, 59.6 and 296.5 nA at tt, slow_hot and fast_cold with its 28 wells on ``vdd`` (5.3 nA of them), and the paths add up to it within 0.67 % (*make leakage*). A hand calculation of one well from its area and perimeter and the model card's currents at 27 C holds the diode figure.
-- The taps' wiring against the tank's 20 fF: ``caplib.taps`` sums the extracted capacitance on ``outp`` and ``outn`` in the block less that in the core (``make taps`` in ``make test``; ``tests/test_taps.py``, with the budget's edge on each node in both orders and garbled netlists). On this release it reads 17.2 fF on ``outp`` and 15.7 fF on ``outn``. Their part to ``vss`` is held within 25 % of a hand estimate of the drawn Metal5 from the kit's area and edge capacitance (11.4 against 12.1 fF on ``outp``, 9.0 against 9.7 fF on ``outn``).
-- The block's extracted frequency against its schematic at tt within the row's 3 %, on 250 ns of the osc deck from the enabled operating point (``tests/test_block_shift.py``): 1.93390 against 1.98513 GHz, 2.58 %. The ``pex_shift`` arithmetic and refusals, and its shift on two ideal LC tanks against the closed form within 0.001 points, are in ``tests/test_pexshift.py``.
+- The taps' wiring against the tank's 20 fF: ``caplib.taps`` sums the extracted capacitance on ``outp`` and ``outn`` in the block less that in the core (``make taps`` in ``make test``; ``tests/test_taps.py``, with the budget's edge on each node in both orders and garbled netlists). On this release it reads 17.6 fF on ``outp`` and 13.4 fF on ``outn``, and it prints each with the 2.9 fF from one to the other counted twice, as the differential swing loads them: 20.5 fF on ``outp``, over the budget, which stands as a listed miss (L14). Their part to ``vss`` is held within 25 % of a hand estimate of the drawn Metal5 from the kit's area and edge capacitance (11.7 against 12.4 fF on ``outp``, 8.5 against 9.8 fF on ``outn``).
+- The block's extracted frequency against its schematic at tt within the row's 3 %, on 250 ns of the osc deck from the enabled operating point (``tests/test_block_shift.py``): 1.93592 against 1.98513 GHz, 2.48 %. Newton needs more iterations (``itl1``, ``itl6``) to find the extracted block's enabled operating point. The ``pex_shift`` arithmetic and refusals, and its shift on two ideal LC tanks against the closed form within 0.001 points, are in ``tests/test_pexshift.py``.
 - The block's layout: tiles, parsing, the followers' patterns and centroids, the keep-out, the rings' places and the taps' gap (``tests/test_block_layout.py``).
 - The box-method tempco and the pushing figure against hand computations from made-up frequencies, just past each limit, unequal values in both orders and missing figures (``tests/test_sweep.py``).
 - The step correction of the frequency on an ideal LC tank at 5 and 40 ps (``tests/test_envelope.py``).

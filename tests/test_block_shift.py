@@ -44,17 +44,19 @@ def block_shift(extracted, schematic, folder, corner_name="tt"):
 
 
 ENABLE = re.compile(r"(?m)^Ven .*$")
+OPTION = re.compile(r"(?m)^\.option .*$")
 
 
 def statements(deck):
-    return [line for line in ENABLE.sub("", TRAN.sub("", deck)).splitlines()[1:]
-            if line.strip() and not line.startswith("*")]
+    text = OPTION.sub("", ENABLE.sub("", TRAN.sub("", deck)))
+    return [line for line in text.splitlines()[1:] if line.strip() and not line.startswith("*")]
 
 
 def test_deck_is_the_osc_deck_cut_short_and_enabled():
     osc, short = (BENCHES / "osc.sp").read_text(), DECK.read_text()
     assert statements(osc) == statements(short)
     assert ENABLE.findall(short) == ["Ven en 0 {vdd}"]
+    assert OPTION.findall(short) == [".option itl1=5000 itl6=500"]
     assert TRAN.findall(osc) == ["tran 40p 700n 0 40p"]
     assert TRAN.findall(short) == ["tran 40p 251n 0 40p"]
 

@@ -16,6 +16,10 @@ Cloadn outn 0 20f
 * as it has gain; a pulse would be lost while the bias is still coming up.
 Ikick outn outp dc 1u
 
+* Newton's method needs more than its 100 iterations and some source stepping to find the extracted
+* block's enabled operating point.
+.option itl1=5000 itl6=500
+
 * A 40 ps step read the schematic's frequency within 0.01 % of a 5 ps run, once caplib.osc had
 * pulled it back for the trapezoid rule.
 .control
