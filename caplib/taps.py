@@ -112,7 +112,7 @@ def main(argv=None):
         print(f"{node}_taps_ff = {added[node]:.4g}  (with outp to outn counted twice: {doubled[node]:.4g} fF)")
         line = f"{node}_taps_vss_ff = {ground[node]:.4g}"
         if drawn:
-            line += f"  (its drawn Metal5 over the substrate by hand: {drawn[node]:.4g} fF)"
+            line += f"  (its drawn Metal5 over the substrate, from the capacitance table: {drawn[node]:.4g} fF)"
         print(line)
     print(f"worst = {worst}, {added[worst]:.4g} fF against {BUDGET_FF:g} fF")
     if not held:

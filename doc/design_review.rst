@@ -643,7 +643,7 @@ What laying out the whole block and signing it off on its own extraction showed.
      - None yet beyond P1. The taps could move to TopMetal2 only with more than the 2 um between them that the room under the keep-out allows, because TopMetal2 is 3 um thick: on TopMetal2 2 um apart they coupled 10.6 fF from ``outp`` to ``outn``.
      - The ``extracted_shift`` row at every corner (*signoff*), and ``tests/test_block_shift.py`` at tt.
 
-A review of the laid-out block followed, by one reviewer who had only the specification, the plan and the change, with runs of the osc deck on the extraction, with the resistance of the drawn routes put into a copy of the netlist by hand, where the extraction holds only capacitance (0.088 Ohm/sq for Metal2 to Metal5), and of the kit's antenna deck. It read the layout before the changes in the last column.
+A review of the laid-out block followed, by one reviewer who had only the specification, the plan and the change, with runs of the osc deck on the extraction, with the resistance of the drawn routes added as lumped resistors to a copy of the netlist, because the extraction holds only capacitance (0.088 Ohm/sq for Metal2 to Metal5), and of the kit's antenna deck. It read the layout before the changes in the last column.
 
 .. list-table::
    :header-rows: 1

@@ -303,10 +303,6 @@ def floor_plan(by_device):
     return [replicas[0], detector, replicas[1]], rows
 
 
-def _kind_of(tile):
-    return tile.kind
-
-
 # ROUTING
 @dataclass
 class Track:
@@ -349,12 +345,7 @@ def colpitts_block(name, parts, design, keepout=30.0, kit=tech.KIT):
     strings = {name: view for name, view in parts.items() if name in _string_names(text, parts)}
     found = devices(text, strings)
 
-    by_device = {}
-    for device in found:
-        tiles = tile_of(device, strings)
-        for tile in tiles:
-            tile.kind = "string" if device.kind in strings else device.kind
-        by_device[device.name] = tiles
+    by_device = {device.name: tile_of(device, strings) for device in found}
     detector, rows = floor_plan(by_device)
 
     cell = gdstk.Cell(colpitts.BLOCK)
@@ -436,7 +427,7 @@ def colpitts_block(name, parts, design, keepout=30.0, kit=tech.KIT):
     detector_index = len(channels)
     y = place_row(middle, followers_x, y, TAPS, pad, widths=narrow)
     place_row(upper, followers_x, y, widths=narrow)
-    followers = channels[detector_index - 1:]
+    followers = list(channels)
     followers_right = max(ox + tile.width for _, placed, _ in followers for tile, ox, _ in placed)
     if followers_right + RING_MARGIN + RING_WIDTH > region_x - 1.0:
         raise BlockLayoutError(f"the followers reach x {followers_right:.1f}, into the bias region at {region_x}")

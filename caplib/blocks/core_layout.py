@@ -3,7 +3,7 @@
 import gdstk
 
 from caplib import tech
-from caplib.blocks import colpitts
+from caplib.blocks import colpitts, tiles
 from caplib.primitives.guard_ring import guard_ring
 from caplib.view import Pin, Ring, View, label_pin
 
@@ -52,15 +52,11 @@ class CoreError(ValueError):
 
 
 # DRAWING
-def _g(value):
-    return tech.to_grid(value)
+_g = tiles.g
 
 
 def _rect(cell, layer, box):
-    x0, y0, x1, y1 = (_g(v) for v in box)
-    if x1 <= x0 or y1 <= y0:
-        raise CoreError(f"empty box {box} on {layer}")
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+    tiles.rect(cell, layer, box, error=CoreError)
 
 
 def mirror(box):

@@ -48,7 +48,6 @@ class Tile:
     height: float
     risers: list = field(default_factory=list)
     devices: list = field(default_factory=list)     # schematic instances drawn here
-    kind: str = ""
 
 
 # DRAWING
@@ -56,10 +55,11 @@ def g(value):
     return tech.to_grid(value)
 
 
-def rect(cell, layer, box):
+def rect(cell, layer, box, error=TileError):
+    """A rectangle on the grid; an empty one raises error."""
     x0, y0, x1, y1 = (g(v) for v in box)
     if x1 <= x0 or y1 <= y0:
-        raise TileError(f"empty box {box} on {layer}")
+        raise error(f"empty box {box} on {layer}")
     cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
 
