@@ -58,12 +58,12 @@ layoutcheck: views
 	$(PYTHON) -m caplib.layoutcheck designs/primitives.toml $(BUILD)
 	$(PYTHON) -m caplib.layoutcheck designs/colpitts.toml $(BUILD)
 
-# The wiring the block's taps add to outp and outn, against the tank's budget
-taps: pex
+# The wiring the block's taps add to outp and outn, against the tank's budget; after make
+taps:
 	$(PYTHON) -m caplib.taps $(BUILD)/pex/colpitts.spice $(BUILD)/pex/colpitts_core.spice --pins $(BUILD)/pins/colpitts.json
 
-# The disabled block's leakage, part by part and with the layout's wells, against its extraction
-leakage-check: views models pex
+# The disabled block's leakage, part by part and with the layout's wells, against its extraction; after make
+leakage-check:
 	$(PYTHON) -m caplib.leakage designs/colpitts.toml --build $(BUILD) --extracted $(BUILD)/pex/colpitts.spice \
 		--gds $(BUILD)/gds/colpitts.gds --report $(BUILD)/leakage/colpitts_leakage.rst
 
