@@ -53,8 +53,9 @@ test: all
 pytest: venvs
 	$(PYTHON) -m pytest -q tests
 
-# The kit's deck reads a spiral from its marker, so its winding and every required ring are traced here.
-layoutcheck: views
+# The kit's deck reads a spiral from its marker, so its winding and every required ring are traced here,
+# in what make built.
+layoutcheck:
 	$(PYTHON) -m caplib.layoutcheck designs/primitives.toml $(BUILD)
 	$(PYTHON) -m caplib.layoutcheck designs/colpitts.toml $(BUILD)
 

@@ -445,7 +445,7 @@ Three choices were made from measurements on the extraction (runs of the osc dec
 Sign-off
 ~~~~~~~~
 
-``signoff/colpitts.toml`` includes the locked limits and names the block's layout and its extraction (``extracted = "build/pex/colpitts.spice"``), so every row is judged on the extracted block. signoff's drc finds no violation in ``colpitts``, its lvs matches the block through the kit's KLayout deck (which the inductor3 needs), and its pex item accepts our extraction. The figures below are from ``signoff run signoff/colpitts.toml`` on this release (``build/signoff/colpitts/spec/values.csv``), with the schematic's frequency from the ``pex_shift`` bench of the same run:
+``signoff/colpitts.toml`` includes the locked limits and names the block's layout and its extraction (``extracted = "build/pex/colpitts.spice"``), so every row is judged on the extracted block. signoff's drc finds no violation in ``colpitts``, its lvs matches the block through the kit's KLayout deck (which the inductor3 needs), and its pex item accepts our extraction. The figures below are from ``signoff run signoff/colpitts.toml`` in the clean clone's ``.ci/run`` described under CI budget (``build/signoff/colpitts/spec/values.csv``), with the schematic's frequency from the ``pex_shift`` bench of the same run. Its last line was ``SIGNOFF PASS colpitts``.
 
 .. list-table::
    :header-rows: 1
@@ -456,9 +456,9 @@ Sign-off
      - fast_cold
      - limit
    * - ``frequency`` (GHz)
-     - 1.9339
-     - 1.8562
-     - 2.0215
+     - 1.9359
+     - 1.8581
+     - 2.0239
      - 1.7 to 2.3
    * - the schematic's frequency (GHz)
      - 1.9851
@@ -466,14 +466,14 @@ Sign-off
      - 2.0803
      -
    * - ``extracted_shift`` (%)
-     - 2.58
-     - 2.38
-     - 2.82
+     - 2.48
+     - 2.28
+     - 2.71
      - at most 3
    * - ``amplitude`` (mV)
      - 170.4
      - 176.9
-     - 178.8
+     - 178.9
      - 150 to 200
    * - ``settled``
      - 1
@@ -481,12 +481,12 @@ Sign-off
      - 1
      - 1
    * - ``startup`` (us)
-     - 0.291
-     - 0.438
-     - 0.248
+     - 0.297
+     - 0.446
+     - 0.254
      - at most 5
    * - ``core_current`` (mA)
-     - 0.218
+     - 0.217
      - 0.414
      - 0.132
      - at most 1.5
@@ -496,7 +496,9 @@ Sign-off
      - 0.291
      - at most 1
 
-In 20 mismatch samples at tt the frequency lies from 1.9321 to 1.9351 GHz, the amplitude from 164.5 to 179.8 mV (sigma 4.13 mV) and the core current from 0.214 to 0.224 mA. The stretch rows read 2.85 ppm/C for ``tempco`` (met) and 3901 ppm/V for ``supply_pushing`` (missed, against 1000, as on the schematic): ``vbias`` follows ``vdd`` one for one, and the core's junction capacitances with it. The extraction holds no NWell diode, so the ``leakage`` row reads the schematic's figure, and ``make leakage-check`` adds them (below). All three faults are caught on the laid-out block: ``tests/faults/spiral_turn.patch`` (one turn fewer) fails ``frequency`` and ``tests/faults/amplitude_reference.patch`` (the reference drawn 3 um wide instead of 4 um) fails ``amplitude``, each after ``make pex-block`` has drawn and extracted the patched block again, and ``tests/faults/tank_ring.patch`` fails ``make layoutcheck``. No row of the block is pending.
+In 20 mismatch samples at tt the frequency lies from 1.9342 to 1.9371 GHz, the amplitude from 163.0 to 178.0 mV (sigma 4.30 mV) and the core current from 0.213 to 0.224 mA. The stretch rows read 2.84 ppm/C for ``tempco`` (met) and 3939 ppm/V for ``supply_pushing`` (missed, against 1000, as on the schematic): ``vbias`` follows ``vdd`` one for one, and the core's junction capacitances with it. The extraction holds no NWell diode, so the ``leakage`` row reads the schematic's figure, and ``make leakage-check`` adds them (below). All three faults are caught on the laid-out block: ``tests/faults/spiral_turn.patch`` (one turn fewer) fails ``frequency`` and ``tests/faults/amplitude_reference.patch`` (the reference drawn 3 um wide instead of 4 um) fails ``amplitude``, each after ``make pex-block`` has drawn and extracted the patched block again, and ``tests/faults/tank_ring.patch`` fails ``make layoutcheck``. No row of the block is pending.
+
+The extraction holds capacitance only, as signoff notes ("wire resistance is extracted only where parasitics = rc"). The review's runs with the drawn routes' resistance added by lumped resistors (L10 to L12) were made on the layout before its routes were widened, and none has been made since.
 
 Benches
 ~~~~~~~
@@ -533,7 +535,7 @@ Design runs
 
 These run outside CI and write their reports into ``doc/``.
 
-- ``make detector`` (``caplib.sizing.detector``, report ``doc/colpitts_detector.txt``) runs the detector and replica with the block's bias at seven amplitudes at each corner with the reference current in place, picks the reference's segments and PTAT and CTAT units so that every corner lands nearest 175 mV given the error amplifier's systematic offset there, refuses a drawn reference that is not its pick, and runs 20 mismatch seeds at tt. On this release it predicts 171.1, 177.9 and 181.0 mV and an amplitude sigma of 3.75 mV, against 170.7, 177.4 and 181.1 mV and 4.65 mV from sign-off.
+- ``make detector`` (``caplib.sizing.detector``, report ``doc/colpitts_detector.txt``) runs the detector and replica with the block's bias at seven amplitudes at each corner with the reference current in place, picks the reference's segments and PTAT and CTAT units so that every corner lands nearest 175 mV given the error amplifier's systematic offset there, refuses a drawn reference that is not its pick, and runs 20 mismatch seeds at tt. On this release it predicts 171.1, 177.9 and 181.0 mV and an amplitude sigma of 3.75 mV, against 170.4, 176.9 and 178.9 mV and 4.30 mV from the extracted block's sign-off (and 170.7, 177.4, 181.1 mV and 4.65 mV on the schematic of the previous release).
 - ``make loop`` (``caplib.sizing.loop``, report ``doc/colpitts_loop.txt``) breaks the loop at the tail current at each corner, and runs the closed loop from the enabled operating point. On this release the unity-gain frequency is 5.52, 4.65 and 6.80 MHz with 65.4, 63.5 and 70.4 degrees of margin at tt, slow_hot and fast_cold (fast_cold has the highest gain), the amplitude settles to 0.5 % in 114, 168 and 127 ns from the enabled operating point after overshooting to 1.67, 0.96 and 2.02 V, the tail clamps at 633, 581 and 681 uA (B8), and the error amplifier's offset is 0.51 mV sigma over 20 seeds at tt.
 - ``make leakage`` (``caplib.leakage``, report ``doc/colpitts_leakage.rst``) lists the disabled block's leakage part by part at 125 C, on the schematic and on the extraction with the layout's NWell diodes.
 
@@ -541,7 +543,7 @@ Own checks
 ~~~~~~~~~~
 
 - The reference's sizing against the Bessel law: det minus the replica at 175 mV at tt from a transistor-level run is held within 2 mV of VT ln(I0(A/VT)) (``tests/test_detector_sizing.py``), and the selection on made-up characteristics, the amplifier's offset and the refusals have their own cases.
-- The sizing's amplitude sigma against the spread of the ``amplitude_mismatch`` samples, within a factor of 1.5 (``make spread``, after sign-off in ``make test``; ``tests/test_spread.py``). On this release: 3.75 mV against 4.65 mV, 1.24 times.
+- The sizing's amplitude sigma against the spread of the ``amplitude_mismatch`` samples, within a factor of 1.5 (``make spread``, after sign-off in ``make test``; ``tests/test_spread.py``). In the clean clone's run on this release: 3.75 mV against 4.30 mV on the extracted block, 1.15 times.
 - The ``leak`` figure against the sum of the listed paths, within 10 %, on the schematic and on the extraction (``make leakage-check`` in ``make test``; ``tests/test_leakage.py``). No netlist holds the junction of an NWell on a supply to the substrate, so the check measures every NWell of the GDS and adds the kit's ``ddnwpsub`` diode for it (0.62 pA/um2 and 3.6 pA/um at 125 C, its outer isolbox junction, the nearest model the kit has). On this release the extracted block leaks 114.4, 59.6 and 296.5 nA at tt, slow_hot and fast_cold with its 28 wells on ``vdd`` (5.3 nA of them), and the paths add up to it within 0.67 % (*make leakage*). A hand calculation of one well from its area and perimeter and the model card's currents at 27 C holds the diode figure.
 - The taps' wiring against the tank's 20 fF: ``caplib.taps`` sums the extracted capacitance on ``outp`` and ``outn`` in the block less that in the core (``make taps`` in ``make test``; ``tests/test_taps.py``, with the budget's edge on each node in both orders and garbled netlists). On this release it reads 17.6 fF on ``outp`` and 13.4 fF on ``outn``, and it prints each with the 2.9 fF from one to the other counted twice, as the differential swing loads them: 20.5 fF on ``outp``, over the budget, which stands as a listed miss (L14). Their part to ``vss`` is held within 25 % of a hand estimate of the drawn Metal5 from the kit's area and edge capacitance (11.7 against 12.4 fF on ``outp``, 8.5 against 9.8 fF on ``outn``).
 - The block's extracted frequency against its schematic at tt within the row's 3 %, on 250 ns of the osc deck from the enabled operating point (``tests/test_block_shift.py``): 1.93592 against 1.98513 GHz, 2.48 %. Newton needs more iterations (``itl1``, ``itl6``) to find the extracted block's enabled operating point. The ``pex_shift`` arithmetic and refusals, and its shift on two ideal LC tanks against the closed form within 0.001 points, are in ``tests/test_pexshift.py``.
@@ -562,18 +564,18 @@ CI must end within 60 minutes on two cores, so the whole run is held to 100 CPU-
      - planned (CPU-min)
      - measured (CPU-min)
      - what ran
-   * - installs, build of every view, pytest, layout check
+   * - installs, build of every view, pytest, layout check, taps and leakage checks
      - 10
-     - about 19.6
-     - two venvs with an empty pip cache (98 s of wall time), ``make all`` (both design files, the core's layout, the core's and the block's schematics, the extractions of three spiral cells and of the core), 903 pytest cases and 4 listed misses (7 min of wall time), ``caplib.layoutcheck`` on 36 items; taken as the whole run's time less the two sign-off stages below
+     - about 18
+     - two venvs with an empty pip cache, ``make all`` (both design files, the core's and the block's layouts and schematics, the extractions of three spiral cells, of the core and of the block), 1089 pytest cases and 5 listed misses (14 min 6 s of wall time), ``caplib.layoutcheck`` on 40 items, ``make taps`` and ``make leakage-check``; taken as the whole run's time less the two sign-off stages below
    * - ``primitives``
      - 5
      - 2.3
-     - ``signoff run signoff/primitives.toml`` alone in the clean clone of the run below: DRC, LVS and pex of fifteen cells, the primitives' benches at three corners, 20 mismatch samples of ``mirror_dc``, three faults
+     - ``signoff run signoff/primitives.toml`` alone in the clean clone of the previous release's run (unchanged since)
    * - ``colpitts``
      - 35
-     - 53.8
-     - ``signoff run signoff/colpitts.toml`` alone in the clean clone of the run below (11 min 48 s of wall time on eight cores): DRC, LVS and pex of ``colpitts_core`` (about 1 CPU-minute), 23 osc runs of 0.7 us (three corners and 20 samples), three startup runs of 4 us, three leakage operating points, the tempco and pushing commands (seven osc runs), and the three faults, two of them with their own osc runs
+     - 86.0
+     - ``signoff run signoff/colpitts.toml`` alone in the clean clone of the run below (18 min 40 s of wall time on eight cores): DRC, LVS and pex of ``colpitts_core`` and ``colpitts``, 23 osc runs of 0.7 us (three corners and 20 samples), three startup runs of 4 us, three leakage operating points, the ``pex_shift``, tempco and pushing commands (thirteen osc runs), and the three faults, two of them drawing and extracting the block again with their own osc runs at three corners
    * - ``regfile``
      - 30
      - not built
@@ -583,12 +585,44 @@ CI must end within 60 minutes on two cores, so the whole run is held to 100 CPU-
      - not built
      -
 
-The colpitts stage is over its 35 CPU-minutes. No row was dropped to fit (finding R21). Its costs, all measured on the block's schematic:
+The colpitts stage is over its 35 CPU-minutes, at 86, and cannot fit without a row dropped, which the plan does not allow (finding R21). Its benches on the extracted block, each from ``/usr/bin/time signoff sim signoff/colpitts.toml BENCH --corner tt`` on an earlier draft of the layout with the same devices:
 
-- An osc run of 0.5 us took 82 CPU-s at a 20 ps step and 40 CPU-s at 40 ps at tt. The block holds 44 PSP instances, 26 of them in the bias.
-- A startup run of 4 us took about 240 CPU-s at 40 ps.
-- The osc bench runs 0.7 us because it starts from ``en`` rising (B1).
+.. list-table::
+   :header-rows: 1
 
-The core's own extraction costs what its schematic costs: 26.7 against 28.2 CPU-s for 0.5 us of the core's osc bench at 5 ps (*shift*), because its fingers are merged back into 3 tail instances and its only additions are capacitors. If the block's extraction keeps to that, the block's rows on the extraction will cost about what they cost on the schematic now, and the ``pex_shift`` bench adds six osc runs (about 6 CPU-minutes at 0.7 us), while the ``ROW/schematic`` items drop out once every row is judged on the extraction. The stage would then stay near 55 CPU-minutes against its 35, which the block's own issue must measure.
+   * - bench
+     - runs in the stage
+     - CPU-s at tt
+     - CPU-min in the stage
+   * - ``osc``
+     - 3 corners and 20 samples of 0.7 us
+     - 1516 for tt and its 20 samples (72 a run)
+     - about 28
+   * - ``startup``
+     - 3 corners of 4 us
+     - 339
+     - about 17
+   * - ``leak``
+     - 3 operating points
+     - 11
+     - 0.5
+   * - ``pex_shift``
+     - 3 corners, two osc runs each
+     - 150
+     - about 7.5
+   * - ``tempco``
+     - five osc runs at tt
+     - 301
+     - 5
+   * - ``pushing``
+     - two osc runs at tt
+     - 129
+     - 2.2
+   * - DRC, LVS, pex and the faults
+     - ``make pex-block`` and the row at three corners, twice, and ``make layoutcheck``
+     -
+     - about 26, the stage less the benches above
 
-The whole ``.ci/run`` took 25 min 28 s of wall time and 75.7 CPU-minutes on an 8-core machine with an empty HOME, in a clean clone of this release before the commits that followed it (a relative work folder in ``caplib.pex`` with its test, these figures, and one shared reader of a subcircuit's span and of schematic instances). It printed 903 pytest cases passed and 4 listed misses, layout check 18 of 18 and 18 of 18, ``colpitts`` and ``primitives`` open on their pending rows only, and the spread check at 1.24 times. On two cores the same 76 CPU-minutes would take about 42 minutes once pytest's serial seven minutes are counted, inside the 60.
+An osc run costs about what it cost on the schematic (about 75 CPU-s at 40 ps), because the extraction's MOS fingers go back into the schematic's 43 instances and its additions are capacitors. The extraction adds the ``pex_shift`` bench (six osc runs) and the faults' block extractions. The startup runs stay 4 us long, because the bench must see a start-up of up to 5 us (the row's limit) to judge it.
+
+The whole ``.ci/run`` took 43 min 42 s of wall time and 106.1 CPU-minutes on an 8-core machine with an empty HOME, in a clean clone of this release before the commits that followed it (one rectangle helper for the core and the tiles, the taps, leakage and layout checks reading what ``make`` built instead of building and extracting the cells again, the pytest session's kit cache seeded from ``build/kit``, and these figures). It printed 1089 pytest cases passed and 5 listed misses, layout check 18 of 18 and 22 of 22, the taps at 17.6 fF, the leakage check within 0.67 %, ``SIGNOFF PASS colpitts``, ``primitives`` open on its two ``tool:`` rows only, and the spread check at 1.15 times. Before sign-off that run spent 27 minutes of wall time, almost all of it on one core; the commits that followed take about 12 CPU-minutes and as many minutes of that serial time off (the layout check no longer builds the views again either). On two cores the rest, about 94 CPU-minutes, would take about 59 minutes: some 15 minutes of serial installs, builds, extractions and pytest, and the two sign-off stages, about 88 CPU-minutes, on both cores. That is at the 60 minutes' edge, not measured on two cores, and the colpitts stage alone takes two and a half times its share.
