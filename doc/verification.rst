@@ -625,4 +625,4 @@ The colpitts stage is over its 35 CPU-minutes, at 86, and cannot fit without a r
 
 An osc run costs about what it cost on the schematic (about 75 CPU-s at 40 ps), because the extraction's MOS fingers go back into the schematic's 43 instances and its additions are capacitors. The extraction adds the ``pex_shift`` bench (six osc runs) and the faults' block extractions. The startup runs stay 4 us long, because the bench must see a start-up of up to 5 us (the row's limit) to judge it.
 
-The whole ``.ci/run`` took 43 min 42 s of wall time and 106.1 CPU-minutes on an 8-core machine with an empty HOME, in a clean clone of this release before the commits that followed it (one rectangle helper for the core and the tiles, the taps, leakage and layout checks reading what ``make`` built instead of building and extracting the cells again, the pytest session's kit cache seeded from ``build/kit``, and these figures). It printed 1089 pytest cases passed and 5 listed misses, layout check 18 of 18 and 22 of 22, the taps at 17.6 fF, the leakage check within 0.67 %, ``SIGNOFF PASS colpitts``, ``primitives`` open on its two ``tool:`` rows only, and the spread check at 1.15 times. Before sign-off that run spent 27 minutes of wall time, almost all of it on one core; the commits that followed take about 12 CPU-minutes and as many minutes of that serial time off (the layout check no longer builds the views again either). On two cores the rest, about 94 CPU-minutes, would take about 59 minutes: some 15 minutes of serial installs, builds, extractions and pytest, and the two sign-off stages, about 88 CPU-minutes, on both cores. That is at the 60 minutes' edge, not measured on two cores, and the colpitts stage alone takes two and a half times its share.
+The whole ``.ci/run`` took 43 min 42 s of wall time and 106.1 CPU-minutes on an 8-core machine with an empty HOME, in a clean clone of this release before the commits that followed it (one rectangle helper for the core and the tiles, the taps, leakage and layout checks reading what ``make`` built instead of building and extracting the cells again, the pytest session's kit cache seeded from ``build/kit``, and these figures). It printed 1089 pytest cases passed and 5 listed misses, layout check 18 of 18 and 22 of 22, the taps at 17.6 fF, the leakage check within 0.67 %, ``SIGNOFF PASS colpitts``, ``primitives`` open on its two ``tool:`` rows only, and the spread check at 1.15 times. Before sign-off that run spent 27 minutes of wall time, almost all of it on one core. The clean clone's ``.ci/run`` of the commits that followed (the layout, taps and leakage checks reading what ``make`` built, and the kit cache seeded for pytest) took 32 min 6 s of wall time and 88.5 CPU-minutes, with the same figures, 1089 pytest cases in 9 min 38 s, and 19 minutes before sign-off. On two cores that run would take about 55 minutes: those 19 minutes of mostly serial installs, builds, extractions and pytest, and the two sign-off stages on both cores. That is inside the 60 minutes by a small margin, not measured on two cores, and the colpitts stage alone takes more than twice its share.
