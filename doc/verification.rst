@@ -496,7 +496,7 @@ Sign-off
      - 0.291
      - at most 1
 
-In 20 mismatch samples at tt the frequency lies from 1.9342 to 1.9371 GHz, the amplitude from 163.0 to 178.0 mV (sigma 4.30 mV) and the core current from 0.213 to 0.224 mA. The stretch rows read 2.84 ppm/C for ``tempco`` (met) and 3939 ppm/V for ``supply_pushing`` (missed, against 1000, as on the schematic): ``vbias`` follows ``vdd`` one for one, and the core's junction capacitances with it. The extraction holds no NWell diode, so the ``leakage`` row reads the schematic's figure, and ``make leakage-check`` adds them (below). All three faults are caught on the laid-out block: ``tests/faults/spiral_turn.patch`` (one turn fewer) fails ``frequency`` and ``tests/faults/amplitude_reference.patch`` (the reference drawn 3 um wide instead of 4 um) fails ``amplitude``, each after ``make pex-block`` has drawn and extracted the patched block again, and ``tests/faults/tank_ring.patch`` fails ``make layoutcheck``. No row of the block is pending.
+In 20 mismatch samples at tt the frequency lies from 1.9342 to 1.9371 GHz, the amplitude from 163.0 to 178.0 mV (sigma 4.30 mV) and the core current from 0.213 to 0.224 mA. The stretch rows read 2.84 ppm/C for ``tempco`` (met on the spiral model, which holds its inductance fixed over temperature and so leaves the inductor's own coefficient out of this figure) and 3939 ppm/V for ``supply_pushing`` (missed, against 1000, as on the schematic): ``vbias`` follows ``vdd`` one for one, and the core's junction capacitances with it. The extraction holds no NWell diode, so the ``leakage`` row reads the schematic's figure, and ``make leakage-check`` adds them (below). All three faults are caught on the laid-out block: ``tests/faults/spiral_turn.patch`` (one turn fewer) fails ``frequency`` and ``tests/faults/amplitude_reference.patch`` (the reference drawn 3 um wide instead of 4 um) fails ``amplitude``, each after ``make pex-block`` has drawn and extracted the patched block again, and ``tests/faults/tank_ring.patch`` fails ``make layoutcheck``. No row of the block is pending.
 
 The extraction holds capacitance only, as signoff notes ("wire resistance is extracted only where parasitics = rc"). The review's runs with the drawn routes' resistance added by lumped resistors (L10 to L12) were made on the layout before its routes were widened, and none has been made since.
 
